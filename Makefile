@@ -1,0 +1,60 @@
+# Antenna cells build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(KIT_RC)
+BUILD := build
+
+PRIMITIVES := pair_cc_nmos
+RINGED := $(PRIMITIVES)
+CENTROID := pair_cc_nmos
+CONFIGS := primitives preamp ldo
+
+LEAF := $(wildcard cells/*.tcl cells/leaf/*.tcl cells/tilers/*.tcl)
+
+.PHONY: all layout check test check-layout check-rings check-symmetry signoff pending mc crossings clean
+
+all: layout
+
+# Draw every primitive test instance
+layout: $(BUILD)/layout.stamp
+
+$(BUILD)/layout.stamp: $(LEAF)
+	@mkdir -p $(BUILD)
+	BUILD=$(BUILD) $(MAGIC) cells/build.tcl > $(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
+	@grep "^build:" $(BUILD)/layout.log
+	@touch $@
+
+# Flatten and extract a layout for the own checks
+$(BUILD)/flat/%_flat.mag: $(BUILD)/layout.stamp checks/flatten.tcl
+	@mkdir -p $(BUILD)/flat
+	LAYOUT=$(BUILD)/mag/$*.mag OUTDIR=$(BUILD)/flat $(MAGIC) checks/flatten.tcl > $(BUILD)/flat/$*.log 2>&1 || { tail -20 $(BUILD)/flat/$*.log; exit 1; }
+
+check-rings: $(foreach cell,$(RINGED),$(BUILD)/flat/$(cell)_flat.mag)
+	@for cell in $(RINGED); do echo "check-rings: $$cell"; tclsh checks/ring_closure.tcl $(BUILD)/flat/$${cell}_flat.mag || exit 1; done
+
+check-symmetry: $(foreach cell,$(CENTROID),$(BUILD)/flat/$(cell)_flat.mag)
+	@for cell in $(CENTROID); do echo "check-symmetry: $$cell"; tclsh checks/centroid_symmetry.tcl $(BUILD)/flat/$${cell}_flat.ext || exit 1; done
+
+check-layout: check-rings check-symmetry
+
+# Tests of the project's own code
+test:
+	tclsh tests/run_tests.tcl
+
+# Sign-off of every configuration; the last line of each run is its verdict
+signoff: layout
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff: $$config"; \
+	    signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending || true
+
+check: layout test check-layout signoff pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,304 @@
+# Common-centroid symmetry check
+
+namespace eval centroid {
+    variable gridUm 0.005
+    variable minimumTokens {
+        abstract 1 adjust 4 attr 8 cap 4 device 11 distance 4 equiv 3 fet 12
+        killnode 2 merge 3 node 7 parameters 3 port 8 primitive 1 resist 4
+        resistclasses 1 rnode 5 scale 4 subcap 3 substrate 3 tech 2
+        timestamp 2 use 9 version 2 style 2
+    }
+    variable deviceClasses {
+        fet mosfet asymmetric bjt devres devcap devcaprev vsource diode
+        pdiode ndiode subckt rsubckt msubckt csubckt
+    }
+    variable transistorClasses {mosfet asymmetric msubckt}
+}
+
+proc centroid::fail {reason} {
+    puts "centroid_symmetry FAIL: $reason"
+    exit 1
+}
+
+# Split a line into tokens
+
+# Follows Magic's reader: blanks separate tokens, double quotes group
+# blanks into a token and are dropped, a backslash takes the next
+# character literally.
+proc centroid::tokens {line} {
+    set result {}
+    set token ""
+    set started 0
+    set quoted 0
+    set length [string length $line]
+    for {set i 0} {$i < $length} {incr i} {
+        set char [string index $line $i]
+        if {$char eq "\\" && $i + 1 < $length} {
+            incr i
+            append token [string index $line $i]
+            set started 1
+        } elseif {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+            set started 1
+        } elseif {!$quoted && [string is space $char]} {
+            if {$started} {
+                lappend result $token
+                set token ""
+                set started 0
+            }
+        } else {
+            append token $char
+            set started 1
+        }
+    }
+    if {$quoted} {
+        return -code error "unbalanced quote"
+    }
+    if {$started} {
+        lappend result $token
+    }
+    return $result
+}
+
+# Read transistors from a flat .ext file
+
+proc centroid::parse {path} {
+    variable minimumTokens
+    variable deviceClasses
+    variable transistorClasses
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        fail "cannot read $path: $message"
+    }
+
+    set lengthUm ""
+    set transistors {}
+    set aliases {}
+    set number 0
+    set pending ""
+    foreach line [split $text \n] {
+        incr number
+
+        # Join continued lines
+        if {[string index $line end] eq "\\"} {
+            append pending [string range $line 0 end-1]
+            continue
+        }
+        set line "$pending$line"
+        set pending ""
+        if {[string index $line 0] eq "#" || [string trim $line] eq ""} {
+            continue
+        }
+
+        set where "$path line $number"
+        if {[catch {tokens $line} words]} {
+            fail "$where: $words"
+        }
+        set keyword [lindex $words 0]
+        if {![dict exists $minimumTokens $keyword]} {
+            fail "$where: cannot parse '$line'"
+        }
+        if {[llength $words] < [dict get $minimumTokens $keyword]} {
+            fail "$where: too few fields in '$line'"
+        }
+        switch -- $keyword {
+            use {
+                fail "$where: extraction is not flat (use line: $line)"
+            }
+            scale {
+                set lambda [lindex $words 3]
+                if {![string is double -strict $lambda] || $lambda <= 0} {
+                    fail "$where: bad scale '$line'"
+                }
+                set lengthUm [expr {$lambda * 0.01}]
+            }
+            equiv {
+                lappend aliases [lrange $words 1 2]
+            }
+            device {
+                set class [lindex $words 1]
+                if {$class ni $deviceClasses} {
+                    fail "$where: unknown device class '$class'"
+                }
+                foreach value [lrange $words 3 6] {
+                    if {![string is integer -strict $value]} {
+                        fail "$where: device box is not four integers in '$line'"
+                    }
+                }
+                if {$class in $transistorClasses} {
+                    if {[catch {transistor $words} transistor]} {
+                        fail "$where: cannot parse device line ($transistor): '$line'"
+                    }
+                    lappend transistors $transistor
+                }
+            }
+        }
+    }
+    if {$pending ne ""} {
+        fail "$path ends inside a continued line"
+    }
+    if {$lengthUm eq ""} {
+        fail "$path has no scale line"
+    }
+    list $lengthUm $transistors $aliases
+}
+
+# Returns a dict with model, x, y, w, l, gate and diffusion nets.
+# Positions are the centre of the box Magic writes at the gate, which
+# sits at the same place in every unit of one shape.
+proc centroid::transistor {words} {
+    lassign $words - class model x1 y1 x2 y2
+    set rest [lrange $words 7 end]
+    set parameters {}
+    while {[llength $rest] && [regexp {^([^=]+)=(.*)$} [lindex $rest 0] -> key value]} {
+        dict set parameters $key $value
+        set rest [lrange $rest 1 end]
+    }
+    if {$class ne "msubckt"} {
+        foreach value [lrange $rest 0 1] {
+            if {![string is double -strict $value]} {
+                error "no area and perimeter"
+            }
+        }
+        set rest [lrange $rest 2 end]
+    }
+    foreach key {w l} {
+        if {![dict exists $parameters $key] || ![string is double -strict [dict get $parameters $key]]} {
+            error "no $key= parameter"
+        }
+    }
+    set terminals [lrange $rest 1 end]
+    if {[llength $terminals] < 6 || [llength $terminals] % 3 != 0} {
+        error "terminals are not name, length and attributes triples"
+    }
+    foreach {name length attributes} $terminals {
+        if {$name eq "" || ![string is integer -strict $length]} {
+            error "bad terminal '$name $length $attributes'"
+        }
+    }
+    set diffusions {}
+    foreach {name length attributes} [lrange $terminals 3 end] {
+        lappend diffusions $name
+    }
+    dict create model $model \
+        x [expr {($x1 + $x2) / 2.0}] y [expr {($y1 + $y2) / 2.0}] \
+        w [dict get $parameters w] l [dict get $parameters l] \
+        gate [lindex $terminals 0] diffusions $diffusions
+}
+
+# Resolve net aliases
+
+proc centroid::canonical {aliasMapName name} {
+    upvar 1 $aliasMapName aliasMap
+    while {[dict exists $aliasMap $name]} {
+        set name [dict get $aliasMap $name]
+    }
+    return $name
+}
+
+proc centroid::main {path} {
+    variable gridUm
+    lassign [parse $path] lengthUm transistors aliases
+
+    # Merge equivalent names
+    set aliasMap [dict create]
+    foreach pair $aliases {
+        set first [canonical aliasMap [lindex $pair 0]]
+        set second [canonical aliasMap [lindex $pair 1]]
+        if {$first ne $second} {
+            dict set aliasMap $second $first
+        }
+    }
+
+    # Group active units into devices
+    set devices [dict create]
+    set dummies 0
+    foreach transistor $transistors {
+        set gate [canonical aliasMap [dict get $transistor gate]]
+        set diffusions [lmap name [dict get $transistor diffusions] {canonical aliasMap $name}]
+        if {$gate in $diffusions} {
+            incr dummies
+            continue
+        }
+        dict lappend devices [list [dict get $transistor model] $gate] $transistor
+    }
+    puts "left out $dummies dummy transistors"
+
+    # Compute centroids
+    set summaries {}
+    dict for {key units} $devices {
+        lassign $key model gate
+        set weightSum 0.0
+        set xSum 0.0
+        set ySum 0.0
+        set sizes {}
+        foreach unit $units {
+            set weight [expr {[dict get $unit w] * [dict get $unit l]}]
+            set weightSum [expr {$weightSum + $weight}]
+            set xSum [expr {$xSum + $weight * [dict get $unit x]}]
+            set ySum [expr {$ySum + $weight * [dict get $unit y]}]
+            lappend sizes [list [dict get $unit w] [dict get $unit l]]
+        }
+        set x [expr {$xSum / $weightSum * $lengthUm}]
+        set y [expr {$ySum / $weightSum * $lengthUm}]
+        set sizes [lsort -unique $sizes]
+        set sizeText [join [lmap size $sizes {
+            format "w=%.3f l=%.3f" [expr {[lindex $size 0] * $lengthUm}] [expr {[lindex $size 1] * $lengthUm}]
+        }] ", "]
+        puts [format "device %s %s units %d %s centroid %.4f %.4f um" \
+            $gate $model [llength $units] $sizeText $x $y]
+        set signature [list $model [llength $units] $sizes]
+        lappend summaries [list $gate $signature $x $y]
+    }
+
+    # Compare matched devices
+    set matched {}
+    set largest 0.0
+    set largestPair ""
+    set problems {}
+    set count [llength $summaries]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $summaries $i] gateA signatureA xA yA
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $summaries $j] gateB signatureB xB yB
+            if {$signatureA ne $signatureB} {
+                continue
+            }
+            lappend matched $gateA $gateB
+            set dx [expr {abs($xA - $xB)}]
+            set dy [expr {abs($yA - $yB)}]
+            set difference [expr {max($dx, $dy)}]
+            if {$difference >= $largest} {
+                set largest $difference
+                set largestPair "$gateA and $gateB"
+            }
+            if {$difference > $gridUm + 1e-9} {
+                lappend problems [format "centroids of %s and %s differ by %.4f um in x and %.4f um in y (limit %.3f um)" \
+                    $gateA $gateB $dx $dy $gridUm]
+            }
+        }
+    }
+    set matched [lsort -unique $matched]
+    if {[llength $matched] < 2} {
+        fail "fewer than two matched devices in $path"
+    }
+    puts [format "largest centroid difference %.4f um between %s" $largest $largestPair]
+
+    if {[llength $problems]} {
+        fail [join $problems "; "]
+    }
+    puts "centroid_symmetry PASS"
+}
+
+if {$argc != 1} {
+    puts stderr "usage: tclsh centroid_symmetry.tcl FLAT.ext"
+    puts "centroid_symmetry FAIL: expected one extraction file"
+    exit 2
+}
+centroid::main [lindex $argv 0]

@@ -1,0 +1,82 @@
+# Assembled antenna cells
+
+This project is a library of layout primitives for the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos), drawn in Magic Tcl, and the blocks built from it. The first block is an LF-HF active antenna preamplifier for a space radio-astronomy receiver, an integrating transimpedance amplifier that drives 0 dBm into 500 Ω from a single 3.3 V rail. A capless LDO beside it follows later.
+
+The preamplifier, its sizing code and the LDO are not built yet. signoff/pending lists every part that is still open.
+
+## Layout primitives
+
+The leaf cells are drawn with box, paint and label commands on the kit's Magic technology, one file each in cells/leaf. Every leaf has a defaults procedure that returns a parameter dictionary and a draw procedure that takes one, in the namespace `primitives`.
+
+| Leaf cell | Parameters | Contents |
+|---|---|---|
+| hv_nmos_unit | w, l, nf | nf sg13_hv_nmos fingers of total width w, with one dummy finger at each end |
+| hv_pmos_unit | w, l, nf | the same for sg13_hv_pmos, in its own n-well |
+| ring_edge | flavour, length, width | a straight guard-ring piece with a contact strip and Metal1 along it |
+| ring_corner | flavour, width | a square corner piece |
+
+The ring flavour is `ptap` (p+ tap in the substrate) or `ntap` (n+ tap in an n-well). The number of fingers nf must be even, because the sources, the outer diffusion and the dummy gates of a unit all share one net, which makes the dummies shorted devices that LVS drops. A unit needs l of at least 0.5 µm, so that its gate pads clear the drain column.
+
+The tilers in cells/tilers place leaf cells and wire them.
+
+| Tiler | Output |
+|---|---|
+| guard_ring | a closed ring of edge and corner pieces around any box, with the opening rounded up to whole edge pieces |
+| pair | two matched devices from MOS units, common-centroid in two rows (ABBA over BAAB) or interdigitated in one row (ABAB), with a gate and a drain track for each device on both sides of the rows |
+
+The guard_ring tiler stops with an error that names the box where the box is empty or off the 5 nm grid, so it never draws an open ring.
+
+### Test instances
+
+| Instance | Contents | Ports |
+|---|---|---|
+| pair_cc_nmos | two sg13_hv_nmos devices of 4 units each (W = 5 µm, L = 1 µm per unit), common-centroid in two rows, in a p+ guard ring | da, db, ga, gb, s, vss |
+
+Each test instance has its own SPICE schematic beside its Tcl file.
+
+## Building and checking
+
+You need the tools below on the PATH and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 | drawing, flattening and extraction for the own checks |
+| ngspice 45 | testbenches, with the kit's .spiceinit and corner libraries |
+| KLayout and netgen | DRC and LVS, run by `signoff` |
+| tclsh 8.6 with tcllib | the own checks and their tests |
+| signoff | the project's sign-off |
+
+On a fresh machine, two commands do everything:
+
+```
+make          # builds every layout and netlist from source into build/
+make check    # runs the tests, the own layout checks and signoff
+```
+
+`make check` is the command that CI runs. It ends by printing signoff/pending. The sign-off of each configuration (signoff/primitives.toml, signoff/preamp.toml, signoff/ldo.toml) is `signoff run`, and only a last line of SIGNOFF PASS means that the configuration is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
+
+### Own layout checks
+
+Two figures are not judged by `signoff`, so the project checks them itself on the built layouts.
+
+| Check | Command | Fails when |
+|---|---|---|
+| Ring closure | `make check-rings` | a guard ring is not a closed loop of tap diffusion, or a stretch of it lies more than 6 µm from a tap contact |
+| Centroid symmetry | `make check-symmetry` | the unit centroids of two matched devices differ by more than one 5 nm grid step |
+
+Each check flattens the layout in Magic first, because a missing ring piece or a misplaced unit is invisible to extraction and LVS.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells | the primitive library: cells/leaf for the leaf cells, cells/tilers for the tilers and their test instances |
+| blocks | the preamplifier and the LDO (not built yet) |
+| benches | ngspice testbenches |
+| sizing | sizing code (not written yet) |
+| spec | generated files that the benches include |
+| checks | the ring closure and centroid symmetry checks |
+| signoff | the signoff configurations, the locked limits and the pending list |
+| views | symbol, LEF, Verilog-A model and datasheet (not written yet) |
+| tests | tests of the project's own code, with tests/cases (inputs written for the project) and tests/fixtures (files from elsewhere) |
+| doc | the design review and other documents |
