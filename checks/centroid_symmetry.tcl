@@ -1,7 +1,10 @@
 # Common-centroid symmetry check
 
 namespace eval centroid {
+    # Manufacturing grid step
     variable gridUm 0.005
+
+    # Line keywords and device classes of Magic's reader
     variable minimumTokens {
         abstract 1 adjust 4 attr 8 cap 4 device 11 distance 4 equiv 3 fet 12
         killnode 2 merge 3 node 7 parameters 3 port 8 primitive 1 resist 4
@@ -12,7 +15,10 @@ namespace eval centroid {
         fet mosfet asymmetric bjt devres devcap devcaprev vsource diode
         pdiode ndiode subckt rsubckt msubckt csubckt
     }
+
+    # MOS transistors of the kit
     variable transistorClasses {mosfet asymmetric msubckt}
+    variable transistorModels {^sg13_(lv|hv)_(n|p)mos$}
 }
 
 proc centroid::fail {reason} {
@@ -22,9 +28,8 @@ proc centroid::fail {reason} {
 
 # Split a line into tokens
 
-# Follows Magic's reader: blanks separate tokens, double quotes group
-# blanks into a token and are dropped, a backslash takes the next
-# character literally.
+# Follows Magic's reader: blanks separate tokens, and double quotes
+# group blanks into a token and are dropped.
 proc centroid::tokens {line} {
     set result {}
     set token ""
@@ -33,11 +38,7 @@ proc centroid::tokens {line} {
     set length [string length $line]
     for {set i 0} {$i < $length} {incr i} {
         set char [string index $line $i]
-        if {$char eq "\\" && $i + 1 < $length} {
-            incr i
-            append token [string index $line $i]
-            set started 1
-        } elseif {$char eq "\""} {
+        if {$char eq "\""} {
             set quoted [expr {!$quoted}]
             set started 1
         } elseif {!$quoted && [string is space $char]} {
@@ -66,6 +67,9 @@ proc centroid::parse {path} {
     variable minimumTokens
     variable deviceClasses
     variable transistorClasses
+    variable transistorModels
+
+    # Read the file
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read $path"
     }
@@ -77,6 +81,7 @@ proc centroid::parse {path} {
         fail "cannot read $path: $message"
     }
 
+    # Read the lines
     set lengthUm ""
     set transistors {}
     set aliases {}
@@ -111,6 +116,9 @@ proc centroid::parse {path} {
             use {
                 fail "$where: extraction is not flat (use line: $line)"
             }
+            fet {
+                fail "$where: old-style fet line is not read: '$line'"
+            }
             scale {
                 set lambda [lindex $words 3]
                 if {![string is double -strict $lambda] || $lambda <= 0} {
@@ -131,7 +139,7 @@ proc centroid::parse {path} {
                         fail "$where: device box is not four integers in '$line'"
                     }
                 }
-                if {$class in $transistorClasses} {
+                if {$class in $transistorClasses && [regexp $transistorModels [lindex $words 2]]} {
                     if {[catch {transistor $words} transistor]} {
                         fail "$where: cannot parse device line ($transistor): '$line'"
                     }
@@ -140,6 +148,8 @@ proc centroid::parse {path} {
             }
         }
     }
+
+    # Require a whole file with a scale line
     if {$pending ne ""} {
         fail "$path ends inside a continued line"
     }
@@ -152,44 +162,46 @@ proc centroid::parse {path} {
 # Returns a dict with model, x, y, w, l, gate and diffusion nets.
 # Positions are the centre of the box Magic writes at the gate, which
 # sits at the same place in every unit of one shape.
+# Class mosfet writes l, w and substrate before any parameters; class
+# msubckt writes parameters, among them l= and w=, before the substrate.
 proc centroid::transistor {words} {
     lassign $words - class model x1 y1 x2 y2
     set rest [lrange $words 7 end]
     set parameters {}
+    if {$class ne "msubckt"} {
+        lassign $rest length width
+        dict set parameters l $length
+        dict set parameters w $width
+        set rest [lrange $rest 3 end]
+    }
     while {[llength $rest] && [regexp {^([^=]+)=(.*)$} [lindex $rest 0] -> key value]} {
         dict set parameters $key $value
         set rest [lrange $rest 1 end]
     }
-    if {$class ne "msubckt"} {
-        foreach value [lrange $rest 0 1] {
-            if {![string is double -strict $value]} {
-                error "no area and perimeter"
-            }
-        }
-        set rest [lrange $rest 2 end]
+    if {$class eq "msubckt"} {
+        set rest [lrange $rest 1 end]
     }
     foreach key {w l} {
         if {![dict exists $parameters $key] || ![string is double -strict [dict get $parameters $key]]} {
-            error "no $key= parameter"
+            error "no number for $key"
         }
     }
-    set terminals [lrange $rest 1 end]
-    if {[llength $terminals] < 6 || [llength $terminals] % 3 != 0} {
+    if {[llength $rest] < 6 || [llength $rest] % 3 != 0} {
         error "terminals are not name, length and attributes triples"
     }
-    foreach {name length attributes} $terminals {
+    foreach {name length attributes} $rest {
         if {$name eq "" || ![string is integer -strict $length]} {
             error "bad terminal '$name $length $attributes'"
         }
     }
     set diffusions {}
-    foreach {name length attributes} [lrange $terminals 3 end] {
+    foreach {name length attributes} [lrange $rest 3 end] {
         lappend diffusions $name
     }
     dict create model $model \
         x [expr {($x1 + $x2) / 2.0}] y [expr {($y1 + $y2) / 2.0}] \
         w [dict get $parameters w] l [dict get $parameters l] \
-        gate [lindex $terminals 0] diffusions $diffusions
+        gate [lindex $rest 0] diffusions $diffusions
 }
 
 # Resolve net aliases
@@ -251,7 +263,7 @@ proc centroid::main {path} {
         set sizeText [join [lmap size $sizes {
             format "w=%.3f l=%.3f" [expr {[lindex $size 0] * $lengthUm}] [expr {[lindex $size 1] * $lengthUm}]
         }] ", "]
-        puts [format "device %s %s units %d %s centroid %.4f %.4f um" \
+        puts [format "device %s %s units %d %s centroid %.5f %.5f um" \
             $gate $model [llength $units] $sizeText $x $y]
         set signature [list $model [llength $units] $sizes]
         lappend summaries [list $gate $signature $x $y]
@@ -270,7 +282,7 @@ proc centroid::main {path} {
             if {$signatureA ne $signatureB} {
                 continue
             }
-            lappend matched $gateA $gateB
+            lappend matched $i $j
             set dx [expr {abs($xA - $xB)}]
             set dy [expr {abs($yA - $yB)}]
             set difference [expr {max($dx, $dy)}]
@@ -279,7 +291,7 @@ proc centroid::main {path} {
                 set largestPair "$gateA and $gateB"
             }
             if {$difference > $gridUm + 1e-9} {
-                lappend problems [format "centroids of %s and %s differ by %.4f um in x and %.4f um in y (limit %.3f um)" \
+                lappend problems [format "centroids of %s and %s differ by %.5f um in x and %.5f um in y (limit %.3f um)" \
                     $gateA $gateB $dx $dy $gridUm]
             }
         }
@@ -288,7 +300,7 @@ proc centroid::main {path} {
     if {[llength $matched] < 2} {
         fail "fewer than two matched devices in $path"
     }
-    puts [format "largest centroid difference %.4f um between %s" $largest $largestPair]
+    puts [format "largest centroid difference %.5f um between %s" $largest $largestPair]
 
     if {[llength $problems]} {
         fail [join $problems "; "]
@@ -296,6 +308,7 @@ proc centroid::main {path} {
     puts "centroid_symmetry PASS"
 }
 
+# Check one file
 if {$argc != 1} {
     puts stderr "usage: tclsh centroid_symmetry.tcl FLAT.ext"
     puts "centroid_symmetry FAIL: expected one extraction file"

@@ -1,5 +1,6 @@
 # Flatten and extract a layout
 
+# Read the layout and output paths
 foreach name {LAYOUT OUTDIR} {
     if {![info exists env($name)] || $env($name) eq ""} {
         puts stderr "flatten: environment variable $name is not set"
@@ -7,17 +8,17 @@ foreach name {LAYOUT OUTDIR} {
     }
 }
 set layout [file normalize $env(LAYOUT)]
-set outdir [file normalize $env(OUTDIR)]
+set outputFolder [file normalize $env(OUTDIR)]
 if {![file readable $layout]} {
     puts stderr "flatten: cannot read layout $layout"
     exit 1
 }
-file mkdir $outdir
+file mkdir $outputFolder
 set cell [file rootname [file tail $layout]]
-set flatcell ${cell}_flat
+set flatCell ${cell}_flat
 
 # Remove stale outputs
-file delete $outdir/$flatcell.mag $outdir/$flatcell.ext
+file delete $outputFolder/$flatCell.mag $outputFolder/$flatCell.ext
 
 # Load with subcells from the layout folder
 puts "flatten: loading $layout"
@@ -25,21 +26,21 @@ addpath [file dirname $layout]
 load $layout
 
 # Write flat copy
-puts "flatten: writing $outdir/$flatcell.mag"
-flatten $flatcell
-load $flatcell
-save $outdir/$flatcell
+puts "flatten: writing $outputFolder/$flatCell.mag"
+flatten $flatCell
+load $flatCell
+save $outputFolder/$flatCell
 
 # Extract flat copy
 # Magic writes the .ext into the working folder, so work from the output folder.
-puts "flatten: extracting $outdir/$flatcell.ext"
-cd $outdir
+puts "flatten: extracting $outputFolder/$flatCell.ext"
+cd $outputFolder
 extract all
 
 # Confirm both outputs
 foreach suffix {mag ext} {
-    if {![file exists $outdir/$flatcell.$suffix]} {
-        puts stderr "flatten: $outdir/$flatcell.$suffix was not written"
+    if {![file exists $outputFolder/$flatCell.$suffix]} {
+        puts stderr "flatten: $outputFolder/$flatCell.$suffix was not written"
         exit 1
     }
 }

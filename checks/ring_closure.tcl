@@ -1,11 +1,14 @@
 # Guard ring closure check
 
 namespace eval ring {
+    # Tap layers by polarity
     variable tapKinds {
         ptapdiff ptap ptapdiffcont ptap hvptapdiff ptap hvptapdiffcont ptap
         ntapdiff ntap ntapdiffcont ntap hvntapdiff ntap hvntapdiffcont ntap
     }
     variable contactTypes {ptapdiffcont hvptapdiffcont ntapdiffcont hvntapdiffcont}
+
+    # Reach of tie diffusion from a tie contact, latch-up rule LU.d
     variable reachUm 6.0
 }
 
@@ -18,6 +21,8 @@ proc ring::fail {reason} {
 
 proc ring::parse {path} {
     variable tapKinds
+
+    # Read the file
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read $path"
     }
@@ -33,6 +38,7 @@ proc ring::parse {path} {
         set lines [lrange $lines 0 end-1]
     }
 
+    # Read the lines section by section
     set scaleNumerator 1
     set scaleDenominator 1
     set section ""
@@ -110,6 +116,8 @@ proc ring::parse {path} {
             }
         }
     }
+
+    # Require a header and an end line
     if {$number == 0} {
         fail "$path is empty"
     }
@@ -137,12 +145,15 @@ proc ring::touching {a b} {
 
 # Group rectangles that share an edge or overlap; corners alone do not connect.
 proc ring::components {rects} {
+    # Sort by left edge
     set count [llength $rects]
     set keyed {}
     for {set i 0} {$i < $count} {incr i} {
         lappend keyed [list $i [lindex $rects $i 0]]
     }
     set order [lmap item [lsort -integer -index 1 $keyed] {lindex $item 0}]
+
+    # Join touching rectangles
     for {set i 0} {$i < $count} {incr i} {
         set parent($i) $i
     }
@@ -164,6 +175,8 @@ proc ring::components {rects} {
             }
         }
     }
+
+    # Collect groups
     set groups [dict create]
     for {set i 0} {$i < $count} {incr i} {
         dict lappend groups [root parent $i] [lindex $rects $i]
@@ -198,32 +211,34 @@ proc ring::um {value unitUm} {
 
 # Test closure on the compressed grid
 
-# Returns {} when the piece encloses area, else a list of openings as
-# {side from to} runs of free cells along the bounding box.
+# Returns {} when the piece encloses area, else its openings as
+# {side axis from to} runs of outside cells along the bounding box, or
+# {none} when no run meets the box.
 proc ring::openings {rects} {
-    set xs {}
-    set ys {}
+    # Collect grid edges
+    set xEdges {}
+    set yEdges {}
     foreach rect $rects {
         lassign $rect x1 y1 x2 y2
-        lappend xs $x1 $x2
-        lappend ys $y1 $y2
+        lappend xEdges $x1 $x2
+        lappend yEdges $y1 $y2
     }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
-    set nx [expr {[llength $xs] - 1}]
-    set ny [expr {[llength $ys] - 1}]
-    set grid [lrepeat [expr {$nx * $ny}] 0]
+    set xEdges [lsort -integer -unique $xEdges]
+    set yEdges [lsort -integer -unique $yEdges]
+    set columns [expr {[llength $xEdges] - 1}]
+    set rows [expr {[llength $yEdges] - 1}]
+    set grid [lrepeat [expr {$columns * $rows}] 0]
 
     # Paint piece cells
     foreach rect $rects {
         lassign $rect x1 y1 x2 y2
-        set i1 [lsearch -sorted -integer $xs $x1]
-        set i2 [lsearch -sorted -integer $xs $x2]
-        set j1 [lsearch -sorted -integer $ys $y1]
-        set j2 [lsearch -sorted -integer $ys $y2]
-        for {set j $j1} {$j < $j2} {incr j} {
-            for {set i $i1} {$i < $i2} {incr i} {
-                lset grid [expr {$j * $nx + $i}] 1
+        set left [lsearch -sorted -integer $xEdges $x1]
+        set right [lsearch -sorted -integer $xEdges $x2]
+        set bottom [lsearch -sorted -integer $yEdges $y1]
+        set top [lsearch -sorted -integer $yEdges $y2]
+        for {set row $bottom} {$row < $top} {incr row} {
+            for {set column $left} {$column < $right} {incr column} {
+                lset grid [expr {$row * $columns + $column}] 1
             }
         }
     }
@@ -231,29 +246,28 @@ proc ring::openings {rects} {
     # Flood outside from border cells
     # Free space moves diagonally too, so a ring pinched to a single
     # corner point counts as open, as Magic does not connect corners.
-    set stack {}
-    for {set i 0} {$i < $nx} {incr i} {
-        lappend stack $i [expr {($ny - 1) * $nx + $i}]
+    set queue {}
+    for {set column 0} {$column < $columns} {incr column} {
+        lappend queue $column [expr {($rows - 1) * $columns + $column}]
     }
-    for {set j 0} {$j < $ny} {incr j} {
-        lappend stack [expr {$j * $nx}] [expr {$j * $nx + $nx - 1}]
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend queue [expr {$row * $columns}] [expr {$row * $columns + $columns - 1}]
     }
-    while {[llength $stack]} {
-        set cell [lindex $stack end]
-        set stack [lreplace $stack end end]
+    for {set head 0} {$head < [llength $queue]} {incr head} {
+        set cell [lindex $queue $head]
         if {[lindex $grid $cell] != 0} {
             continue
         }
         lset grid $cell 2
-        set i [expr {$cell % $nx}]
-        set j [expr {$cell / $nx}]
-        foreach {di dj} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
-            set ni [expr {$i + $di}]
-            set nj [expr {$j + $dj}]
-            if {$ni >= 0 && $ni < $nx && $nj >= 0 && $nj < $ny} {
-                set next [expr {$nj * $nx + $ni}]
+        set column [expr {$cell % $columns}]
+        set row [expr {$cell / $columns}]
+        foreach {stepColumn stepRow} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
+            set nextColumn [expr {$column + $stepColumn}]
+            set nextRow [expr {$row + $stepRow}]
+            if {$nextColumn >= 0 && $nextColumn < $columns && $nextRow >= 0 && $nextRow < $rows} {
+                set next [expr {$nextRow * $columns + $nextColumn}]
                 if {[lindex $grid $next] == 0} {
-                    lappend stack $next
+                    lappend queue $next
                 }
             }
         }
@@ -264,14 +278,15 @@ proc ring::openings {rects} {
 
     # Collect free runs along each side
     set runs {}
-    foreach {side fixed axis} [list bottom 0 x top [expr {$ny - 1}] x left 0 y right [expr {$nx - 1}] y] {
+    set sides [list bottom 0 x top [expr {$rows - 1}] x left 0 y right [expr {$columns - 1}] y]
+    foreach {side fixed axis} $sides {
         set start ""
-        set length [expr {$axis eq "x" ? $nx : $ny}]
-        set edges [expr {$axis eq "x" ? $xs : $ys}]
+        set length [expr {$axis eq "x" ? $columns : $rows}]
+        set edges [expr {$axis eq "x" ? $xEdges : $yEdges}]
         for {set k 0} {$k <= $length} {incr k} {
             set free 0
             if {$k < $length} {
-                set cell [expr {$axis eq "x" ? $fixed * $nx + $k : $k * $nx + $fixed}]
+                set cell [expr {$axis eq "x" ? $fixed * $columns + $k : $k * $columns + $fixed}]
                 set free [expr {[lindex $grid $cell] == 2}]
             }
             if {$free && $start eq ""} {
@@ -443,6 +458,7 @@ proc ring::main {path} {
     puts "ring_closure PASS"
 }
 
+# Check one file
 if {$argc != 1} {
     puts stderr "usage: tclsh ring_closure.tcl FLAT.mag"
     puts "ring_closure FAIL: expected one layout file"

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797973181
+timestamp 1797973613
 << checkpaint >>
 rect -1200 -1200 3200 3200
 << ptapdiff >>

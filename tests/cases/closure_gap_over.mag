@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797973181
+timestamp 1797973613
 << checkpaint >>
 rect -1999 -1999 6001 6001
 << hvptapdiff >>

@@ -1,5 +1,6 @@
 # Ring closure cases
 
+# Work in the cases folder
 set folder [file dirname [file normalize [info script]]]
 cd $folder
 
@@ -18,7 +19,7 @@ proc eraseBox {x1 y1 x2 y2} {
 }
 
 # Draw a square ring of tap with a contact strip along each side.
-# The bottom strip leaves a gap of width gap centred on the side when
+# The bottom strip leaves a gap of width gap centered on the side when
 # gap is non-zero.
 proc drawRing {x0 y0 size tap contact {gap 0}} {
     set band 0.6
@@ -48,12 +49,13 @@ proc drawRing {x0 y0 size tap contact {gap 0}} {
         paintBox $start $low $end [expr {$low + $width}] $contact
     }
     paintBox $start $high $end [expr {$high + $width}] $contact
-    set along1 [expr {$y1 + $band + $inset}]
-    set along2 [expr {$y2 - $band - $inset}]
-    paintBox [expr {$x1 + $inset}] $along1 [expr {$x1 + $inset + $width}] $along2 $contact
-    paintBox [expr {$x2 - $inset - $width}] $along1 [expr {$x2 - $inset}] $along2 $contact
+    set sideBottom [expr {$y1 + $band + $inset}]
+    set sideTop [expr {$y2 - $band - $inset}]
+    paintBox [expr {$x1 + $inset}] $sideBottom [expr {$x1 + $inset + $width}] $sideTop $contact
+    paintBox [expr {$x2 - $inset - $width}] $sideBottom [expr {$x2 - $inset}] $sideTop $contact
 }
 
+# Cut a 1 um piece out of the right side
 proc openRing {x0 y0 size} {
     set middle [expr {$y0 + $size / 2.0}]
     eraseBox [expr {$x0 + $size - 1.0}] [expr {$middle - 0.5}] [expr {$x0 + $size + 1.0}] [expr {$middle + 0.5}]
@@ -64,7 +66,7 @@ proc saveCase {name} {
     save $name
 }
 
-# Closed and open rings
+# Draw closed and open rings
 load closure_ring_closed
 drawRing 0 0 20 hvptap hvptapc
 saveCase closure_ring_closed
@@ -74,7 +76,13 @@ drawRing 0 0 20 hvptap hvptapc
 openRing 0 0 20
 saveCase closure_ring_open
 
-# Contact gaps near the 6 um reach
+# Draw a ring that meets itself only at a corner point
+load closure_corner_touch
+drawRing 0 0 20 hvptap hvptapc
+eraseBox 19.4 19.4 20 20
+saveCase closure_corner_touch
+
+# Draw contact gaps near the 6 um reach
 # The 5 nm offset puts these on the half grid, so they are saved with magscale 1 2.
 load closure_gap_over
 drawRing 0.005 0.005 20 hvptap hvptapc 12.1
@@ -84,7 +92,7 @@ load closure_gap_under
 drawRing 0.005 0.005 20 hvptap hvptapc 11.9
 saveCase closure_gap_under
 
-# Two rings, the open one first or last
+# Draw two rings, the open one first or last
 # Magic writes tiles of one type from the top down, so the upper ring comes first in the file.
 load closure_two_open_first
 drawRing 0 0 20 hvptap hvptapc
@@ -98,27 +106,27 @@ openRing 0 0 20
 drawRing 0 30 20 hvptap hvptapc
 saveCase closure_two_open_last
 
-# Concentric rings of both polarities
+# Draw concentric rings of both polarities
 load closure_double_ring
 drawRing 0 0 20 ptap ptapc
 drawRing -2 -2 24 ntap ntapc
 saveCase closure_double_ring
 
-# Layout without tap
+# Draw a layout without tap
 load closure_no_tap
 paintBox 0 0 1 3 hvndiff
 paintBox 0.4 -0.5 0.6 3.5 poly
 paintBox 0 0 5 1 m1
 saveCase closure_no_tap
 
-# Layout with a subcell
+# Draw a layout with a subcell
 load closure_not_flat
 drawRing 0 0 20 hvptap hvptapc
 box values 0 0 0 0
 getcell closure_ring_closed
 saveCase closure_not_flat
 
-# Garbled and truncated copies of the closed ring
+# Write garbled and truncated copies of the closed ring
 proc rewrite {source target edit} {
     set channel [open $source r]
     set lines [split [string trimright [read $channel] \n] \n]

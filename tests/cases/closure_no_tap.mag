@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797973181
+timestamp 1797973613
 << checkpaint >>
 rect -960 1300 1060 1350
 rect -1000 1100 1100 1300

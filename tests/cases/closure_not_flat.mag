@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797973181
+timestamp 1797973613
 << checkpaint >>
 rect -1000 -1000 3000 3000
 << hvptapdiff >>
@@ -26,7 +26,7 @@ rect 15 75 45 1925
 rect 1955 75 1985 1925
 rect 15 15 1985 45
 use closure_ring_closed  closure_ring_closed_0
-timestamp 1797973181
+timestamp 1797973613
 transform 1 0 0 0 1 0
 box 0 0 2000 2000
 << end >>

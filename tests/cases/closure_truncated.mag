@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797973181
+timestamp 1797973613
 << checkpaint >>
 rect -1000 -1000 3000 3000
 << hvptapdiff >>

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797973181
+timestamp 1797973613
 << checkpaint >>
 rect -1000 2050 3000 6000
 rect -1000 -50 3100 2050

@@ -1,0 +1,309 @@
+Design review
+=============
+
+The preamplifier is an integrating transimpedance amplifier in SG13G2 3.3 V
+devices. A cascoded common-source input stage and a class-AB push-pull output
+stage integrate the antenna current on C_f, and feedback of the output current
+sets a 500 Ω output impedance. Its plan (Architecture of the antenna
+preamplifier and its layout primitives) went through two design reviews before
+any design work. Each row below is a case that fails as the plan stood, with its
+severity, the rule that the plan or the part follows from now on, and the test
+or run that will show the rule holding. None of the sizing code, the
+preamplifier schematic, the testbenches or the datasheet exists yet, so every
+test named here is still to be built, and a row stays open until its test runs.
+Before you build one of these parts, read its rows. When a later change alters
+the architecture, its findings are added here in the same form.
+
+A finding is serious when a binding row, or one of the requirements, would
+fail or go unchecked as planned. It is moderate when the design can meet its
+rows but a measurement, the hand-over or a later part would go wrong.
+
+First review
+------------
+
+The first review worked its cases by hand calculation and short ngspice runs of
+behavioural models and kit devices. The plan was changed where a fix is given,
+and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - Both stages were plain common-source stages, and two inverting stages
+       make ant to out non-inverting. C_f then closes a positive loop, and a
+       behavioural model of the loop latches at a rail within 1 µs.
+     - serious
+     - The controller inverts overall. One stage is made non-inverting, either
+       by a current-reuse input pair with a folded mirror or by the poster's
+       anti-series input stage, and the sizing code records the choice.
+     - Not built yet. The sign of the return ratio in the loop bench, the
+       start-up bench at every corner, and out_v from the supply bench.
+   * - 2
+     - With the pseudo-resistor across C_f, out rests at the input gate
+       voltage, which is 0.62 V to 0.83 V for an hv NMOS at 2 mA. At 3.0 V the
+       output can then fall only 0.1 V to 0.3 V, and the compression point
+       drops to about -7 dBm at ss_cold and -16 dBm at ff_hot.
+     - serious
+     - The pseudo-resistor returns ant to a copy of the gate bias, C_f holds
+       the difference, and a slow servo holds out at vdd/2.
+     - Not built yet. out_v from the supply bench at every corner, and the
+       compression bench at ss_cold and ff_hot.
+   * - 3
+     - The 500 Ω made by current feedback is a noise source of at least
+       √(kT·Z), which is 1.66 nV/√Hz at the EMF at 125 °C, and a 1:N replica
+       raises it by √N. With N = 4 this term alone is 3.3 nV/√Hz against
+       2.5 nV/√Hz at 1 MHz. The sense node swings 1 V·C_f/C_i, so C_i must be
+       at least C_f, and the noise gain rises from 3.1 to 4.1.
+     - serious
+     - The termination and C_i have their own rows in the noise budget, N is
+       chosen from that budget, and the 500 Ω load in every bench is noiseless,
+       with the reason stated in the bench.
+     - Not built yet. The noise bench at ss_hot and ff_hot, printing every
+       contributor, and the sizing code's termination term compared with a
+       deck that has an ideal controller.
+   * - 4
+     - Wide hv input devices have a white noise near 2·4kT/gm, partly from the
+       gate resistance in the model. At 2 mA and 125 °C the input devices
+       alone give 2.77 nV/√Hz at the EMF at 1 MHz against 2.5 nV/√Hz.
+     - serious
+     - Every budget term is taken from a .noise run of kit devices at 125 °C.
+       A noise row that cannot close within the supply current row stays in
+       the pending list with its best figure and goes through three recorded
+       attempts. The limit is kept.
+     - Not built yet. The sizing code's device table at 125 °C compared with
+       the noise bench at ss_hot.
+   * - 5
+     - The Step 1a bound was a factor of 1000 too low. With the correct
+       arithmetic (25e-18 · 0.25 · 2e5 · 7.7e-12 = 9.6e-24) the condition is
+       KF < 3.6e-24 J. The kit's hv devices fit to 1.5e-24 to 2.7e-24 J, which
+       leaves a margin of only 1.3 to 1.8.
+     - serious
+     - The plan, section Step 1a, carries the corrected bound and margin.
+     - Not built yet. A sizing test that computes the bound from the formula
+       and checks the fitted KF on a second device size.
+   * - 6
+     - A pseudo-resistor at the earlier 10 MΩ floor has a noise current of
+       47 fA/√Hz at 125 °C, which is 9.7 nV/√Hz at the EMF at 100 kHz, almost
+       twice the whole limit.
+     - serious
+     - The pseudo-resistor stays above 1 GΩ at 125 °C, and the servo sets the
+       lower band edge. Case 1 of the second review replaces the resistance
+       rule by a rule on noise current.
+     - Not built yet. The noise bench at ss_hot and ff_hot, and a sizing case
+       at 10 MΩ that must fail.
+   * - 7
+     - A minimum dantenna leaks 0.55 nA at 125 °C and a few pA at -40 °C. Its
+       shot noise is 2.8 nV/√Hz at the EMF at 100 kHz, against the 1.2 nV/√Hz
+       that the plan had allowed for all leakage.
+     - serious
+     - Leakage is taken from the kit model at the drawn diode size, and its
+       shot noise is a row of the budget.
+     - Not built yet. The noise bench at the 125 °C corners, and the diode
+       term of the noise hand formula.
+   * - 8
+     - A constant-gm reference current rises by 44 % to 48 % at ff, 125 °C,
+       3.6 V and bcs, with hv devices and rppd. The earlier total of 3.05 mA
+       becomes 4.4 mA there, and the plan had named the fast cold corner as
+       the worst.
+     - serious
+     - The supply budget is held at ff_hot with a typical total near 2.7 mA.
+       The reference takes the lower of a constant-gm current and a current
+       that falls with temperature.
+     - Not built yet. The supply bench at ff_hot, and the reference alone over
+       the nine corners.
+   * - 9
+     - At capacitive matching the noise is flat with respect to W. Halving the
+       input devices' W moves the 100 kHz figure only from 4.03 to about
+       4.1 nV/√Hz at the EMF and lowers the 1 MHz figure, so the planted fault
+       input_pair_w_halved would not fail the noise rows.
+     - serious
+     - The fault entry stays. The sizing code predicts the faulted figures, and
+       a miss is listed where they still pass. A second entry fails the noise
+       hand-formula check, which compares C_in from .op with the sized value.
+       The design stays at matching.
+     - Not built yet. The fault runs at tt and ss_hot, printing en_100k and
+       en_1meg.
+   * - 10
+     - With Z_out = (C_i/C_f)·R_s/N, a trim of C_f alone also moves Z_out, so
+       a 2 % step moves the load gain by only 1 %. Even at the end codes the
+       paired corners stay at -0.55 dB and +0.66 dB.
+     - moderate
+     - One code trims C_f and C_i together over ±20 %, so Z_out does not follow
+       the trim.
+     - Not built yet. The ac bench at ss_hot and ff_cold, printing the chosen
+       code.
+   * - 11
+     - A probe between fb and out opens only the C_f loop and leaves the
+       replica loop closed. In a behavioural model it read 80° where the
+       phase margin was 52°.
+     - moderate
+     - The probe sits between gate and ant, which both loops pass.
+     - Not built yet. The loop bench on an under-compensated copy, which must
+       read below 60°.
+   * - 12
+     - With a single vdd pin no bench source carries the output-stage current
+       alone, and device-current probes do not survive extraction, so
+       iq_out_ma cannot be measured in the mismatch run.
+     - moderate
+     - The output stage has its own supply pin, vdd_out.
+     - Not built yet. The supply bench on the extracted netlist with 30
+       samples, and a patch that doubles the output NMOS width, which must move
+       iq_out_ma.
+
+Second review
+-------------
+
+The six cases of the second review were found by reading the plan. Because no
+amplifier exists yet, their figures were worked by hand and with short ngspice
+runs of single kit devices (dantenna, dpantenna and sg13_hv_pmos with the
+cornerDIO and cornerMOShv libraries at tt). Those decks are not kept in the
+project, and the sizing code must reproduce the figures once it is written.
+All six cases hold for the plan. Case 1 holds with corrected figures, because
+the dpantenna leakage does not cancel the dantenna leakage. The rules below are
+not yet in the plan or in any part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule the part must follow
+     - Test or run that will cover it
+   * - 1
+     - At 125 °C and 0.7 V reverse bias the minimum dantenna leaks 0.54 nA out
+       of ant, while the dpantenna leaks 14 fA into it, so the pseudo-resistor
+       carries the whole current. A linear 1 GΩ would drop 0.54 V, and a
+       diode-connected sg13_hv_pmos (0.3 µm by 5 µm) drops 0.37 V, or 0.47 V
+       at -40 °C, where it carries 4.7 pA. The plan's white-noise estimate
+       implies a transconductance near 57 mS for the input devices, so 10 mV
+       at the gate already moves the input stage by 0.57 mA, far beyond the
+       servo's injection. An element that carries 0.54 nA has only
+       about 108 MΩ and the full shot noise √(2qI) = 13 fA/√Hz, the same as
+       the diode. Diode and return element together give 3.8 nV/√Hz at the EMF
+       at 100 kHz instead of the budgeted 2.8 and 1.0, which raises the
+       100 kHz estimate from 5.5 to 6.0 nV/√Hz against 5.0.
+     - serious
+     - The far end of the pseudo-resistor is driven by a slow loop that holds
+       the input-stage current at its design value by returning the servo's
+       injection to zero. Its range covers the worst drop across the element,
+       and its output is filtered so that its noise stays well below the
+       element's own 1.4 µV/√Hz. The servo itself is not moved to that node,
+       because the lower band edge would then follow the element's resistance,
+       which changes by a factor of about 60 between -40 °C and 125 °C. The
+       1 GΩ rule becomes a noise rule. The diode and the return element each
+       count at least 2q times the worst net leakage, taken from the kit models
+       at the drawn sizes and bias.
+     - Not built yet. The sizing code's leakage row at 125 °C compared with a
+       .noise run of the return element alone at 0.54 nA, the noise bench at
+       ss_hot and ff_hot printing the diode and return-element terms, and the
+       supply bench at 125 °C printing the loop's correction against its
+       range.
+   * - 2
+     - The startup row compares the supply current with its value at the end
+       of the 1.5 ms run. An amplifier whose self-biased reference stays at
+       zero current therefore passes whenever out lies between 0.5 V and
+       VDD - 0.5 V, as it does when a bench returns the load to vdd/2. Ant is
+       also slow. About 29 pF (C_A, C_f, C_i, C_in and C_p) charge through the
+       pseudo-resistor, and an element that carries only the leakage current
+       has about 108 MΩ at 125 °C and 6.5 GΩ at -40 °C, which gives time
+       constants of 3 ms and 0.19 s. A
+       diode-connected sg13_hv_pmos charging 29 pF is still 0.10 V (125 °C) and
+       0.18 V (-40 °C) short of its final level 1 ms after the ramp, and 0.1 V
+       at the gate is about 6 mA of input-stage current, so out would still
+       sit at a rail.
+     - serious
+     - The start-up bench takes the final supply current and out from the
+       supply bench's operating point at the same corner and with the same
+       load network. It fails when that operating point shows a reference
+       current outside the range that the sizing code gives for the corner,
+       and when the transient, started with every node at 0 V, has not entered
+       the window 1 ms after the ramp. The start-up circuit brings ant to its
+       bias before it releases, by holding the pseudo-resistor's control gate
+       fully on, so that no extra diffusion is added at ant.
+     - Not built yet. The start-up bench at every corner, and two deliberate
+       test-bug patches, one removing the reference's start-up device and one
+       removing the pre-charge of ant, each of which must fail the startup
+       row. If the simulator starts the reference without its start-up
+       device, that case is listed as a miss.
+   * - 3
+     - No bench measures the output impedance. If C_i is dropped and C_f is
+       raised to C_A, the gain to the load stays at 0 dB and the noise gain is
+       unchanged, because C_f + C_i stays at C_A. The termination term of at
+       least 1.7 nV/√Hz disappears, the 1 MHz estimate falls from 3.4 to
+       3.0 nV/√Hz at the EMF, and the replica's 0.2 mA is saved. Every binding
+       row improves, so a sizing search for the lowest noise drifts toward a
+       zero output impedance and nothing fails.
+     - serious
+     - The sizing code holds (C_i/C_f)·R_s/N at 500 Ω as a constraint and never
+       trades it for noise. A zout bench drives an AC current into out with the
+       EMF at zero and the load in place, removes the load from the result,
+       and prints zout_10k, zout_1meg and zout_30meg at every corner. The
+       locked specification has no row for it, so the project's own check
+       holds each figure within 500 Ω ± 20 % (a return loss of 19 dB or
+       better), of which the rppd spread takes ±10 %.
+     - Not built yet. The zout bench and its check at every corner, a sizing
+       case without current feedback that must be rejected, and a deliberate
+       test-bug patch that opens C_i and must fail the check.
+   * - 4
+     - The DC return of the 500 Ω load is not defined. Returned to vss, the
+       load draws 3.0 mA to 3.6 mA from out at vdd/2, so the tt total becomes
+       6.0 mA against the specification's 4 mA, and the output PMOS must carry
+       3.3 mA DC on top of the 2 mA signal peak. Returned to an ideal vdd/2
+       source it draws nothing, but no receiver offers that, and it hides a
+       dead output (case 2). A series capacitor forms a high-pass with
+       Z_out + R_L = 1 kΩ, and 16 nF already puts its corner at 10 kHz.
+     - serious
+     - Out drives a 500 Ω load to ground through an external series capacitor
+       of at least 100 nF, and the pin table and the datasheet say so. At
+       100 nF the corner is 1.6 kHz and costs 0.11 dB at 10 kHz, which leaves
+       the lower band edge to the servo. Every bench contains this network with
+       an ideal capacitor and a noiseless load. In the start-up bench the
+       capacitor starts discharged, and its charging current (100 µs time
+       constant) falls below 5 % of the supply current after about 0.25 ms.
+     - Not built yet. The supply bench at every corner (idd_ma carries no DC
+       load current), the ac bench (f_low_khz with the capacitor in place),
+       and the start-up bench with the capacitor discharged.
+   * - 5
+     - The ac bench picks a new code for each corner, as a production test
+       would for each die, but the pin table calls trim0 to trim3 a static
+       code tied to vss or vdd. If the ties were drawn in metal at the next
+       level, every die would carry the same code. At the mid code the gain is
+       -1.25 dB at the slow corners (wcs) and +1.4 dB at the fast corners
+       (bcs), outside 0 dB ± 1 dB.
+     - moderate
+     - The trim pins are inputs set for each die. The datasheet gives the
+       procedure, which measures the gain at 1 MHz and 27 °C at the mid code,
+       reads the code from a table and straps it at the next level for that
+       die. It states that a tie common to every die and a floating trim pin
+       are not allowed.
+     - Not built yet. The ac bench at every corner prints the gain at the mid
+       code beside trim_code and the trimmed gain, so the need for a per-die
+       code stays on record. The datasheet is not written yet.
+   * - 6
+     - The LDO is meant to feed only the input stage, but the input stage
+       shares vdd with the reference, the servo and the output replicas. With
+       the LDO on vdd at 2.7 V (3.0 V less the 300 mV dropout) and vdd_out at
+       3.0 V, each replica's source sits 0.3 V below that of the output device
+       that shares its gate. For a 1:4 sg13_hv_pmos pair at 27 °C the replica
+       then carries 10 µA instead of 125 µA at 0.5 mA quiescent, and 0.18 mA
+       instead of 0.5 mA at the 2 mA peak, so Z_out and the class-AB loop
+       fail.
+     - moderate
+     - A third supply pin, vdd_in, feeds only the input devices, their
+       cascodes and their loads. The reference, bias, servo and replicas stay
+       on vdd, which is joined to vdd_out at the level above, so every replica
+       shares its source rail with the device it copies. Bias and signal cross
+       from vdd to vdd_in only as currents and are mirrored again on the
+       vdd_in side. Without an LDO, vdd_in is joined to vdd, and idd_ma is the
+       sum of all three pins.
+     - Not built yet. Every bench with vdd_in joined to vdd, and the supply, ac
+       and noise benches at ss_cold and ss_hot with vdd_in 0.3 V below vdd
+       until the LDO exists, then with the LDO itself.

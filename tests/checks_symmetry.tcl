@@ -1,0 +1,50 @@
+# Centroid symmetry tests
+
+# Run the check on one case
+proc symmetryCase {name file status lastPattern {outputPattern ""}} {
+    testing::expectCheck symmetry:$name centroid_symmetry.tcl [testing::case $file] \
+        $status $lastPattern $outputPattern
+}
+
+# Check the common-centroid pair
+symmetryCase pair_passes symmetry_pair.ext 0 {^centroid_symmetry PASS$} \
+    {^device ga sg13_hv_nmos units 4 w=2\.000 l=0\.500 centroid 5\.00250 2\.50250 um$}
+
+# Check units moved by grid steps
+# One unit of four moved by two grid steps shifts its device's centroid by half a
+# step, which a centroid comparison cannot see. These cases are listed misses.
+symmetryCase move_5nm_passes symmetry_move_a_5nm.ext 0 {^centroid_symmetry PASS$}
+symmetryCase move_a_10nm_ga_first_fails symmetry_move_a_10nm_ga_first.ext 1 \
+    {^centroid_symmetry FAIL: centroids of g[ab] and g[ab] differ }
+symmetryCase move_a_10nm_gb_first_fails symmetry_move_a_10nm_gb_first.ext 1 \
+    {^centroid_symmetry FAIL: centroids of g[ab] and g[ab] differ }
+symmetryCase move_b_10nm_ga_first_fails symmetry_move_b_10nm_ga_first.ext 1 \
+    {^centroid_symmetry FAIL: centroids of g[ab] and g[ab] differ }
+symmetryCase move_b_10nm_gb_first_fails symmetry_move_b_10nm_gb_first.ext 1 \
+    {^centroid_symmetry FAIL: centroids of g[ab] and g[ab] differ }
+
+# Check centroid offsets at and past one grid step
+symmetryCase offset_5nm_passes symmetry_move_a_20nm.ext 0 {^centroid_symmetry PASS$} \
+    {^largest centroid difference 0\.00500 um between ga and gb$}
+symmetryCase offset_6nm_fails symmetry_move_a_25nm.ext 1 \
+    {^centroid_symmetry FAIL: centroids of ga and gb differ by 0\.00625 um in x and 0\.00000 um in y \(limit 0\.005 um\)$}
+
+# Check centroid offsets of two grid steps, either device moved, in both orders
+foreach moved {a b} {
+    foreach first {ga gb} {
+        symmetryCase offset_10nm_${moved}_${first}_first_fails symmetry_move_${moved}_40nm_${first}_first.ext 1 \
+            {^centroid_symmetry FAIL: centroids of g[ab] and g[ab] differ by 0\.01000 um in x }
+    }
+}
+
+# Check that dummies are left out
+symmetryCase dummies_left_out symmetry_dummies.ext 0 {^centroid_symmetry PASS$} \
+    {^left out 4 dummy transistors$}
+
+# Refuse inputs that cannot be checked
+symmetryCase unmatched_devices_fail symmetry_unmatched.ext 1 \
+    {^centroid_symmetry FAIL: fewer than two matched devices in }
+symmetryCase missing_file_fails symmetry_missing.ext 1 {^centroid_symmetry FAIL: cannot read }
+symmetryCase garbled_device_line_fails symmetry_garbled.ext 1 \
+    {^centroid_symmetry FAIL: .* cannot parse device line \(terminals are not name, length and attributes triples\)}
+symmetryCase missing_scale_fails symmetry_no_scale.ext 1 {^centroid_symmetry FAIL: .* has no scale line$}

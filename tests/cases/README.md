@@ -1,0 +1,41 @@
+# Check test cases
+
+The closure_ and symmetry_ files are inputs for tests/checks_closure.tcl, tests/checks_symmetry.tcl and tests/checks_flatten.tcl. Magic 8.3 with the kit's technology wrote them from two scripts in this folder, which rewrite every case when run from any folder:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tests/cases/closure_generate.tcl
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tests/cases/symmetry_generate.tcl
+```
+
+A .ext file names its source in a comment on its first line. The .mag format has no comment line, so the table below names the source of every case. Each ring is 20 µm square with a 0.6 µm band of tap and a 0.3 µm contact strip along each side.
+
+| Case | Source | Contents | Check says |
+|---|---|---|---|
+| closure_ring_closed.mag | closure_generate.tcl | one closed hvptap ring | PASS |
+| closure_ring_open.mag | closure_generate.tcl | the same ring with a 1 µm piece of its right side erased | FAIL, open |
+| closure_corner_touch.mag | closure_generate.tcl | a ring whose top and right sides meet only at a corner point | FAIL, open |
+| closure_gap_over.mag | closure_generate.tcl | bottom contact strip split by a 12.1 µm gap, so its middle lies 6.05 µm from a contact (6.052 µm at the band edge); drawn 5 nm off the grid origin and saved with magscale 1 2 | FAIL, no contact within 6 µm |
+| closure_gap_under.mag | closure_generate.tcl | the same with an 11.9 µm gap, 5.952 µm at the band edge | PASS |
+| closure_two_open_first.mag | closure_generate.tcl | two hvptap rings, the upper one open; its rectangles come first in the file | FAIL, open |
+| closure_two_open_last.mag | closure_generate.tcl | two hvptap rings, the lower one open; its rectangles come last in the file | FAIL, open |
+| closure_double_ring.mag | closure_generate.tcl | a ptap ring inside an ntap ring | PASS |
+| closure_no_tap.mag | closure_generate.tcl | a transistor and Metal1, no tap | FAIL, no tap |
+| closure_not_flat.mag | closure_generate.tcl | a ring and a use of closure_ring_closed | FAIL, not flat (the flatten test flattens it) |
+| closure_garbled.mag | closure_generate.tcl | closure_ring_closed.mag with its first hvptapdiff rectangle cut to three numbers | FAIL, cannot parse |
+| closure_truncated.mag | closure_generate.tcl | closure_ring_closed.mag without its last three lines | FAIL, truncated |
+| symmetry_pair.ext | symmetry_generate.tcl | two sg13_hv_nmos devices ga and gb of four units each (w 2 µm, l 0.5 µm), ABBA over BAAB | PASS |
+| symmetry_move_a_5nm.ext | symmetry_generate.tcl | one unit of ga moved 5 nm | PASS |
+| symmetry_move_a_10nm_ga_first.ext | symmetry_generate.tcl | one unit of ga moved 10 nm, device lines of ga first | PASS (centroid moves 2.5 nm) |
+| symmetry_move_a_10nm_gb_first.ext | symmetry_generate.tcl | the same, device lines of gb first | PASS (centroid moves 2.5 nm) |
+| symmetry_move_b_10nm_ga_first.ext | symmetry_generate.tcl | one unit of gb moved 10 nm, device lines of ga first | PASS (centroid moves 2.5 nm) |
+| symmetry_move_b_10nm_gb_first.ext | symmetry_generate.tcl | the same, device lines of gb first | PASS (centroid moves 2.5 nm) |
+| symmetry_move_a_20nm.ext | symmetry_generate.tcl | one unit of ga moved 20 nm, centroids 5 nm apart | PASS |
+| symmetry_move_a_25nm.ext | symmetry_generate.tcl | one unit of ga moved 25 nm, centroids 6.25 nm apart | FAIL |
+| symmetry_dummies.ext | symmetry_generate.tcl | the pair with four dummies (gate, source and drain on vss) on its left only | PASS, 4 dummies left out |
+| symmetry_unmatched.ext | symmetry_generate.tcl | ga of four units and gb of two | FAIL, fewer than two matched devices |
+| symmetry_garbled.ext | symmetry_generate.tcl | symmetry_pair.ext with the last field of its first device line cut off | FAIL, cannot parse device line |
+| symmetry_no_scale.ext | symmetry_generate.tcl | symmetry_pair.ext without its scale line | FAIL, no scale line |
+
+closure_missing.mag and symmetry_missing.ext do not exist; the tests use them as missing files.
+
+The tests of the four 10 nm cases expect FAIL and fail today: a centroid is the mean of four units, so one unit moved 10 nm moves it by 2.5 nm, under the 5 nm limit.
