@@ -160,9 +160,9 @@ Second review
 -------------
 
 The six cases of the second review were found by reading the plan. Because no
-amplifier exists yet, their figures were worked by hand and with short ngspice
-runs of single kit devices (dantenna, dpantenna and sg13_hv_pmos with the
-cornerDIO and cornerMOShv libraries at tt). Those decks are not kept in the
+amplifier exists yet, their figures come from hand calculations on the plan's
+numbers and from short ngspice runs of single kit devices (dantenna, dpantenna
+and sg13_hv_pmos with the cornerDIO and cornerMOShv libraries at tt). Those decks are not kept in the
 project, and the sizing code must reproduce the figures once it is written.
 All six cases hold for the plan. Case 1 holds with corrected figures, because
 the dpantenna leakage does not cancel the dantenna leakage. The rules below are

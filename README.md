@@ -34,6 +34,20 @@ The guard_ring tiler stops with an error that names the box where the box is emp
 
 Each test instance has its own SPICE schematic beside its Tcl file.
 
+### Results
+
+The figures below come from `signoff run signoff/primitives.toml`, on the netlist that Magic extracts with wiring resistance and capacitance. The offset is the gate-voltage difference of the pair at 20 µA in each drain, with both drains held at 1.65 V (benches/pair.sp).
+
+| Figure | Result | Limit |
+|---|---|---|
+| pair_cc_nmos DRC, LVS, extraction | pass, 480.76 µm², 69.1 fF of wiring | zero DRC errors, LVS match |
+| pair_offset, nine corners | 0.037 µV to 0.038 µV | at most 500 µV |
+| pair_offset_mc, 30 samples at tt (stretch) | 5384 µV three-sigma, not met | at most 5000 µV |
+
+The same bench was run once outside CI at the two crossings (ss at -40 °C with bcs passives, and ff at 125 °C at 3.0 V with wcs passives), from a configuration that is not kept, and gave at most 0.038 µV. The crossing runs of the blocks are still open in signoff/pending.
+
+The systematic offset is this small because every column of the pair holds one unit of each device, so both devices see the same source-bar drop. The stretch mismatch row is set by the device area (W = 20 µm, L = 1 µm per device) that the test instance fixes, not by the layout.
+
 ## Building and checking
 
 You need the tools below on the PATH and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
