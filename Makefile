@@ -13,7 +13,7 @@ CONFIGS := primitives preamp ldo
 
 LEAF := $(wildcard cells/*.tcl cells/leaf/*.tcl cells/tilers/*.tcl)
 
-.PHONY: all layout check test check-layout check-rings check-symmetry signoff pending mc crossings clean
+.PHONY: all layout check test check-layout check-rings check-symmetry signoff pending clean
 
 all: layout
 

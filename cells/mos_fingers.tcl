@@ -29,8 +29,8 @@ proc primitives::mos_fingers {params layers} {
         error "mos unit: w = $w um does not split into $nf fingers of at least 0.3 um on grid"
     }
 
-    # Column width: one contact with Cnt.f to the gate on each side
-    set column [expr {$rule(Cnt.a) + 2 * 0.12}]
+    # Column width: one contact with Cnt.f plus 10 nm to the gate on each side
+    set column [expr {$rule(Cnt.a) + 2 * ($rule(Cnt.f) + 0.01)}]
     set metal [expr {$rule(Cnt.a) + 2 * $rule(M1.c1)}]
     set gates [expr {$nf + 2}]
     set width [expr {($nf + 3) * $column + $gates * $l}]

@@ -8,8 +8,9 @@ proc primitives::pair_defaults {} {
 # one row of units, left to right, lettered by device; the second row is
 # mirrored so that both rows share one source bar. {ABBA BAAB} gives a
 # common-centroid pair, {ABAB} an interdigitated one. Every device gets a gate
-# and a drain track on each side of its rows, so that both devices see the same
-# wiring. Ports: da db ga gb s and the body.
+# and a drain track beside each row (above the first, below the mirrored
+# second), and every riser crosses all four tracks, so that both devices see
+# the same wiring. Ports: da db ga gb s and the body.
 proc primitives::pair {name params} {
     variable rule
     set params [dict merge [pair_defaults] $params]
@@ -67,10 +68,16 @@ proc primitives::pair {name params} {
     }
     set riser_top [expr {[lindex $tracks end] + $track_width / 2.0}]
 
-    # Track ends, with room for the Metal3 straps of two rows
+    # Metal3 strap columns of two rows, a left and a right one for each track
+    set straps {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend straps [list [expr {-0.60 - $k * $track_pitch}] [expr {$row_width + 0.60 + $k * $track_pitch}]]
+    }
+
+    # Track ends, with room for the straps of two rows
     if {[llength $rows] == 2} {
-        set track_left [expr {-0.60 - 3 * $track_pitch - 0.25}]
-        set track_right [expr {$row_width + 0.60 + 3 * $track_pitch + 0.25}]
+        set track_left [expr {[lindex $straps end 0] - 0.25}]
+        set track_right [expr {[lindex $straps end 1] + 0.25}]
     } else {
         set track_left 0.0
         set track_right $row_width
@@ -109,8 +116,7 @@ proc primitives::pair {name params} {
     if {[llength $rows] == 2} {
         set low [expr {2 * $bar_centre - $riser_top}]
         for {set k 0} {$k < 4} {incr k} {
-            set net [lindex $nets $k]
-            foreach x [list [expr {-0.60 - $k * $track_pitch}] [expr {$row_width + 0.60 + $k * $track_pitch}]] {
+            foreach x [lindex $straps $k] {
                 rect m3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $riser_top
                 via via2 $x [lindex $tracks $k]
                 via via2 $x [expr {2 * $bar_centre - [lindex $tracks $k]}]
@@ -128,7 +134,7 @@ proc primitives::pair {name params} {
         set k [lsearch -exact $nets $net]
         set y [lindex $tracks $k]
         if {[llength $rows] == 2} {
-            set x [expr {-0.60 - $k * $track_pitch}]
+            set x [lindex $straps $k 0]
             pin $net m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         } else {
             pin $net m2 $track_left [expr {$y - 0.15}] [expr {$track_left + 0.30}] [expr {$y + 0.15}]
