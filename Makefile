@@ -6,7 +6,7 @@ KIT_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(KIT_RC)
 BUILD := build
 
-PRIMITIVES := pair_cc_nmos
+PRIMITIVES := pair_cc_nmos pair_id_pmos mirror_1to4_nmos protection_diodes
 RINGED := $(PRIMITIVES)
 CENTROID := pair_cc_nmos
 CONFIGS := primitives preamp ldo

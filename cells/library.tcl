@@ -3,7 +3,7 @@
 namespace eval primitives {
     variable root [file dirname [file normalize [info script]]]
 
-    # Kit rule values in um, by the names of the kit's Magic rule deck
+    # Kit rule values in um, by the names of the kit's rule decks
     variable rule
     array set rule {
         grid    0.005
@@ -32,12 +32,23 @@ namespace eval primitives {
         M2.b    0.21
         M2.e    0.24
         NW.a    0.62
+        NW.c    0.31
         NW.c1   0.62
         NW.d1   0.62
         NW.e1   0.62
         NW.f1   0.62
         pSD.i1  0.43
         pSD.j1  0.43
+        TGO.a   0.27
+        TGO.b   0.27
+    }
+
+    # Smallest antenna diodes, by the names of the kit's device parameters
+    array set rule {
+        dantenna_minW   0.48
+        dantenna_minL   0.48
+        dpantenna_minW  0.48
+        dpantenna_minL  0.48
     }
 
     # Via areas as Magic draws them: one 0.19 um cut with its 5 nm border
@@ -126,6 +137,7 @@ proc primitives::cell_name {base args} {
 
 # Load the shared drawing code, the leaf cells and the tilers
 source [file join $primitives::root mos_fingers.tcl]
+source [file join $primitives::root unit_rows.tcl]
 foreach file [concat [lsort [glob -directory [file join $primitives::root leaf] *.tcl]] \
                      [lsort [glob -directory [file join $primitives::root tilers] *.tcl]]] {
     source $file

@@ -75,6 +75,72 @@ proc testing::expectCheck {name script file status lastPattern {outputPattern ""
     record $name $problem
 }
 
+# Run an ngspice deck at the typical corner in its own folder
+# The deck's title line is kept and the kit's models, the typical corner and the
+# cell netlists follow it, as the sign-off run sets them. Returns the exit status,
+# the output and a dictionary of every "name = number" line printed.
+proc testing::simulate {name deck netlists} {
+    variable root
+    set pdkRoot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set models [file join $pdkRoot ihp-sg13g2 libs.tech ngspice models]
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] simulate_[pid] $name]
+    file delete -force $folder
+    file mkdir $folder
+    if {[auto_execok ngspice] eq ""} {
+        return [list -1 "ngspice is not on the PATH" {}]
+    }
+
+    # Copy the kit's start-up file with one thread
+    set channel [open [file join $pdkRoot ihp-sg13g2 libs.tech ngspice .spiceinit] r]
+    set init [read $channel]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "$init\nset num_threads=1"
+    close $channel
+
+    # Put the typical corner under the title line
+    set lines [split [string trimright $deck \n] \n]
+    set header [list [lindex $lines 0] \
+        ".lib $models/cornerMOShv.lib mos_tt" \
+        ".lib $models/cornerRES.lib res_typ" \
+        ".lib $models/cornerCAP.lib cap_typ" \
+        ".lib $models/cornerDIO.lib dio_tt" \
+        ".temp 27" ".param vdd=3.3"]
+    foreach netlist $netlists {
+        lappend header ".include [file normalize $netlist]"
+    }
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join [concat $header [lrange $lines 1 end]] \n]
+    close $channel
+
+    # Run ngspice in batch mode
+    set ::env(PDK) ihp-sg13g2
+    set ::env(PDK_ROOT) $pdkRoot
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    lassign [run [list ngspice -b run.sp]] status output
+    cd $here
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value] && [string is double -strict $value]} {
+            dict set figures $key $value
+        }
+    }
+    if {$status == 0 && [regexp -line {^\s*(Error|error)\M} $output]} {
+        set status 1
+    }
+    list $status $output $figures
+}
+
+# Read a file into a string
+proc testing::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc testing::case {name} {
     variable root
     file join $root tests cases $name
@@ -91,6 +157,9 @@ foreach file [lsort -unique $files] {
         testing::record [file tail $file] "error while running: $message"
     }
 }
+
+# Remove the simulation folders
+file delete -force [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] simulate_[pid]]
 
 puts "listed misses: $testing::missed"
 puts "$testing::passed passed, $testing::failed failed"

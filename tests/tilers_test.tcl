@@ -30,3 +30,30 @@ foreach {name pattern} {
 
 # Remove the work folder
 file delete -force $outputFolder
+
+# Check the mirror floorplan without Magic
+set library [interp create]
+$library eval [list source [file join $testing::root cells library.tcl]]
+foreach {ratio expected} {4 DOOROOD 3 DOROOD 1 DROD} {
+    set row [$library eval [list primitives::mirror_row $ratio]]
+    testing::record mirror:row_for_ratio_$ratio \
+        [expr {$row eq $expected ? "" : "row $row, expected $expected"}]
+}
+foreach ratio {0 2.5 four} {
+    set refused [catch {$library eval [list primitives::mirror_row $ratio]} message]
+    testing::record mirror:ratio_${ratio}_refused \
+        [expr {$refused && [string match "*ratio must be a whole number*" $message] ? "" : "ratio $ratio gave '$message'"}]
+}
+
+# Check that diode sizes and kinds that the kit has no device for are refused
+foreach {name params pattern} {
+    narrow   {kind dantenna w 0.475 l 0.48}   {w = 0.475 um must be on the 5 nm grid and at least the kit minimum of 0.48 um}
+    short    {kind dpantenna w 0.48 l 0.475}  {l = 0.475 um must be on the 5 nm grid and at least the kit minimum of 0.48 um}
+    off_grid {kind dantenna w 0.502 l 0.48}   {w = 0.502 um must be on the 5 nm grid}
+    nokit    {kind nokit w 0.48 l 0.48}       {unknown kind nokit}
+} {
+    set refused [catch {$library eval [list primitives::protection_diode_draw $params]} message]
+    testing::record protection_diode:${name}_refused \
+        [expr {$refused && [string first $pattern $message] >= 0 ? "" : "$name gave '$message'"}]
+}
+interp delete $library

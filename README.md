@@ -14,6 +14,7 @@ The leaf cells are drawn with box, paint and label commands on the kit's Magic t
 | hv_pmos_unit | w, l, nf | the same for sg13_hv_pmos, in its own n-well |
 | ring_edge | flavour, length, width | a straight guard-ring piece with a contact strip and Metal1 along it |
 | ring_corner | flavour, width | a square corner piece |
+| protection_diode | kind, w, l | a dantenna (n+ diffusion on the substrate) or a dpantenna (p+ diffusion in its own n-well), w by l, with one contact region and its Metal1 |
 
 The ring flavour is `ptap` (p+ tap in the substrate) or `ntap` (n+ tap in an n-well). The number of fingers nf must be even, because the sources, the outer diffusion and the dummy gates of a unit all share one net, which makes the dummies shorted devices that LVS drops. A unit needs l of at least 0.5 µm, so that its gate pads clear the drain column.
 
@@ -23,30 +24,47 @@ The tilers in cells/tilers place leaf cells and wire them.
 |---|---|
 | guard_ring | a closed ring of edge and corner pieces around any box, with the opening rounded up to whole edge pieces |
 | pair | two matched devices from MOS units, common-centroid in two rows (ABBA over BAAB) or interdigitated in one row (ABAB), with a gate and a drain track for each device on both sides of the rows |
+| mirror | a 1:N mirror from MOS units in one row, the diode-connected reference unit in the middle and the N output units split to both sides, with a dummy unit at each end |
 
-The guard_ring tiler stops with an error that names the box where the box is empty or off the 5 nm grid, so it never draws an open ring.
+The pair and the mirror share one row floorplan (cells/unit_rows.tcl). A row is written as a string of unit letters, and the letter D is a dummy unit whose gates and drains are tied to the source bar, so that LVS drops it as a shorted device. Every unit's risers cross all Metal2 tracks of its row, so each unit sees the same wiring. The mirror's reference unit is diode-connected on the track `in`, which also carries every gate, and the output drains share the track `out`.
+
+A protection diode needs w and l on the 5 nm grid and of at least 0.48 µm, the smallest size of the kit's dantenna and dpantenna devices. Each diode of the test instance stays TGO.a + TGO.b (0.54 µm) inside its ring, so that the thick-oxide marker that Magic grows around the ring stays off the diode. The instance is extracted with capacitance only (parasitics = "c" in signoff/primitives.toml), because Magic's resistance extraction fails on the kit's antenna diodes.
+
+The guard_ring tiler stops with an error that names the box where the box is empty or off the 5 nm grid, so it never draws an open ring. The mirror tiler stops where the ratio is not a whole number of at least 1.
 
 ### Test instances
 
 | Instance | Contents | Ports |
 |---|---|---|
 | pair_cc_nmos | two sg13_hv_nmos devices of 4 units each (W = 5 µm, L = 1 µm per unit), common-centroid in two rows, in a p+ guard ring | da, db, ga, gb, s, vss |
+| pair_id_pmos | two sg13_hv_pmos devices of 4 units each (W = 5 µm, L = 1 µm per unit), interdigitated in one row (D ABABABAB D), in an n-well with an n+ guard ring | da, db, ga, gb, s, vdd |
+| mirror_1to4_nmos | a 1:4 sg13_hv_nmos mirror of units of W = 5 µm, L = 2 µm (D OOROO D), in a p+ guard ring | in, out, s, vss |
+| protection_diodes | a dantenna from ant to vss in a p+ guard ring and a dpantenna from ant to vdd in an n+ guard ring, both 0.48 µm by 0.48 µm | ant, vdd, vss |
 
 Each test instance has its own SPICE schematic beside its Tcl file.
 
 ### Results
 
-The figures below come from `signoff run signoff/primitives.toml`, on the netlist that Magic extracts with wiring resistance and capacitance. The offset is the gate-voltage difference of the pair at 20 µA in each drain, with both drains held at 1.65 V (benches/pair.sp).
+The figures below come from `signoff run signoff/primitives.toml`, on the netlist that Magic extracts with wiring resistance and capacitance. The offset is the gate-voltage difference of the pair at 20 µA in each drain, with both drains held at 1.65 V (benches/pair.sp). The mirror's ratio error is the magnitude of I_out/(4·I_ref) − 1 at I_ref = 10 µA, with the output drain held at the reference drain voltage (benches/mirror.sp).
 
 | Figure | Result | Limit |
 |---|---|---|
 | pair_cc_nmos DRC, LVS, extraction | pass, 480.76 µm², 69.1 fF of wiring | zero DRC errors, LVS match |
+| pair_id_pmos DRC, LVS, extraction | pass, 602.80 µm², 68.1 fF of wiring | zero DRC errors, LVS match |
+| mirror_1to4_nmos DRC, LVS, extraction | pass, 523.64 µm², 49.0 fF of wiring | zero DRC errors, LVS match |
+| protection_diodes DRC, LVS, extraction | pass, 31.23 µm², 0.89 fF of wiring (capacitance only) | zero DRC errors, LVS match |
 | pair_offset, nine corners | 0.037 µV to 0.038 µV | at most 500 µV |
 | pair_offset_mc, 30 samples at tt (stretch) | 5384 µV three-sigma, not met | at most 5000 µV |
+| mirror_ratio, nine corners | 0.042 % to 0.060 % | at most 1 % |
+| mirror_ratio_mc, 30 samples at tt (stretch) | 3.73 % three-sigma | at most 5 % |
 
-The same bench was run once outside CI at the two crossings (ss at -40 °C with bcs passives, and ff at 125 °C at 3.0 V with wcs passives), from a configuration that is not kept, and gave at most 0.038 µV. The crossing runs of the blocks are still open in signoff/pending.
+Both benches were run once outside CI at the two crossings (ss at -40 °C with bcs passives, and ff at 125 °C at 3.0 V with wcs passives), from a configuration that is not kept. The pair gave at most 0.038 µV and the mirror 0.057 % and 0.044 %. The crossing runs of the blocks are still open in signoff/pending.
 
-The systematic offset is this small because every column of the pair holds one unit of each device, so both devices see the same source-bar drop. The stretch mismatch row is set by the device area (W = 20 µm, L = 1 µm per device) that the test instance fixes, not by the layout.
+The systematic offset of the pair is this small because every column of the pair holds one unit of each device, so both devices see the same source-bar drop. The stretch mismatch row is set by the device area (W = 20 µm, L = 1 µm per device) that the test instance fixes, not by the layout.
+
+The mirror's ratio error on its schematic is below 1e-9 %, so the extracted figure comes from the wiring. The source pin sits at the left end of the shared source bar, and the output units lie on average nearer to it than the reference unit in the middle, so the outputs carry slightly more current. A hand estimate of that drop alone (9.6 µm of 0.26 µm Metal1 between units, at the kit's 0.110 Ω to 0.135 Ω per square, gives the reference source 51 µV to 62 µV above the outputs' mean, times gm/I_D = 6.5 V⁻¹ from a kit .op of one unit) is 0.033 % to 0.041 %, against 0.052 % extracted at tt. No bench measures pair_id_pmos, which is signed off for DRC, LVS and extraction only.
+
+The mirror bench is compared at the typical corner, on the mirror's schematic, with a second simulation of one plain device of W = 5 µm against one of W = 20 µm (tests/mirror_bench_test.tcl). The current ratios must agree within 0.5 % and the ratio errors within 0.1 percentage points. The test also plants two bench bugs in a copy of the deck, a reference and output exchanged and a ratio divided by 2, and both must fail the comparison.
 
 ## Building and checking
 

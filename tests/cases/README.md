@@ -39,3 +39,11 @@ A .ext file names its source in a comment on its first line. The .mag format has
 closure_missing.mag and symmetry_missing.ext do not exist; the tests use them as missing files.
 
 The tests of the four 10 nm cases expect FAIL and fail today: a centroid is the mean of four units, so one unit moved 10 nm moves it by 2.5 nm, under the 5 nm limit.
+
+The mirror cases are inputs for tests/mirror_bench_test.tcl and were written for the project.
+
+| Case | Contents | Test expects |
+|---|---|---|
+| mirror_second.sp | a second simulation of the 1:4 mirror from one plain sg13_hv_nmos device of W = 5 µm against one of W = 20 µm, at I_ref = 10 µA with both drains at one voltage | its ratio agrees with benches/mirror.sp within 0.5 % |
+| mirror_swapped.patch | a deliberate test bug for a copy of benches/mirror.sp that exchanges the reference and output currents | the comparison fails |
+| mirror_halved.patch | a deliberate test bug for a copy of benches/mirror.sp that divides the current ratio by 2 instead of 4 | the comparison fails |
