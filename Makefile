@@ -6,9 +6,10 @@ KIT_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(KIT_RC)
 BUILD := build
 
-PRIMITIVES := pair_cc_nmos pair_id_pmos mirror_1to4_nmos protection_diodes
+PRIMITIVES := pair_cc_nmos pair_id_pmos mirror_1to4_nmos protection_diodes res_array_8
 RINGED := $(PRIMITIVES)
 CENTROID := pair_cc_nmos
+RESISTIVE := res_array_8
 CONFIGS := primitives preamp ldo
 
 LEAF := $(wildcard cells/*.tcl cells/leaf/*.tcl cells/tilers/*.tcl)
@@ -20,10 +21,11 @@ all: layout
 # Draw every primitive test instance
 layout: $(BUILD)/layout.stamp
 
-$(BUILD)/layout.stamp: $(LEAF)
+$(BUILD)/layout.stamp: $(LEAF) cells/extblock.py
 	@mkdir -p $(BUILD)
 	BUILD=$(BUILD) $(MAGIC) cells/build.tcl > $(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
 	@grep "^build:" $(BUILD)/layout.log
+	klayout -b -r cells/extblock.py -rd gds="$(RESISTIVE:%=$(BUILD)/gds/%.gds)"
 	@touch $@
 
 # Flatten and extract a layout for the own checks

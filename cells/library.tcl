@@ -43,6 +43,15 @@ namespace eval primitives {
         TGO.b   0.27
     }
 
+    # Unsalicided p+ poly resistors
+    array set rule {
+        Rppd.a  0.50
+        Rppd.c  0.20
+        Rppd.e  0.50
+        Sal.b   0.42
+        Sal.c   0.20
+    }
+
     # Smallest antenna diodes, by the names of the kit's device parameters
     array set rule {
         dantenna_minW   0.48

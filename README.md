@@ -15,6 +15,7 @@ The leaf cells are drawn with box, paint and label commands on the kit's Magic t
 | ring_edge | flavour, length, width | a straight guard-ring piece with a contact strip and Metal1 along it |
 | ring_corner | flavour, width | a square corner piece |
 | protection_diode | kind, w, l | a dantenna (n+ diffusion on the substrate) or a dpantenna (p+ diffusion in its own n-well), w by l, with one contact region and its Metal1 |
+| rppd_unit | w, l | one straight rppd resistor (unsalicided p+ poly) of width w and length l, with a row of poly contacts and its Metal1 at each end |
 
 The ring flavour is `ptap` (p+ tap in the substrate) or `ntap` (n+ tap in an n-well). The number of fingers nf must be even, because the sources, the outer diffusion and the dummy gates of a unit all share one net, which makes the dummies shorted devices that LVS drops. A unit needs l of at least 0.5 µm, so that its gate pads clear the drain column.
 
@@ -25,10 +26,15 @@ The tilers in cells/tilers place leaf cells and wire them.
 | guard_ring | a closed ring of edge and corner pieces around any box, with the opening rounded up to whole edge pieces |
 | pair | two matched devices from MOS units, common-centroid in two rows (ABBA over BAAB) or interdigitated in one row (ABAB), with a gate and a drain track for each device on both sides of the rows |
 | mirror | a 1:N mirror from MOS units in one row, the diode-connected reference unit in the middle and the N output units split to both sides, with a dummy unit at each end |
+| res_array | two or more resistors from rppd units interleaved in one row, with a dummy unit at each end, joined in series by Metal2 links, in a p+ guard ring |
 
 The pair and the mirror share one row floorplan (cells/unit_rows.tcl). A row is written as a string of unit letters, and the letter D is a dummy unit whose gates and drains are tied to the source bar, so that LVS drops it as a shorted device. Every unit's risers cross all Metal2 tracks of its row, so each unit sees the same wiring. The mirror's reference unit is diode-connected on the track `in`, which also carries every gate, and the output drains share the track `out`.
 
 A protection diode needs w and l on the 5 nm grid and of at least 0.48 µm, the smallest size of the kit's dantenna and dpantenna devices. Each diode of the test instance stays TGO.a + TGO.b (0.54 µm) inside its ring, so that the thick-oxide marker that Magic grows around the ring stays off the diode. The instance is extracted with capacitance only (parasitics = "c" in signoff/primitives.toml), because Magic's resistance extraction fails on the kit's antenna diodes.
+
+An rppd unit needs w and l on the 5 nm grid and of at least 0.50 µm (Rppd.a, Rppd.e). Its contacts lie exactly 0.20 µm from the body, because the kit's rule Rppd.c is a minimum and a maximum at once. Magic writes the rppd body without the EXTBlock layer (111/0), which the kit's DRC deck and Magic's own GDS reader both need to see a resistor. The build therefore adds EXTBlock, 0.18 µm around the poly of each resistor, to the GDS with a KLayout step (cells/extblock.py), and signoff/primitives.toml judges the resistor instances from build/gds instead of build/mag.
+
+The res_array tiler takes the row, written as for the pair, and each resistor's units in series order. The links alternate between the top and the bottom heads, so both ends of a resistor come out at the bottom. Each link is a Metal2 track on its own level between two vias, and every head has a Metal1 riser that crosses all tracks of its side. The tiler refuses a series in which the resistors would get unequal link spans or unequal sums of track levels, so that every resistor carries the same contacts and wiring. It also refuses a gap between units under 0.82 µm, the salicide block's 0.20 µm overhang on both units plus Sal.b. Both heads of each dummy unit are tied to the ring, so that LVS drops the dummies as shorted devices.
 
 The guard_ring tiler stops with an error that names the box where the box is empty or off the 5 nm grid, so it never draws an open ring. The mirror tiler stops where the ratio is not a whole number of at least 1.
 
@@ -40,8 +46,11 @@ The guard_ring tiler stops with an error that names the box where the box is emp
 | pair_id_pmos | two sg13_hv_pmos devices of 4 units each (W = 5 µm, L = 1 µm per unit), interdigitated in one row (D ABABABAB D), in an n-well with an n+ guard ring | da, db, ga, gb, s, vdd |
 | mirror_1to4_nmos | a 1:4 sg13_hv_nmos mirror of units of W = 5 µm, L = 2 µm (D OOROO D), in a p+ guard ring | in, out, s, vss |
 | protection_diodes | a dantenna from ant to vss in a p+ guard ring and a dpantenna from ant to vdd in an n+ guard ring, both 0.48 µm by 0.48 µm | ant, vdd, vss |
+| res_array_8 | two rppd resistors A and B of 4 units each (w = 2 µm, l = 10 µm per unit), interleaved in one row (D ABBAABBA D), in a p+ guard ring | a1, a2, b1, b2, vss |
 
 Each test instance has its own SPICE schematic beside its Tcl file.
+
+The units of res_array_8 are 2 µm wide, four times the kit minimum, because both mismatch terms of the kit's rppd model shrink with width: the sheet term goes as 1/√(w·l) and the edge term as 1/(w·√l). From those parameters, a unit of 2 µm by 10 µm gives a ratio σ of about 0.27 %, and a minimum-width unit of the same value (0.5 µm by 2.5 µm) about 1.35 %. The length of 10 µm gives 1.33 kΩ per unit and 5.3 kΩ per resistor. The series orders (A: units 1, 5, 4, 8; B: units 2, 6, 7, 3) give each resistor two top links of four unit pitches, on track levels that sum alike, and one bottom link of one pitch.
 
 ### Results
 
@@ -53,16 +62,22 @@ The figures below come from `signoff run signoff/primitives.toml`, on the netlis
 | pair_id_pmos DRC, LVS, extraction | pass, 602.80 µm², 68.1 fF of wiring | zero DRC errors, LVS match |
 | mirror_1to4_nmos DRC, LVS, extraction | pass, 523.64 µm², 49.0 fF of wiring | zero DRC errors, LVS match |
 | protection_diodes DRC, LVS, extraction | pass, 31.23 µm², 0.89 fF of wiring (capacitance only) | zero DRC errors, LVS match |
+| res_array_8 DRC, LVS, extraction | pass, 644.80 µm², 41.2 fF of wiring | zero DRC errors, LVS match |
 | pair_offset, nine corners | 0.037 µV to 0.038 µV | at most 500 µV |
 | pair_offset_mc, 30 samples at tt (stretch) | 5384 µV three-sigma, not met | at most 5000 µV |
 | mirror_ratio, nine corners | 0.042 % to 0.060 % | at most 1 % |
 | mirror_ratio_mc, 30 samples at tt (stretch) | 3.73 % three-sigma | at most 5 % |
+| res_ratio, nine corners | 0.000040 % to 0.000050 % | at most 1 % |
 
 Both benches were run once outside CI at the two crossings (ss at -40 °C with bcs passives, and ff at 125 °C at 3.0 V with wcs passives), from a configuration that is not kept. The pair gave at most 0.038 µV and the mirror 0.057 % and 0.044 %. The crossing runs of the blocks are still open in signoff/pending.
 
 The systematic offset of the pair is this small because every column of the pair holds one unit of each device, so both devices see the same source-bar drop. The stretch mismatch row is set by the device area (W = 20 µm, L = 1 µm per device) that the test instance fixes, not by the layout.
 
 The mirror's ratio error on its schematic is below 1e-9 %, so the extracted figure comes from the wiring. The source pin sits at the left end of the shared source bar, and the output units lie on average nearer to it than the reference unit in the middle, so the outputs carry slightly more current. A hand estimate of that drop alone (9.6 µm of 0.26 µm Metal1 between units, at the kit's 0.110 Ω to 0.135 Ω per square, gives the reference source 51 µV to 62 µV above the outputs' mean, times gm/I_D = 6.5 V⁻¹ from a kit .op of one unit) is 0.033 % to 0.041 %, against 0.052 % extracted at tt. No bench measures pair_id_pmos, which is signed off for DRC, LVS and extraction only.
+
+The resistors' ratio error res_ratio is the magnitude of R_A/R_B − 1, with 100 µA forced into each resistor at its first port and its last port held at ground (benches/resistors.sp). It is this small because both resistors carry the same wiring: the extracted top links of A (26.90 Ω and 27.70 Ω) and of B (27.17 Ω and 27.43 Ω) differ by level but sum to 54.60 Ω within 2.4 mΩ. Magic's resistance extraction runs on res_array_8 although the cell has no MOS device, so it keeps parasitics = "rc". A 30-sample mismatch run at tt (`signoff sim signoff/primitives.toml resistors --samples 30`) gave ratio errors of 0.012 % to 0.59 % and a σ of 11 Ω for R_A; no row limits it.
+
+The bench gives 5309.0 Ω for each resistor on the schematic at tt, equal to the hand value from the kit's rppd model, 4 × (260 Ω × 10 µm / 2.012 µm + 2 × 35 Ω·µm / 2 µm), and tests/resistors_bench_test.tcl checks this within 2 % (the extracted 5375.4 Ω is 1.25 % higher from the vias and tracks).
 
 The mirror bench is compared at the typical corner, on the mirror's schematic, with a second simulation of one plain device of W = 5 µm against one of W = 20 µm (tests/mirror_bench_test.tcl). The current ratios must agree within 0.5 % and the ratio errors within 0.1 percentage points. The test also plants two bench bugs in a copy of the deck, a reference and output exchanged and a ratio divided by 2, and both must fail the comparison.
 
@@ -74,7 +89,7 @@ You need the tools below on the PATH and the IHP SG13G2 kit under PDK_ROOT (defa
 |---|---|
 | Magic 8.3 | drawing, flattening and extraction for the own checks |
 | ngspice 45 | testbenches, with the kit's .spiceinit and corner libraries |
-| KLayout and netgen | DRC and LVS, run by `signoff` |
+| KLayout and netgen | DRC and LVS, run by `signoff`; KLayout also adds EXTBlock to the resistor GDS in the build |
 | tclsh 8.6 with tcllib | the own checks and their tests |
 | signoff | the project's sign-off |
 

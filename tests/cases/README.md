@@ -47,3 +47,10 @@ The mirror cases are inputs for tests/mirror_bench_test.tcl and were written for
 | mirror_second.sp | a second simulation of the 1:4 mirror from one plain sg13_hv_nmos device of W = 5 µm against one of W = 20 µm, at I_ref = 10 µA with both drains at one voltage | its ratio agrees with benches/mirror.sp within 0.5 % |
 | mirror_swapped.patch | a deliberate test bug for a copy of benches/mirror.sp that exchanges the reference and output currents | the comparison fails |
 | mirror_halved.patch | a deliberate test bug for a copy of benches/mirror.sp that divides the current ratio by 2 instead of 4 | the comparison fails |
+
+The resistor cases are inputs for tests/resistors_bench_test.tcl and were written for the project.
+
+| Case | Contents | Test expects |
+|---|---|---|
+| resistors_doubled.patch | a deliberate test bug for a copy of benches/resistors.sp that drives B with twice the current of A | the comparison fails |
+| resistors_wrong_end.patch | a deliberate test bug for a copy of benches/resistors.sp that reads A between its first end and the first end of B | the comparison fails |
