@@ -6,9 +6,9 @@ KIT_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(KIT_RC)
 BUILD := build
 
-PRIMITIVES := pair_cc_nmos pair_id_pmos mirror_1to4_nmos protection_diodes res_array_8
+PRIMITIVES := pair_cc_nmos pair_id_pmos mirror_1to4_nmos protection_diodes res_array_8 cap_array_4x4
 RINGED := $(PRIMITIVES)
-CENTROID := pair_cc_nmos
+CENTROID := pair_cc_nmos cap_array_4x4
 RESISTIVE := res_array_8
 CONFIGS := primitives preamp ldo
 

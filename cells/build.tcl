@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] library.tcl]
 # Draw every test instance
 drc off
 set tops {}
-foreach instance {pair_cc_nmos pair_id_pmos mirror_1to4_nmos protection_diodes res_array_8} {
+foreach instance {pair_cc_nmos pair_id_pmos mirror_1to4_nmos protection_diodes res_array_8 cap_array_4x4} {
     puts "build: drawing $instance"
     if {[catch {primitives::$instance} result]} {
         puts stderr "build: $instance failed: $result"

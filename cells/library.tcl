@@ -60,6 +60,23 @@ namespace eval primitives {
         dpantenna_minL  0.48
     }
 
+    # MIM capacitor and top metal rules; MIM.f and MIM.g in um^2
+    array set rule {
+        MIM.a   1.14
+        MIM.b   0.60
+        MIM.c   0.60
+        MIM.d   0.36
+        MIM.e   0.60
+        MIM.f   1.30
+        MIM.g   5625
+        M5.b    0.21
+        TV1.a   0.42
+        TV1.c   0.10
+        TV1.d   0.42
+        TM1.a   1.64
+        TM1.b   1.64
+    }
+
     # Via areas as Magic draws them: one 0.19 um cut with its 5 nm border
     variable via_size 0.20
 }

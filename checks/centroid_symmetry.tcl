@@ -19,6 +19,10 @@ namespace eval centroid {
     # MOS transistors of the kit
     variable transistorClasses {mosfet asymmetric msubckt}
     variable transistorModels {^sg13_(lv|hv)_(n|p)mos$}
+
+    # MIM capacitors of the kit
+    variable capacitorClasses {csubckt devcap devcaprev}
+    variable capacitorModels {^cap_cmim$}
 }
 
 proc centroid::fail {reason} {
@@ -61,13 +65,15 @@ proc centroid::tokens {line} {
     return $result
 }
 
-# Read transistors from a flat .ext file
+# Read transistors and capacitors from a flat .ext file
 
 proc centroid::parse {path} {
     variable minimumTokens
     variable deviceClasses
     variable transistorClasses
     variable transistorModels
+    variable capacitorClasses
+    variable capacitorModels
 
     # Read the file
     if {![file isfile $path] || ![file readable $path]} {
@@ -84,6 +90,7 @@ proc centroid::parse {path} {
     # Read the lines
     set lengthUm ""
     set transistors {}
+    set capacitors {}
     set aliases {}
     set number 0
     set pending ""
@@ -145,6 +152,12 @@ proc centroid::parse {path} {
                     }
                     lappend transistors $transistor
                 }
+                if {$class in $capacitorClasses && [regexp $capacitorModels [lindex $words 2]]} {
+                    if {[catch {capacitor $words} capacitor]} {
+                        fail "$where: cannot parse device line ($capacitor): '$line'"
+                    }
+                    lappend capacitors $capacitor
+                }
             }
         }
     }
@@ -156,7 +169,7 @@ proc centroid::parse {path} {
     if {$lengthUm eq ""} {
         fail "$path has no scale line"
     }
-    list $lengthUm $transistors $aliases
+    list $lengthUm $transistors $capacitors $aliases
 }
 
 # Returns a dict with model, x, y, w, l, gate and diffusion nets.
@@ -204,6 +217,39 @@ proc centroid::transistor {words} {
         gate [lindex $rest 0] diffusions $diffusions
 }
 
+# Returns a dict with model, x, y, w, l, top and bottom nets.
+# Magic writes a cap_cmim's box as one square at the lower left corner of its
+# plate, so the position is that corner plus half the plate. The parameters
+# w= and l= and the substrate come before the terminals, the top plate first.
+proc centroid::capacitor {words} {
+    lassign $words - class model x1 y1
+    set rest [lrange $words 7 end]
+    set parameters {}
+    while {[llength $rest] && [regexp {^([^=]+)=(.*)$} [lindex $rest 0] -> key value]} {
+        dict set parameters $key $value
+        set rest [lrange $rest 1 end]
+    }
+    set rest [lrange $rest 1 end]
+    foreach key {w l} {
+        if {![dict exists $parameters $key] || ![string is double -strict [dict get $parameters $key]]} {
+            error "no number for $key"
+        }
+    }
+    if {[llength $rest] != 6} {
+        error "terminals are not two name, length and attributes triples"
+    }
+    foreach {name length attributes} $rest {
+        if {$name eq "" || ![string is integer -strict $length]} {
+            error "bad terminal '$name $length $attributes'"
+        }
+    }
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    dict create model $model \
+        x [expr {$x1 + $w / 2.0}] y [expr {$y1 + $l / 2.0}] \
+        w $w l $l top [lindex $rest 0] bottom [lindex $rest 3]
+}
+
 # Resolve net aliases
 
 proc centroid::canonical {aliasMapName name} {
@@ -216,7 +262,7 @@ proc centroid::canonical {aliasMapName name} {
 
 proc centroid::main {path} {
     variable gridUm
-    lassign [parse $path] lengthUm transistors aliases
+    lassign [parse $path] lengthUm transistors capacitors aliases
 
     # Merge equivalent names
     set aliasMap [dict create]
@@ -228,7 +274,7 @@ proc centroid::main {path} {
         }
     }
 
-    # Group active units into devices
+    # Group active transistor units by their gate
     set devices [dict create]
     set dummies 0
     foreach transistor $transistors {
@@ -242,10 +288,25 @@ proc centroid::main {path} {
     }
     puts "left out $dummies dummy transistors"
 
+    # Group active capacitor units by their top plate
+    # A unit with both plates on one net is a dummy, which LVS drops.
+    set dummies 0
+    foreach capacitor $capacitors {
+        set top [canonical aliasMap [dict get $capacitor top]]
+        if {$top eq [canonical aliasMap [dict get $capacitor bottom]]} {
+            incr dummies
+            continue
+        }
+        dict lappend devices [list [dict get $capacitor model] $top] $capacitor
+    }
+    if {[llength $capacitors]} {
+        puts "left out $dummies dummy capacitors"
+    }
+
     # Compute centroids
     set summaries {}
     dict for {key units} $devices {
-        lassign $key model gate
+        lassign $key model net
         set weightSum 0.0
         set xSum 0.0
         set ySum 0.0
@@ -264,9 +325,9 @@ proc centroid::main {path} {
             format "w=%.3f l=%.3f" [expr {[lindex $size 0] * $lengthUm}] [expr {[lindex $size 1] * $lengthUm}]
         }] ", "]
         puts [format "device %s %s units %d %s centroid %.5f %.5f um" \
-            $gate $model [llength $units] $sizeText $x $y]
+            $net $model [llength $units] $sizeText $x $y]
         set signature [list $model [llength $units] $sizes]
-        lappend summaries [list $gate $signature $x $y]
+        lappend summaries [list $net $signature $x $y]
     }
 
     # Compare matched devices
@@ -276,9 +337,9 @@ proc centroid::main {path} {
     set problems {}
     set count [llength $summaries]
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $summaries $i] gateA signatureA xA yA
+        lassign [lindex $summaries $i] netA signatureA xA yA
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $summaries $j] gateB signatureB xB yB
+            lassign [lindex $summaries $j] netB signatureB xB yB
             if {$signatureA ne $signatureB} {
                 continue
             }
@@ -288,11 +349,11 @@ proc centroid::main {path} {
             set difference [expr {max($dx, $dy)}]
             if {$difference >= $largest} {
                 set largest $difference
-                set largestPair "$gateA and $gateB"
+                set largestPair "$netA and $netB"
             }
             if {$difference > $gridUm + 1e-9} {
                 lappend problems [format "centroids of %s and %s differ by %.5f um in x and %.5f um in y (limit %.3f um)" \
-                    $gateA $gateB $dx $dy $gridUm]
+                    $netA $netB $dx $dy $gridUm]
             }
         }
     }

@@ -48,3 +48,25 @@ symmetryCase missing_file_fails symmetry_missing.ext 1 {^centroid_symmetry FAIL:
 symmetryCase garbled_device_line_fails symmetry_garbled.ext 1 \
     {^centroid_symmetry FAIL: .* cannot parse device line \(terminals are not name, length and attributes triples\)}
 symmetryCase missing_scale_fails symmetry_no_scale.ext 1 {^centroid_symmetry FAIL: .* has no scale line$}
+
+# Check the common-centroid capacitor pair
+symmetryCase cap_pair_passes symmetry_cap_pair.ext 0 {^centroid_symmetry PASS$} \
+    {^device ta cap_cmim units 4 w=2\.000 l=2\.000 centroid 7\.00000 3\.00000 um$}
+
+# Check capacitor centroid offsets at and past one grid step, in both orders
+symmetryCase cap_offset_5nm_passes symmetry_cap_move_a_20nm.ext 0 {^centroid_symmetry PASS$} \
+    {^largest centroid difference 0\.00500 um between t[ab] and t[ab]$}
+foreach moved {a b} {
+    foreach first {ta tb} {
+        symmetryCase cap_offset_6nm_${moved}_${first}_first_fails symmetry_cap_move_${moved}_25nm_${first}_first.ext 1 \
+            {^centroid_symmetry FAIL: centroids of t[ab] and t[ab] differ by 0\.00625 um in x and 0\.00000 um in y \(limit 0\.005 um\)$}
+    }
+}
+
+# Check that capacitor dummies are left out
+symmetryCase cap_dummies_left_out symmetry_cap_dummies.ext 0 {^centroid_symmetry PASS$} \
+    {^left out 4 dummy capacitors$}
+
+# Refuse a garbled capacitor line
+symmetryCase cap_garbled_device_line_fails symmetry_cap_garbled.ext 1 \
+    {^centroid_symmetry FAIL: .* cannot parse device line \(terminals are not two name, length and attributes triples\)}

@@ -28,6 +28,32 @@ proc drawUnit {x y gate source drain} {
     labelBox [expr {$x + 1.0}] [expr {$y + 0.5}] [expr {$x + 1.5}] [expr {$y + 1.5}] $drain
 }
 
+# Draw one MIM capacitor unit, a 2 um square plate on a Metal5 bottom plate
+proc drawCapUnit {x y top bottom} {
+    paintBox [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 2.6}] [expr {$y + 2.6}] m5
+    paintBox $x $y [expr {$x + 2.0}] [expr {$y + 2.0}] mimcap
+    labelBox [expr {$x + 0.8}] [expr {$y + 0.8}] [expr {$x + 1.2}] [expr {$y + 1.2}] $top
+    labelBox [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x - 0.4}] [expr {$y - 0.4}] $bottom
+}
+
+# Draw rows of capacitor units, 4 um apart, from a pattern such as {ABBA BAAB}.
+# The plates of A and B are ta and tb, the bottom plates all bot, and the
+# first unit of A or B moves right by shiftA or shiftB um.
+proc drawCapPattern {rows {shiftA 0} {shiftB 0}} {
+    set shift(A) $shiftA
+    set shift(B) $shiftB
+    set y 0
+    foreach row $rows {
+        set x 0
+        foreach letter [split $row ""] {
+            drawCapUnit [expr {$x + $shift($letter)}] $y t[string tolower $letter] bot
+            set shift($letter) 0
+            incr x 4
+        }
+        incr y 4
+    }
+}
+
 # Draw rows of units from a pattern such as {ABBA BAAB}.
 # The first unit of device A moves right by shiftA um, and the
 # first unit of device B by shiftB um.
@@ -138,8 +164,47 @@ load symmetry_unmatched
 drawPattern {ABBA AA}
 extractCase symmetry_unmatched
 
+# Draw the common-centroid capacitor pair
+load symmetry_cap_pair
+drawCapPattern {ABBA BAAB}
+extractCase symmetry_cap_pair
+
+# Draw capacitor pairs with one unit moved
+foreach {name shiftA shiftB} {
+    symmetry_cap_move_a_20nm 0.020 0
+    symmetry_cap_move_a_25nm 0.025 0
+    symmetry_cap_move_b_25nm 0 0.025
+} {
+    load $name
+    drawCapPattern {ABBA BAAB} $shiftA $shiftB
+    extractCase $name
+}
+foreach moved {a b} {
+    set source symmetry_cap_move_${moved}_25nm.ext
+    foreach first {ta tb} {
+        deriveCase $source symmetry_cap_move_${moved}_25nm_${first}_first.ext \
+            "with the device lines of $first first" "orderDevices \$lines $first"
+    }
+    file delete $source
+}
+
+# Draw capacitor dummies on one side only, both plates on bot
+load symmetry_cap_dummies
+drawCapPattern {ABBA BAAB}
+foreach x {-8 -4} {
+    foreach y {0 4} {
+        drawCapUnit $x $y bot bot
+    }
+}
+extractCase symmetry_cap_dummies
+
 # Write broken copies
 deriveCase symmetry_pair.ext symmetry_garbled.ext "with the last field of its first device line cut off" {
+    set index [lsearch -regexp $lines {^device }]
+    lset lines $index [join [lrange [split [lindex $lines $index] " "] 0 end-1] " "]
+    return $lines
+}
+deriveCase symmetry_cap_pair.ext symmetry_cap_garbled.ext "with the last field of its first device line cut off" {
     set index [lsearch -regexp $lines {^device }]
     lset lines $index [join [lrange [split [lindex $lines $index] " "] 0 end-1] " "]
     return $lines

@@ -16,6 +16,7 @@ The leaf cells are drawn with box, paint and label commands on the kit's Magic t
 | ring_corner | flavour, width | a square corner piece |
 | protection_diode | kind, w, l | a dantenna (n+ diffusion on the substrate) or a dpantenna (p+ diffusion in its own n-well), w by l, with one contact region and its Metal1 |
 | rppd_unit | w, l | one straight rppd resistor (unsalicided p+ poly) of width w and length l, with a row of poly contacts and its Metal1 at each end |
+| cmim_unit | w, l | one cap_cmim: a MIM top plate of w by l on its Metal5 bottom plate, with the plate contact (Vmim) and a TopMetal1 pad over it |
 
 The ring flavour is `ptap` (p+ tap in the substrate) or `ntap` (n+ tap in an n-well). The number of fingers nf must be even, because the sources, the outer diffusion and the dummy gates of a unit all share one net, which makes the dummies shorted devices that LVS drops. A unit needs l of at least 0.5 µm, so that its gate pads clear the drain column.
 
@@ -27,6 +28,7 @@ The tilers in cells/tilers place leaf cells and wire them.
 | pair | two matched devices from MOS units, common-centroid in two rows (ABBA over BAAB) or interdigitated in one row (ABAB), with a gate and a drain track for each device on both sides of the rows |
 | mirror | a 1:N mirror from MOS units in one row, the diode-connected reference unit in the middle and the N output units split to both sides, with a dummy unit at each end |
 | res_array | two or more resistors from rppd units interleaved in one row, with a dummy unit at each end, joined in series by Metal2 links, in a p+ guard ring |
+| cap_array | two capacitors A and B from cmim_unit units, common-centroid, inside a full ring of dummy units and a p+ guard ring, with a TopMetal1 track of each capacitor beside each row |
 
 The pair and the mirror share one row floorplan (cells/unit_rows.tcl). A row is written as a string of unit letters, and the letter D is a dummy unit whose gates and drains are tied to the source bar, so that LVS drops it as a shorted device. Every unit's risers cross all Metal2 tracks of its row, so each unit sees the same wiring. The mirror's reference unit is diode-connected on the track `in`, which also carries every gate, and the output drains share the track `out`.
 
@@ -35,6 +37,8 @@ A protection diode needs w and l on the 5 nm grid and of at least 0.48 µm, the 
 An rppd unit needs w and l on the 5 nm grid and of at least 0.50 µm (Rppd.a, Rppd.e). Its contacts lie exactly 0.20 µm from the body, because the kit's rule Rppd.c is a minimum and a maximum at once. Magic writes the rppd body without the EXTBlock layer (111/0), which the kit's DRC deck and Magic's own GDS reader both need to see a resistor. The build therefore adds EXTBlock, 0.18 µm around the poly of each resistor, to the GDS with a KLayout step (cells/extblock.py), and signoff/primitives.toml judges the resistor instances from build/gds instead of build/mag.
 
 The res_array tiler takes the row, written as for the pair, and each resistor's units in series order. The links alternate between the top and the bottom heads, so both ends of a resistor come out at the bottom. Each link is a Metal2 track on its own level between two vias, and every head has a Metal1 riser that crosses all tracks of its side. The tiler refuses a series in which the resistors would get unequal link spans or unequal sums of track levels, so that every resistor carries the same contacts and wiring. It also refuses a gap between units under 0.82 µm, the salicide block's 0.20 µm overhang on both units plus Sal.b. Both heads of each dummy unit are tied to the ring, so that LVS drops the dummies as shorted devices.
+
+A MIM unit needs w and l on the 5 nm grid, each of at least 1.14 µm (MIM.a), and an area from 1.3 µm² (MIM.f) to 5625 µm² (MIM.g). The capacitors of a cap_array share the bottom plate, one Metal5 sheet under every unit, because the bottom plate carries the larger parasitic capacitance, which then loads neither top plate. Each A unit's top plate is strapped up to a track ta above its row and each B unit's down to a track tb below it, and the ta tracks meet in a trunk on the left, the tb tracks in one on the right. The tiler accepts only floorplans in which A and B share one centroid and a half turn of the core turns every A unit into a B unit, so that the whole wiring of one capacitor is the wiring of the other turned. A dummy unit's top plate is tied outwards through TopVia1 to the sheet, so that both its plates are on bot and LVS drops it.
 
 The guard_ring tiler stops with an error that names the box where the box is empty or off the 5 nm grid, so it never draws an open ring. The mirror tiler stops where the ratio is not a whole number of at least 1.
 
@@ -47,14 +51,15 @@ The guard_ring tiler stops with an error that names the box where the box is emp
 | mirror_1to4_nmos | a 1:4 sg13_hv_nmos mirror of units of W = 5 µm, L = 2 µm (D OOROO D), in a p+ guard ring | in, out, s, vss |
 | protection_diodes | a dantenna from ant to vss in a p+ guard ring and a dpantenna from ant to vdd in an n+ guard ring, both 0.48 µm by 0.48 µm | ant, vdd, vss |
 | res_array_8 | two rppd resistors A and B of 4 units each (w = 2 µm, l = 10 µm per unit), interleaved in one row (D ABBAABBA D), in a p+ guard ring | a1, a2, b1, b2, vss |
+| cap_array_4x4 | two capacitors A and B of 8 cap_cmim units each (w = l = 8.2 µm per unit), in rows ABBA, BAAB, ABBA, BAAB from the bottom, inside a ring of 20 dummy units and a p+ guard ring | ta, tb, bot, vss |
 
-Each test instance has its own SPICE schematic beside its Tcl file.
+Each test instance has its own SPICE schematic beside its Tcl file. The unit of cap_array_4x4 is the smallest square on a 0.1 µm step that reaches 100 fF in the kit's model (102.17 fF).
 
 The units of res_array_8 are 2 µm wide, four times the kit minimum, because both mismatch terms of the kit's rppd model shrink with width: the sheet term goes as 1/√(w·l) and the edge term as 1/(w·√l). From those parameters, a unit of 2 µm by 10 µm gives a ratio σ of about 0.27 %, and a minimum-width unit of the same value (0.5 µm by 2.5 µm) about 1.35 %. The length of 10 µm gives 1.33 kΩ per unit and 5.3 kΩ per resistor. The series orders (A: units 1, 5, 4, 8; B: units 2, 6, 7, 3) give each resistor two top links of four unit pitches, on track levels that sum alike, and one bottom link of one pitch.
 
 ### Results
 
-The figures below come from `signoff run signoff/primitives.toml`, on the netlist that Magic extracts with wiring resistance and capacitance. The offset is the gate-voltage difference of the pair at 20 µA in each drain, with both drains held at 1.65 V (benches/pair.sp). The mirror's ratio error is the magnitude of I_out/(4·I_ref) − 1 at I_ref = 10 µA, with the output drain held at the reference drain voltage (benches/mirror.sp).
+The figures below come from `signoff run signoff/primitives.toml`, on the netlist that Magic extracts with wiring resistance and capacitance. The offset is the gate-voltage difference of the pair at 20 µA in each drain, with both drains held at 1.65 V (benches/pair.sp). The mirror's ratio error is the magnitude of I_out/(4·I_ref) − 1 at I_ref = 10 µA, with the output drain held at the reference drain voltage (benches/mirror.sp). The capacitor ratio error is the magnitude of C_A/C_B − 1, where each C comes from the sense current of its top plate at 1 MHz, with the shared bottom plate driven and both top plates at AC ground (benches/caps.sp).
 
 | Figure | Result | Limit |
 |---|---|---|
@@ -63,11 +68,13 @@ The figures below come from `signoff run signoff/primitives.toml`, on the netlis
 | mirror_1to4_nmos DRC, LVS, extraction | pass, 523.64 µm², 49.0 fF of wiring | zero DRC errors, LVS match |
 | protection_diodes DRC, LVS, extraction | pass, 31.23 µm², 0.89 fF of wiring (capacitance only) | zero DRC errors, LVS match |
 | res_array_8 DRC, LVS, extraction | pass, 644.80 µm², 41.2 fF of wiring | zero DRC errors, LVS match |
+| cap_array_4x4 DRC, LVS, extraction | pass, 6944.24 µm², 227.0 fF of wiring | zero DRC errors, LVS match |
 | pair_offset, nine corners | 0.037 µV to 0.038 µV | at most 500 µV |
 | pair_offset_mc, 30 samples at tt (stretch) | 5384 µV three-sigma, not met | at most 5000 µV |
 | mirror_ratio, nine corners | 0.042 % to 0.060 % | at most 1 % |
 | mirror_ratio_mc, 30 samples at tt (stretch) | 3.73 % three-sigma | at most 5 % |
 | res_ratio, nine corners | 0.000040 % to 0.000050 % | at most 1 % |
+| cap_ratio, nine corners | 1.5e-12 % to 1.6e-12 % | at most 1 % |
 
 Both benches were run once outside CI at the two crossings (ss at -40 °C with bcs passives, and ff at 125 °C at 3.0 V with wcs passives), from a configuration that is not kept. The pair gave at most 0.038 µV and the mirror 0.057 % and 0.044 %. The crossing runs of the blocks are still open in signoff/pending.
 
@@ -79,7 +86,11 @@ The resistors' ratio error res_ratio is the magnitude of R_A/R_B − 1, with 100
 
 The bench gives 5309.0 Ω for each resistor on the schematic at tt, equal to the hand value from the kit's rppd model, 4 × (260 Ω × 10 µm / 2.012 µm + 2 × 35 Ω·µm / 2 µm), and tests/resistors_bench_test.tcl checks this within 2 % (the extracted 5375.4 Ω is 1.25 % higher from the vias and tracks).
 
+The capacitor ratio error sits at the rounding floor of the bench, because the wiring of one capacitor is that of the other turned by half a turn, so the extraction gives both top plates the same 63.38 fF to bot. C_A and C_B are both 880.75 fF at tt and range from 799.89 fF (ff) to 961.78 fF (ss) with the kit's capacitance corners.
+
 The mirror bench is compared at the typical corner, on the mirror's schematic, with a second simulation of one plain device of W = 5 µm against one of W = 20 µm (tests/mirror_bench_test.tcl). The current ratios must agree within 0.5 % and the ratio errors within 0.1 percentage points. The test also plants two bench bugs in a copy of the deck, a reference and output exchanged and a ratio divided by 2, and both must fail the comparison.
+
+The capacitor bench is compared at the typical corner, on the array's schematic, with a hand calculation from the unit size and the kit's cap_carea (cornerCAP.lib) and the CJSW of cmim_core (capacitors_mod.lib), 8 × (1.5 fF/µm² × 8.2 µm × 8.2 µm + 0.04 fF/µm × 2 × 16.4 µm) = 817.38 fF, which the bench gives for both capacitors (tests/caps_bench_test.tcl); the extracted 880.75 fF is that plus the 63.38 fF of wiring. The test also runs the bench on two netlists of 8 against 7 units in both orders, where each capacitance must agree within 1 % and the printed ratio error with the one from the capacitances, and a swapped pair of sense currents and a doubled capacitance planted in a copy of the deck must both fail.
 
 ## Building and checking
 
@@ -109,7 +120,7 @@ Two figures are not judged by `signoff`, so the project checks them itself on th
 | Check | Command | Fails when |
 |---|---|---|
 | Ring closure | `make check-rings` | a guard ring is not a closed loop of tap diffusion, or a stretch of it lies more than 6 µm from a tap contact |
-| Centroid symmetry | `make check-symmetry` | the unit centroids of two matched devices differ by more than one 5 nm grid step |
+| Centroid symmetry | `make check-symmetry` | the unit centroids of two matched devices (transistors by gate net, MIM capacitors by top-plate net) differ by more than one 5 nm grid step |
 
 Each check flattens the layout in Magic first, because a missing ring piece or a misplaced unit is invisible to extraction and LVS.
 

@@ -35,8 +35,18 @@ A .ext file names its source in a comment on its first line. The .mag format has
 | symmetry_unmatched.ext | symmetry_generate.tcl | ga of four units and gb of two | FAIL, fewer than two matched devices |
 | symmetry_garbled.ext | symmetry_generate.tcl | symmetry_pair.ext with the last field of its first device line cut off | FAIL, cannot parse device line |
 | symmetry_no_scale.ext | symmetry_generate.tcl | symmetry_pair.ext without its scale line | FAIL, no scale line |
+| symmetry_cap_pair.ext | symmetry_generate.tcl | two cap_cmim capacitors ta and tb of four units each (2 µm square plates on one Metal5 bottom plate bot), ABBA over BAAB | PASS |
+| symmetry_cap_move_a_20nm.ext | symmetry_generate.tcl | one unit of ta moved 20 nm, centroids 5 nm apart | PASS |
+| symmetry_cap_move_a_25nm_ta_first.ext | symmetry_generate.tcl | one unit of ta moved 25 nm, centroids 6.25 nm apart, device lines of ta first | FAIL |
+| symmetry_cap_move_a_25nm_tb_first.ext | symmetry_generate.tcl | the same, device lines of tb first | FAIL |
+| symmetry_cap_move_b_25nm_ta_first.ext | symmetry_generate.tcl | one unit of tb moved 25 nm, device lines of ta first | FAIL |
+| symmetry_cap_move_b_25nm_tb_first.ext | symmetry_generate.tcl | the same, device lines of tb first | FAIL |
+| symmetry_cap_dummies.ext | symmetry_generate.tcl | the capacitor pair with four dummies (both plates on bot) on its left only | PASS, 4 dummies left out |
+| symmetry_cap_garbled.ext | symmetry_generate.tcl | symmetry_cap_pair.ext with the last field of its first device line cut off | FAIL, cannot parse device line |
 
 closure_missing.mag and symmetry_missing.ext do not exist; the tests use them as missing files.
+
+Magic writes the cap lines of a .ext file in no fixed order, so running the script again may reorder those lines in the older cases; the check does not read them.
 
 The tests of the four 10 nm cases expect FAIL and fail today: a centroid is the mean of four units, so one unit moved 10 nm moves it by 2.5 nm, under the 5 nm limit.
 
@@ -54,3 +64,12 @@ The resistor cases are inputs for tests/resistors_bench_test.tcl and were writte
 |---|---|---|
 | resistors_doubled.patch | a deliberate test bug for a copy of benches/resistors.sp that drives B with twice the current of A | the comparison fails |
 | resistors_wrong_end.patch | a deliberate test bug for a copy of benches/resistors.sp that reads A between its first end and the first end of B | the comparison fails |
+
+The capacitor cases are inputs for tests/caps_bench_test.tcl and were written for the project.
+
+| Case | Contents | Test expects |
+|---|---|---|
+| caps_a_larger.spice | a stand-in cap_array_4x4 of 8 A units and 7 B units of 8.2 µm by 8.2 µm | the bench's C_A and C_B agree with 8 and 7 units by hand within 1 %, and its ratio error (14.29 %) with the one from C_A and C_B |
+| caps_b_larger.spice | the same with 7 A units and 8 B units | the same, with a ratio error of 12.50 % |
+| caps_swapped.patch | a deliberate test bug for a copy of benches/caps.sp that takes C_A from the sense current of B and C_B from A | the comparison fails |
+| caps_doubled.patch | a deliberate test bug for a copy of benches/caps.sp that divides the sense currents by π f instead of 2π f | the comparison fails |
