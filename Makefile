@@ -44,6 +44,7 @@ check-layout: check-rings check-symmetry
 # Tests of the project's own code
 test:
 	tclsh tests/run_tests.tcl
+	python3 -m pytest -q -p no:cacheprovider tests/sizing
 
 # Sign-off of every configuration; the last line of each run is its verdict
 signoff: layout
