@@ -14,9 +14,22 @@ CONFIGS := primitives preamp ldo
 
 LEAF := $(wildcard cells/*.tcl cells/leaf/*.tcl cells/tilers/*.tcl)
 
-.PHONY: all layout check test check-layout check-rings check-symmetry signoff pending clean
+.PHONY: all layout spec sizing check test check-layout check-rings check-symmetry signoff pending clean
 
-all: layout
+all: layout spec
+
+# Write the antenna model that every preamplifier testbench includes
+spec: spec/antenna.spice
+
+spec/antenna.spice: signoff/preamp.limits.toml sizing/antenna.py
+	python3 -m sizing.antenna
+
+# Run the whole sizing study, which takes several minutes and is not part of CI
+sizing: spec
+	python3 -m sizing.step1a
+	python3 -m sizing.leakage
+	python3 -m sizing.devices
+	python3 -m sizing.budget
 
 # Draw every primitive test instance
 layout: $(BUILD)/layout.stamp

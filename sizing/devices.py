@@ -24,9 +24,14 @@ VDS = 1.0
 # Sweep of the table
 TEMPERATURES = (-40, 27, 125)
 LENGTHS = {"nmos": (0.45, 0.6, 0.8, 1.0, 1.5), "pmos": (0.4, 0.6, 0.8, 1.0, 1.5)}
-WIDTHS = (250, 500, 1000, 2000, 4000)
-FINGER_WIDTHS = (2.5, 5.0, 10.0, 20.0)
-CURRENTS_MA = (0.25, 0.5, 1.0, 1.5, 2.0)
+WIDTHS = (250, 500, 1000, 2000, 4000, 8000)
+# Fingers stop at 10 um, the widest that the kit's model card states as valid
+FINGER_WIDTHS = (2.5, 5.0, 10.0)
+
+# The largest input currents that the supply row leaves with and without the
+# replicas (1.55 mA and 1.9 mA), half of each for the anti-series stage, and
+# two lower currents
+CURRENTS_MA = (0.25, 0.5, 0.775, 0.95, 1.55, 1.9)
 
 COLUMNS = ("device", "w_um", "l_um", "nf", "id_ma", "temp_c",
            "vgs_v", "gm_s", "cgg_f", "cin_f", "en_10k", "en_100k", "en_1meg", "en_30meg")
@@ -40,31 +45,28 @@ def fingers(width, finger_width):
 def noise_deck(device, w, l, nf, current_ma, temp, process="tt"):
     """Deck that prints the operating point and the gate-referred noise of one device.
 
-    A servo holds the drain at VDS while the current source sets the drain
-    current. The servo reaches the gate through a 1e12 H choke, so it acts at DC
-    only, and the test source drives the gate through 1 F. The drain is held at
-    AC ground through 1 F, as a cascode holds it, and its current is the noise
-    output. The input capacitance comes from the gate current at 1 MHz, because
-    the model's cgg leaves out the overlap capacitance.
+    The drain sits at VDS on a source that is also its AC ground, as under a
+    cascode, and the current through that source is the noise output. A DC
+    sweep of the gate finds the bias for the drain current; a servo loop
+    settled at a gate of kilovolts in some runs, so none is used. The input
+    capacitance comes from the gate current at 1 MHz, because the model's cgg
+    leaves out the overlap capacitance.
     """
     model = f"sg13_hv_{device}"
     sense = 1 if device == "nmos" else -1
     return f"""* Gate-referred noise of one {model}
 {spice.corner_header(temp, process=process)}
-Idrain {'0 d' if sense > 0 else 'd 0'} {current_ma}m
 X1 d g 0 0 {model} w={w}u l={l}u ng={nf}
-Vset set 0 {sense * VDS}
-Eservo servo 0 d set 1000
-Lchoke servo g 1e12
-Cdrive drive g 1
-Vtest drive 0 dc 0 ac 1
-Cshort d sink 1
-Vsink sink 0 0
-Hout out 0 Vsink 1
+Vdrain d 0 {sense * VDS}
+Vgate g 0 dc 0 ac 1
+Hout out 0 Vdrain 1
 .control
+dc vgate 0 {sense * 2.5} {sense * 0.002}
+meas dc bias when i(vdrain)={-sense * current_ma}m
+alter vgate dc = bias
 op
 let vgs = abs(v(g))
-let ids = abs(@n.x1.n{model}[ids])
+let ids = abs(i(vdrain))
 let gm = @n.x1.n{model}[gm]
 let cgg = @n.x1.n{model}[cgg]
 echo "vgs = $&vgs"
@@ -72,9 +74,9 @@ echo "ids = $&ids"
 echo "gm = $&gm"
 echo "cgg = $&cgg"
 ac lin 1 1e6 1e6
-let cin = abs(imag(i(vtest))) / (2 * pi * 1e6)
+let cin = abs(imag(i(vgate))) / (2 * pi * 1e6)
 echo "cin = $&cin"
-noise v(out) vtest dec {SWEEP_PER_DECADE} {SWEEP_START:g} {SWEEP_STOP:g}
+noise v(out) vgate dec {SWEEP_PER_DECADE} {SWEEP_START:g} {SWEEP_STOP:g}
 setplot noise1
 print frequency inoise_spectrum
 .endc

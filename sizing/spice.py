@@ -15,7 +15,8 @@ SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 RUN_TIMEOUT = 300
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-ERROR = re.compile(r"^\s*(?:Error|error)\b|\bERROR\b|could not find a valid modelname|Simulation interrupted")
+ERROR = re.compile(r"^\s*(?:Error|error)\b|\bERROR\b|could not find a valid modelname|"
+                   r"Simulation interrupted|source stepping failed")
 
 
 class SimulationError(RuntimeError):

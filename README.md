@@ -2,7 +2,7 @@
 
 This project is a library of layout primitives for the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos), drawn in Magic Tcl, and the blocks built from it. The first block is an LF-HF active antenna preamplifier for a space radio-astronomy receiver, an integrating transimpedance amplifier that drives 0 dBm into 500 Ω from a single 3.3 V rail. A capless LDO beside it follows later.
 
-The preamplifier, its sizing code and the LDO are not built yet. signoff/pending lists every part that is still open.
+The preamplifier and the LDO are not built yet, and the sizing study has its first part. signoff/pending lists every part that is still open.
 
 ## Layout primitives
 
@@ -92,6 +92,12 @@ The mirror bench is compared at the typical corner, on the mirror's schematic, w
 
 The capacitor bench is compared at the typical corner, on the array's schematic, with a hand calculation from the unit size and the kit's cap_carea (cornerCAP.lib) and the CJSW of cmim_core (capacitors_mod.lib), 8 × (1.5 fF/µm² × 8.2 µm × 8.2 µm + 0.04 fF/µm × 2 × 16.4 µm) = 817.38 fF, which the bench gives for both capacitors (tests/caps_bench_test.tcl); the extracted 880.75 fF is that plus the 63.38 fF of wiring. The test also runs the bench on two netlists of 8 against 7 units in both orders, where each capacitance must agree within 1 % and the printed ratio error with the one from the capacitances, and a swapped pair of sense currents and a doubled capacitance planted in a copy of the deck must both fail.
 
+## Sizing study
+
+The sizing code in sizing/ is Python with numpy and scipy, installed from PyPI by .ci/run. It computes the antenna capacitance into spec/antenna.spice, which every preamplifier testbench includes, fits the flicker coefficients of Step 1a, and searches the input stage of lowest antenna-referred noise within the supply current row from .noise runs of the kit's devices. doc/sizing.rst describes the method and the results, and `make sizing` reruns the whole study (several minutes). CI runs only the tests in tests/sizing, on the committed tables in sizing/tables.
+
+With the brute-force resistor (C_i = 0), the best current-reuse input stage and the leakage terms alone give 7.8 nV/(m√Hz) at 100 kHz and 4.5 nV/(m√Hz) at 1 MHz at 27 °C, and 11.6 and 5.6 nV/(m√Hz) at 125 °C, so both noise rows already miss at 125 °C before the output termination is counted.
+
 ## Building and checking
 
 You need the tools below on the PATH and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
@@ -102,6 +108,7 @@ You need the tools below on the PATH and the IHP SG13G2 kit under PDK_ROOT (defa
 | ngspice 45 | testbenches, with the kit's .spiceinit and corner libraries |
 | KLayout and netgen | DRC and LVS, run by `signoff`; KLayout also adds EXTBlock to the resistor GDS in the build |
 | tclsh 8.6 with tcllib | the own checks and their tests |
+| Python 3.11 with numpy, scipy and pytest | the sizing code and its tests |
 | signoff | the project's sign-off |
 
 On a fresh machine, two commands do everything:
@@ -131,7 +138,7 @@ Each check flattens the layout in Magic first, because a missing ring piece or a
 | cells | the primitive library: cells/leaf for the leaf cells, cells/tilers for the tilers and their test instances |
 | blocks | the preamplifier and the LDO (not built yet) |
 | benches | ngspice testbenches |
-| sizing | sizing code (not written yet) |
+| sizing | sizing code for the antenna, Step 1a and the input-stage noise, with its tables in sizing/tables |
 | spec | generated files that the benches include |
 | checks | the ring closure and centroid symmetry checks |
 | signoff | the signoff configurations, the locked limits and the pending list |

@@ -73,3 +73,23 @@ The capacitor cases are inputs for tests/caps_bench_test.tcl and were written fo
 | caps_b_larger.spice | the same with 7 A units and 8 B units | the same, with a ratio error of 12.50 % |
 | caps_swapped.patch | a deliberate test bug for a copy of benches/caps.sp that takes C_A from the sense current of B and C_B from A | the comparison fails |
 | caps_doubled.patch | a deliberate test bug for a copy of benches/caps.sp that divides the sense currents by π f instead of 2π f | the comparison fails |
+
+The leakage cases are inputs for tests/sizing/test_leakage.py. The logs come from the 125 °C run of `python3 -m sizing.leakage` at its defaults (V(ant) = 0.7 V, vdd = 3.6 V, both diodes 0.48 µm by 0.48 µm).
+
+| Case | Contents | Test expects |
+|---|---|---|
+| leakage_125c.log | build/sizing/leakage/temp125/run.log of that run, copied unchanged | both currents read, equal to the 125 °C row of sizing/tables/leakage.csv |
+| leakage_no_dpantenna.log | the same log without its i_dpantenna line | the reader fails, no i_dpantenna |
+| leakage_garbled.log | the same log with the i_dantenna value changed to 5.39x56E-10 | the reader fails, no i_dantenna |
+| leakage_second.sp | a second simulation of the drawn diode pair (cells/tilers/protection_diodes.spice, included by the test) at 125 °C, which takes the dpantenna current from the vdd source and the dantenna current from the rest of the current into ant | both currents agree with the 125 °C row of sizing/tables/leakage.csv within 0.1 % |
+
+The flicker cases are inputs for tests/sizing/test_step1a.py. `python3 -m sizing.step1a` wrote them as build/sizing/step1a/NAME/run.log, from sizing.devices.noise_deck, at tt and 27 °C, with fingers of 10 µm, and they were copied here unchanged. sizing/tables/flicker.csv comes from the same runs.
+
+| Case | Device | Contents | Test expects |
+|---|---|---|---|
+| flicker_nmos_reference.log | sg13_hv_nmos | W = 1000 µm, L = 1 µm, 100 fingers, 1 mA | the fit gives KF and the exponent of sizing/tables/flicker.csv |
+| flicker_nmos_second.log | sg13_hv_nmos | W = 200 µm, L = 2 µm, 20 fingers, 0.1 mA | within a factor of 1.3 of the flicker density predicted from the reference |
+| flicker_pmos_reference.log | sg13_hv_pmos | W = 1000 µm, L = 1 µm, 100 fingers, 1 mA | the fit gives KF and the exponent of sizing/tables/flicker.csv |
+| flicker_pmos_second.log | sg13_hv_pmos | W = 200 µm, L = 2 µm, 20 fingers, 0.1 mA | within a factor of 1.3 of the flicker density predicted from the reference |
+
+The tests derive further logs from these files in memory, and garbled model files from the kit's in a temporary folder, and commit none of them. The doubled case multiplies every value of the second log's noise table by √2, so that its en² and with it the flicker part are twice those of the run (2.1 times the prediction for sg13_hv_nmos and 1.9 times for sg13_hv_pmos), and the second-size check must fail. The other derived cases are the reference log cut before its noise table, the same log cut after 30 of its 51 rows, a log without its gm line, a log read as the other device, and gate voltages of 3.59 V, 3.61 V and 19816.2 V in place of the one that the run printed. The model-file cases are copies of the kit's hv model files with toxo or epsroxo cut from every card, with toxo set to zero, without the included parameter file, or with the corner parameter that toxo names renamed.
