@@ -307,3 +307,89 @@ not yet in the plan or in any part.
      - Not built yet. Every bench with vdd_in joined to vdd, and the supply, ac
        and noise benches at ss_cold and ss_hot with vdd_in 0.3 V below vdd
        until the LDO exists, then with the LDO itself.
+
+Review of the changed plan
+--------------------------
+
+The plan then took the six cases of the second review. One reviewer who had only the requirements and the changed plan worked its cases with hand calculations, short ngspice runs of the kit's hv MOS and diode models, and behavioural decks of the slow loops, the termination noise and the output impedance bench. The plan was changed as given below, and no limit was eased. The sizing study's second part builds the runs that cover the first four rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 13
+     - ant charges only through the pseudo-resistor, whose resistance at the
+       diode leakage is about 9.7 GΩ at -40 °C, 1.4 GΩ at 27 °C and 0.2 GΩ at
+       125 °C. With about 29 pF on ant the slow time constant is 12 ms at
+       125 °C and 0.56 s at -40 °C. A transient at tt left the input current
+       at 0.06 µA, or overshot to 3.1 mA to 4.9 mA, at 1 ms, so the start-up
+       row fails at every corner. A resistance low enough to charge ant in
+       time carries about 8 nA, whose shot noise alone is 10 nV/√Hz at the
+       EMF at 100 kHz.
+     - serious
+     - A start-up phase drives the pseudo-resistor's gates hard on until the
+       reference is up and the input current is within a few percent, then
+       releases them with a step of a few millivolts at ant. The start-up
+       bench compares V(ant) and the input current with the operating point
+       and runs long enough after the release to show the remaining drift.
+     - The behavioural loop deck of the sizing study (sizing/loop.py) at
+       ss_cold and ff_hot, with its settle time and drift in
+       sizing/tables/loop.csv. The start-up bench of the block is not built
+       yet.
+   * - 14
+     - With current feedback the output devices' drain noise reaches the load
+       through Z_out ∥ R_L beside the sensed path, and each replica's noise is
+       taken by the loop as N times its current. Output devices sized for
+       2 mA at 0.5 V (60/0.45 µm and 240/0.45 µm at 0.5 mA) give 5.1 nV/√Hz
+       at the EMF at 1 MHz and 125 °C from the output pair alone, and
+       7.4 nV/√Hz in all with N = 1, against 2.5. With a brute-force resistor
+       the same devices sit inside the C_f loop.
+     - serious
+     - The budget carries (Z ∥ R_L)·√((1+N)·(S_n+S_p)). Step 1b no longer
+       rejects the brute-force resistor. The sizing study computes every
+       binding row for both terminations and chooses the one whose misses,
+       summed in dB, are smaller.
+     - The termination terms of the sizing study (sizing/termination.py),
+       compared with a behavioural .noise deck at one point, and the two
+       tables of the choice in doc/sizing.rst. The noise bench of the block
+       is not built yet.
+   * - 15
+     - A current driven into out with the load in place reads Z_out ∥ R_L.
+       A behavioural amplifier of exactly 500 Ω reads 250 Ω at 1 MHz and
+       fails the 400 Ω to 600 Ω row, while a 2 kΩ design reads 400 Ω and
+       passes.
+     - moderate
+     - The zout bench keeps the 100 nF and the load and de-embeds the load
+       with a zero-volt source in series with the out pin.
+     - The output impedance measurement of the behavioural loop deck, which
+       must read 500 Ω and 2 kΩ on ideal sources of those values
+       (tests/sizing/test_loop.py). The zout bench of the block is not built
+       yet.
+   * - 16
+     - The servo, the slow current loop and the C_f loop form a third-order
+       system. With the current loop at twice the lower band edge (3 kHz
+       edge, 29 pF, 0.2 GΩ) it oscillates at 404 Hz and grows with a 12 ms
+       time constant, which no linear bench and no 1.5 ms transient shows.
+     - moderate
+     - The current loop stays at least ten times slower than the lower band
+       edge. The loop bench reports the margin at every 0 dB crossing of the
+       return ratio, and the ac bench searches the lower band edge from the
+       passband downwards.
+     - The return ratio of the behavioural loop deck with the margin at every
+       crossing, and the band-edge search on a response with a low-frequency
+       resonance (tests/sizing/test_loop.py). The loop and ac benches of the
+       block are not built yet.
+   * - 17
+     - With the replicas on vdd_out, that source reads I_q·(1 + 1/N). With
+       N = 2.5 the 0.25 mA to 1.5 mA row then holds the output stage to
+       0.18 mA to 1.07 mA, so a good sample can fail and a bad one pass.
+     - moderate
+     - With current feedback the replicas get their own pin, vdd_rep, joined
+       to vdd_out at the level above.
+     - Not built yet. The supply bench with 30 samples, and a patch that
+       doubles one replica, which must not move iq_out_ma.

@@ -1,0 +1,103 @@
+# Termination choice tests
+
+import math
+
+import pytest
+
+from sizing import choice
+
+C_ANTENNA = 7.7157e-12
+RESISTOR = {"c_feedback": C_ANTENNA / 2, "resistor": 500.0}
+FEEDBACK = {"c_feedback": C_ANTENNA / 2, "resistor": 2000.0, "c_replica": C_ANTENNA / 2, "replicas": 4}
+ROWS = {"noise_1meg": {"maximum": 5e-9}, "gain_1meg": {"minimum": -1.0, "maximum": 1.0, "unit": "db"},
+        "p1db": {"minimum": 0.0, "unit": "db"}}
+
+
+# Gain and output impedance
+
+@pytest.mark.parametrize("termination, nominal", [("resistor", RESISTOR), ("feedback", FEEDBACK)])
+def test_nominal_gain_is_0db_into_500_ohm(termination, nominal):
+    gain = choice.load_gain(termination, C_ANTENNA, nominal["c_feedback"], nominal["resistor"],
+                            nominal.get("c_replica", 0.0), nominal.get("replicas", 1))
+    assert gain == pytest.approx(1.0)
+    assert choice.output_impedance(termination, nominal["c_feedback"], nominal["resistor"],
+                                   nominal.get("c_replica", 0.0), nominal.get("replicas", 1)) == pytest.approx(500.0)
+
+
+def test_unknown_termination_fails():
+    with pytest.raises(ValueError, match="nokit"):
+        choice.load_gain("nokit", C_ANTENNA, 1e-12, 500.0)
+
+
+@pytest.mark.parametrize("termination, nominal", [("resistor", RESISTOR), ("feedback", FEEDBACK)])
+@pytest.mark.parametrize("cap, res", [("typ", "typ"), ("wcs", "wcs"), ("bcs", "bcs"), ("wcs", "bcs")])
+def test_trim_at_27c_lands_within_half_a_step(termination, nominal, cap, res):
+    gain, code, middle = choice.trimmed_gain(termination, C_ANTENNA, nominal, cap, res, 27)
+    half_step = 20 * math.log10(1 + choice.TRIM_STEP / 2)
+    assert abs(gain) <= half_step + 1e-9
+    assert 0 <= code < choice.TRIM_CODES
+
+
+def test_trim_follows_capacitance_and_middle_code_shows_the_spread():
+    gain, code, middle = choice.trimmed_gain("resistor", C_ANTENNA, RESISTOR, "wcs", "typ", 27)
+    # Capacitors 10 % high lower the gain by 0.83 dB at the middle code
+    assert middle == pytest.approx(-20 * math.log10(1.1), abs=1e-9)
+    assert code < choice.TRIM_MIDDLE
+
+
+def test_rppd_drift_by_hand():
+    assert choice.rppd_factor("typ", 125) == pytest.approx(1 + 170e-6 * 98 + 0.4e-6 * 98 ** 2)
+    assert choice.rppd_factor("wcs", 27) == pytest.approx(1.1)
+
+
+# Misses
+
+@pytest.mark.parametrize("value, miss", [(4.99e-9, 0.0), (5.01e-9, 20 * math.log10(5.01 / 5))])
+def test_ratio_row_just_inside_and_past(value, miss):
+    assert choice.row_miss_db(value, maximum=5e-9) == pytest.approx(miss)
+
+
+@pytest.mark.parametrize("value, miss", [(0.99, 0.0), (1.01, 0.01), (-1.01, 0.01), (-0.99, 0.0)])
+def test_db_row_just_inside_and_past_both_bounds(value, miss):
+    assert choice.row_miss_db(value, minimum=-1.0, maximum=1.0, unit="db") == pytest.approx(miss)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(ValueError, match="no figure"):
+        choice.row_miss_db(float("nan"), maximum=5e-9)
+
+
+def full_table(noise, gain, p1db):
+    return {(name, temp): value for temp in choice.TEMPERATURES
+            for name, value in (("noise_1meg", noise), ("gain_1meg", gain), ("p1db", p1db))}
+
+
+def test_table_without_a_temperature_fails():
+    table = full_table(4e-9, 0.0, 1.0)
+    del table[("p1db", 125)]
+    with pytest.raises(ValueError, match="no figure"):
+        choice.total_miss(table, ROWS)
+
+
+def test_table_with_an_unknown_row_fails():
+    table = full_table(4e-9, 0.0, 1.0)
+    table[("nokit", 27)] = 1.0
+    with pytest.raises(ValueError, match="no bounds"):
+        choice.total_miss(table, ROWS)
+
+
+# Choice in both orders
+
+@pytest.mark.parametrize("order", [("resistor", "feedback"), ("feedback", "resistor")])
+def test_choice_does_not_depend_on_order(order):
+    tables = {"resistor": full_table(4e-9, 0.0, -4.4), "feedback": full_table(10e-9, 0.0, 1.0)}
+    chosen, sums = choice.choose({name: tables[name] for name in order}, ROWS)
+    assert chosen == "resistor"
+    assert sums["resistor"] == pytest.approx(3 * 4.4)
+    assert sums["feedback"] == pytest.approx(3 * 20 * math.log10(2))
+
+
+def test_tie_fails():
+    tables = {"resistor": full_table(4e-9, 0.0, -1.0), "feedback": full_table(4e-9, 0.0, -1.0)}
+    with pytest.raises(ValueError, match="tie"):
+        choice.choose(tables, ROWS)
