@@ -1,7 +1,7 @@
 Sizing study
 ============
 
-The sizing study decides, term by term, how low the antenna-referred noise of the preamplifier can go within the supply current row. This first part covers the antenna, Step 1a of the poster's method and every noise term that does not depend on the output termination: the input devices, the protection diodes and the pseudo-resistor. The second part compares the two terminations on top of it.
+The sizing study decides, term by term, how low the antenna-referred noise of the preamplifier can go within the supply current row. This first part covers the antenna, Step 1a of the poster's method and every noise term that does not depend on the output termination: the input devices, the protection diodes and the pseudo-resistor. The second part adds the noise of the two output terminations on top of it. The other rows of the comparison between the terminations are still open.
 
 You run the whole study with ``make sizing``. It runs the commands below in order, each ngspice run with one thread in its own folder under build/sizing, and writes the tables in sizing/tables and the generated tables in doc/sizing_tables.rst. CI does not rerun the study. It runs the tests in tests/sizing on the committed tables, and one test fails when doc/sizing_tables.rst differs from a fresh search over them.
 
@@ -26,6 +26,9 @@ You run the whole study with ``make sizing``. It runs the commands below in orde
    * - ``python3 -m sizing.budget``
      - six .noise runs of the chosen stages
      - doc/sizing_tables.rst
+   * - ``python3 -m sizing.termination``
+     - 44 .dc runs and 120 .noise runs of the output devices
+     - sizing/tables/termination.csv
 
 Antenna model
 -------------
@@ -122,6 +125,167 @@ Input pair with half the width
 ------------------------------
 
 The fault input_pair_w_halved halves both input devices' W and keeps their finger count. Because the chosen devices lie below capacitive matching (C_in = 5.4 pF against 12.1 pF for the rest of the node with C_i = 0), halving them raises both rows. With C_i = 0 the composed figures rise from 7.83 to 9.25 nV/(m√Hz) at 100 kHz and from 4.53 to 4.84 nV/(m√Hz) at 1 MHz at 27 °C, and from 11.63 to 13.01 and from 5.60 to 6.01 at 125 °C. At 27 °C neither row crosses its limit, and at 125 °C both fail with or without the fault, so the noise rows alone do not catch it in this budget. Its second entry compares the input capacitance from .op with the sized value (5.42 pF at 27 °C against 2.87 pF halved).
+
+Output termination
+------------------
+
+``python3 -m sizing.termination`` adds the noise of the output termination to part 1's budget, for the brute-force resistor with part 1's C_i = 0 stage and for current feedback with its C_i = C_f stage. It runs the output devices under build/sizing/termination and writes sizing/tables/termination.csv, which gives every term at the EMF, part 1's terms, the field noise, the chosen N and the output-stage bias for each termination and temperature. You can pass the final output devices with ``--nmos W L`` and ``--pmos W L`` in micrometres.
+
+The out pin drives the load through the 100 nF series capacitor C_s. A noise voltage e that appears in series with the output impedance Z reaches the load as e·R_L/(Z + R_L + 1/(jωC_s)), and the EMF reaches the load with the gain A = (C_A/C_f)·R_L/(Z + R_L + 1/(jωC_s)), which is 0 dB at C_f = C_A/2. Such a source is therefore referred to the EMF by C_f/C_A = 1/2, whatever C_s. A noise current i into the out pin gives i·(Z ∥ (R_L + 1/(jωC_s))) at the pin, the load takes R_L/(R_L + 1/(jωC_s)) of it (0.9995 at 100 kHz, 0.999995 at 1 MHz), and the load is referred to the EMF by 1/|A| = 1. The net factor is Z·C_f/C_A = 250 Ω, which is Z ∥ R_L.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Source
+     - At the EMF
+   * - Series resistor R_b = Z
+     - √(4kT·R_b) in series with the output
+     - √(kT·Z)
+   * - Sense resistor R_s = N·Z·C_f/C_i
+     - √(4kT·R_s) at the sense node, C_i/C_f times that at out
+     - √(kT·Z·k) with k = N·C_i/C_f
+   * - Output devices, current feedback
+     - S_n + S_p into out, unseen by the replicas
+     - (Z ∥ R_L)·√(S_n + S_p)
+   * - Replicas
+     - (S_n + S_p)/N from the 1:N replicas, returned N times at out
+     - (Z ∥ R_L)·√(N·(S_n + S_p))
+   * - Output devices, brute-force resistor
+     - S_n + S_p into the stage output, inside the C_f loop
+     - √(S_n + S_p)·(R_b + R_L)·(C_f/C_A)/T
+
+With the brute-force resistor, a current i into the stage output gives i·Z_ol/(1 + T) there, where Z_ol is the open-loop impedance of that node and T the loop gain, and the EMF reaches that node with (C_A/C_f)·T/(1 + T), so the term is i·Z_ol·(C_f/C_A)/T. Z_ol is bounded by the load branch R_b + R_L = 1 kΩ, because the devices' output conductance, the node capacitance and the compensation lie beside it. T is taken as 40 dB, the plan's floor at 1 MHz, at both frequencies, although the loop gain at 100 kHz is higher.
+
+S_n and S_p come from a .noise run of each output device at its quiescent current, with S = (e_n·gm)² from sizing.devices.noise_deck. That deck holds the drain at 1.0 V, while the output devices rest at 1.65 V. A one-off run of the plan's devices at 1.65 V, 0.3 mA and 125 °C moved √S by less than 0.5 %.
+
+Output-stage search
+^^^^^^^^^^^^^^^^^^^
+
+The current-feedback design is searched over N from 1 to 8, the quiescent current I_q from 0.30 mA to 0.50 mA in steps of 0.05 mA, and L. The lowest current stays 20 % above the 0.25 mA edge of the quiescent-current row, because a stage set on the edge would put about half of its mismatch samples under it. At every L from 0.6 µm to 1.5 µm two pairs are tried, one with the plan's widths (NMOS 60 µm, PMOS 240 µm) and one with the widths scaled with L, with fingers of at most 10 µm. A pair is kept only where each device stays in saturation at the peak, with the model's vdss at most 0.5 V at 2 mA and |V_DS| = 0.5 V, at ss and at both -40 °C and 125 °C. At the plan's widths every longer L fails (vdss 0.549 V at L = 0.6 µm, ss, 125 °C). With scaled widths L = 1.2 µm fails by 0.4 mV, so the search keeps L = 0.45 µm to 0.9 µm.
+
+The replicas draw I_q/N, so the supply at ff_hot is 1.48·(1.55 mA + I_q + 0.3 mA + I_q/N), and it must stay within 4 mA. At the plan's 0.5 mA this refuses N = 1 (4.22 mA) and admits N = 2 (3.85 mA). The search keeps the candidate with the lowest worst ratio of field noise to limit over both noise rows and all three temperatures, with part 1's terms added in power. Ties go to the smaller N, current and L, so the choice does not depend on the order of the candidates.
+
+The search chooses N = 1 and I_q = 0.3 mA, with an NMOS of W = 120 µm, L = 0.9 µm (12 fingers) and a PMOS of W = 480 µm, L = 0.9 µm (48 fingers). The supply at ff_hot is then 3.63 mA, and the replicas take 0.3 mA of the 0.35 mA that part 1 allowed them. The longer devices have about 3.5 times the gate capacitance of the plan's (0.35 pF and 1.39 pF at 125 °C against 0.10 pF and 0.38 pF), which the output stage and the loop must carry. The brute-force design keeps the plan's devices at 0.5 mA, 3.48 mA at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Termination
+     - Temperature (°C)
+     - Resistor, 100 kHz
+     - Resistor, 1 MHz
+     - Output devices, 100 kHz
+     - Output devices, 1 MHz
+     - Part 1, 100 kHz
+     - Part 1, 1 MHz
+     - Field noise, 100 kHz
+     - Field noise, 1 MHz
+   * - resistor
+     - -40
+     - 1.27
+     - 1.27
+     - 0.26
+     - 0.10
+     - 3.26
+     - 1.94
+     - 7.01
+     - 4.64
+   * - resistor
+     - 27
+     - 1.44
+     - 1.44
+     - 0.27
+     - 0.10
+     - 3.91
+     - 2.26
+     - 8.36
+     - 5.37
+   * - resistor
+     - 125
+     - 1.66
+     - 1.66
+     - 0.26
+     - 0.10
+     - 5.81
+     - 2.80
+     - 12.10
+     - 6.51
+   * - current feedback
+     - -40
+     - 1.27
+     - 1.27
+     - 6.81
+     - 3.76
+     - 4.10
+     - 2.33
+     - 16.11
+     - 9.20
+   * - current feedback
+     - 27
+     - 1.44
+     - 1.44
+     - 7.08
+     - 3.96
+     - 4.86
+     - 2.72
+     - 17.43
+     - 10.03
+   * - current feedback
+     - 125
+     - 1.66
+     - 1.66
+     - 7.08
+     - 4.10
+     - 6.77
+     - 3.35
+     - 19.88
+     - 11.10
+
+The terms are at the EMF in nV/√Hz and the field noise is in nV/(m√Hz), against limits of 10 at 100 kHz and 5 at 1 MHz. The resistor column is R_b for the brute-force design and the sense resistor for current feedback, and the output-device column includes the replicas. Part 1's terms are the composed ones of the budget, which differ by at most 3.3 % from the stage simulation.
+
+With the brute-force resistor the output devices add at most 0.6 % of the noise power (at -40 °C and 100 kHz). Both rows still miss at 125 °C, and the 1 MHz row now misses at 27 °C as well, because √(kT·Z) adds 1.44 nV/√Hz to part 1's 2.26 nV/√Hz. With current feedback, the output and replica devices are the largest term at every temperature, and the best design misses both rows at every temperature, by up to a factor of 2.22 (1 MHz, 125 °C). At the plan's devices and 0.5 mA, with the smallest N that fits the supply row (N = 2), the search prints 19.38 nV/(m√Hz) at 1 MHz and 125 °C. No limit is eased, and both noise rows stay pending.
+
+Behavioural decks
+^^^^^^^^^^^^^^^^^
+
+Three behavioural decks in tests/cases check the formulas at 1 MHz and 125 °C, each with the 100 nF series capacitor and the noiseless load, and tests/sizing/test_termination.py runs them and requires agreement within 1 %. termination_resistor.sp has an ideal controller (a gain of 10⁶) and a noisy R_b. termination_loop.sp has a flat first stage of gain 300 and a 1 mS output stage, whose loop gain, measured on an open copy of the loop, is 99.98, and injects S_n + S_p = 4.1·10⁻²² A²/Hz into the stage output. termination_feedback.sp has an ideal controller, N = 3, a noiseless copy of the output current over N into a noisy R_s, and the output and replica noise as noisy resistors whose currents are copied into out and into the sense node. It runs each source alone and measures Z_out with the load de-embedded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figure
+     - Deck
+     - Formula
+   * - termination_resistor.sp
+     - R_b at the EMF (nV/√Hz)
+     - 1.6579
+     - 1.6579
+   * - termination_loop.sp
+     - output devices at the EMF (nV/√Hz)
+     - 0.10124
+     - 0.10126
+   * - termination_feedback.sp
+     - sense resistor at the EMF (nV/√Hz)
+     - 2.8696
+     - 2.8715
+   * - termination_feedback.sp
+     - output devices at the EMF (nV/√Hz)
+     - 5.0588
+     - 5.0621
+   * - termination_feedback.sp
+     - replicas at the EMF (nV/√Hz)
+     - 8.7621
+     - 8.7678
+   * - termination_feedback.sp
+     - all three (nV/√Hz)
+     - 10.517
+     - 10.524
+   * - termination_feedback.sp
+     - Z_out (Ω)
+     - 499.41
+     - 500
 
 Generated tables
 ----------------

@@ -96,7 +96,7 @@ The capacitor bench is compared at the typical corner, on the array's schematic,
 
 The sizing code in sizing/ is Python with numpy and scipy, installed from PyPI by .ci/run. It computes the antenna capacitance into spec/antenna.spice, which every preamplifier testbench includes, fits the flicker coefficients of Step 1a, and searches the input stage of lowest antenna-referred noise within the supply current row from .noise runs of the kit's devices. doc/sizing.rst describes the method and the results, and `make sizing` reruns the whole study (several minutes). CI runs only the tests in tests/sizing, on the committed tables in sizing/tables.
 
-With the brute-force resistor (C_i = 0), the best current-reuse input stage and the leakage terms alone give 7.8 nV/(m√Hz) at 100 kHz and 4.5 nV/(m√Hz) at 1 MHz at 27 °C, and 11.6 and 5.6 nV/(m√Hz) at 125 °C, so both noise rows already miss at 125 °C before the output termination is counted.
+With the brute-force resistor (C_i = 0), the best current-reuse input stage and the leakage terms alone give 7.8 nV/(m√Hz) at 100 kHz and 4.5 nV/(m√Hz) at 1 MHz at 27 °C, and 11.6 and 5.6 nV/(m√Hz) at 125 °C, so both noise rows already miss at 125 °C before the output termination is counted. With the output termination added (sizing/tables/termination.csv), the brute-force resistor gives 12.1 and 6.5 nV/(m√Hz) at 125 °C and misses the 1 MHz row at 27 °C as well (5.4), and the best current-feedback design (N = 1, 0.3 mA of output quiescent current) gives 19.9 and 11.1 nV/(m√Hz) at 125 °C.
 
 ## Building and checking
 

@@ -93,3 +93,17 @@ The flicker cases are inputs for tests/sizing/test_step1a.py. `python3 -m sizing
 | flicker_pmos_second.log | sg13_hv_pmos | W = 200 µm, L = 2 µm, 20 fingers, 0.1 mA | within a factor of 1.3 of the flicker density predicted from the reference |
 
 The tests derive further logs from these files in memory, and garbled model files from the kit's in a temporary folder, and commit none of them. The doubled case multiplies every value of the second log's noise table by √2, so that its en² and with it the flicker part are twice those of the run (2.1 times the prediction for sg13_hv_nmos and 1.9 times for sg13_hv_pmos), and the second-size check must fail. The other derived cases are the reference log cut before its noise table, the same log cut after 30 of its 51 rows, a log without its gm line, a log read as the other device, and gate voltages of 3.59 V, 3.61 V and 19816.2 V in place of the one that the run printed. The model-file cases are copies of the kit's hv model files with toxo or epsroxo cut from every card, with toxo set to zero, without the included parameter file, or with the corner parameter that toxo names renamed.
+
+The termination cases are inputs for tests/sizing/test_termination.py. The three decks were written for the project. Each holds its numbers in .param lines, which the test reads to evaluate the formulas of sizing/termination.py, and each keeps the 500 Ω load noiseless, because the load belongs to the receiver. The logs come from `python3 -m sizing.termination` at its defaults (build/sizing/termination/NAME/run.log) and were copied here unchanged.
+
+| Case | Contents | Test expects |
+|---|---|---|
+| termination_resistor.sp | EMF, C_A, C_f, an ideal controller (gain 10⁶), a noisy 500 Ω R_b, the 100 nF series capacitor and the load, at 125 °C | the EMF-referred noise at 1 MHz within 1 % of √(kT·Z), and a gain of 0 dB within 1 % |
+| termination_loop.sp | the same with a noiseless R_b, a flat first stage of gain 300 and a 1 mS output stage, the output devices' noise (S_n + S_p = 4.1e-22 A²/Hz) injected into the stage output, and an open copy of the loop that measures its gain | a loop gain of 40 dB within 0.1 dB, and the EMF-referred noise within 1 % of the loop-divided term at the measured loop gain |
+| termination_feedback.sp | EMF, C_A, C_f, C_i = C_f, an ideal controller and output transconductance, a noiseless copy of the output current over N = 3 into a noisy R_s, and the output and replica noise injected into out and into the sense node, at 125 °C | each source alone and all together within 1 % of its formula at 1 MHz, Z_out within 0.5 % of 500 Ω with the load de-embedded, and a gain of 0 dB within 1 % |
+| termination_drive_nmos_l0.9_ss125.log | the drive run of the NMOS of W = 120 µm, L = 0.9 µm (12 fingers) at ss and 125 °C | vdss 0.4954 V, accepted |
+| termination_drive_nmos_l1.2_ss125.log | the drive run of the NMOS of W = 160 µm, L = 1.2 µm (16 fingers) at ss and 125 °C | vdss 0.5004 V, just past 0.5 V, refused |
+| termination_noise_nmos_125c.log | the .noise run of the chosen NMOS (W = 120 µm, L = 0.9 µm, 12 fingers) at 0.3 mA and 125 °C | S = (e_n·gm)² equal to s_n_100k and s_n_1meg of the feedback row at 125 °C in sizing/tables/termination.csv |
+| termination_noise_pmos_125c.log | the same for the chosen PMOS (W = 480 µm, L = 0.9 µm, 48 fingers) | equal to s_p_100k and s_p_1meg of that row |
+
+The tests derive garbled drive logs and tables in memory: a vdss of 0.49x5, a log cut before its vgs line, a drain current of 1.5 mA, and copies of the committed table with another generator line, a renamed column, its last row cut off, a garbled number, a row cut after its second-last field, N = 0 or N = 2 in the 27 °C feedback row, and a temperature of -41 °C.
