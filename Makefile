@@ -30,6 +30,7 @@ sizing: spec
 	python3 -m sizing.leakage
 	python3 -m sizing.devices
 	python3 -m sizing.budget
+	python3 -m sizing.output
 	python3 -m sizing.termination
 
 # Draw every primitive test instance

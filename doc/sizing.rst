@@ -1,7 +1,7 @@
 Sizing study
 ============
 
-The sizing study decides, term by term, how low the antenna-referred noise of the preamplifier can go within the supply current row. This first part covers the antenna, Step 1a of the poster's method and every noise term that does not depend on the output termination: the input devices, the protection diodes and the pseudo-resistor. The second part adds the noise of the two output terminations on top of it. The other rows of the comparison between the terminations are still open.
+The sizing study decides, term by term, how low the antenna-referred noise of the preamplifier can go within the supply current row. The first part covers the antenna, Step 1a of the poster's method and every noise term that does not depend on the output termination: the input devices, the protection diodes and the pseudo-resistor. The second part sizes the output stage for both terminations, adds their noise, runs a behavioural model of the loop, and chooses the termination.
 
 You run the whole study with ``make sizing``. It runs the commands below in order, each ngspice run with one thread in its own folder under build/sizing, and writes the tables in sizing/tables and the generated tables in doc/sizing_tables.rst. CI does not rerun the study. It runs the tests in tests/sizing on the committed tables, and one test fails when doc/sizing_tables.rst differs from a fresh search over them.
 
@@ -26,6 +26,9 @@ You run the whole study with ``make sizing``. It runs the commands below in orde
    * - ``python3 -m sizing.budget``
      - six .noise runs of the chosen stages
      - doc/sizing_tables.rst
+   * - ``python3 -m sizing.output``
+     - about 280 runs: drive and quiescent .op runs, offset sweeps, at most 8 .tran runs for each termination and corner, and .noise runs of the output devices
+     - sizing/tables/output.csv
    * - ``python3 -m sizing.termination``
      - 44 .dc runs and 120 .noise runs of the output devices
      - sizing/tables/termination.csv
@@ -126,6 +129,114 @@ Input pair with half the width
 
 The fault input_pair_w_halved halves both input devices' W and keeps their finger count. Because the chosen devices lie below capacitive matching (C_in = 5.4 pF against 12.1 pF for the rest of the node with C_i = 0), halving them raises both rows. With C_i = 0 the composed figures rise from 7.83 to 9.25 nV/(m√Hz) at 100 kHz and from 4.53 to 4.84 nV/(m√Hz) at 1 MHz at 27 °C, and from 11.63 to 13.01 and from 5.60 to 6.01 at 125 °C. At 27 °C neither row crosses its limit, and at 125 °C both fail with or without the fault, so the noise rows alone do not catch it in this budget. Its second entry compares the input capacitance from .op with the sized value (5.42 pF at 27 °C against 2.87 pF halved).
 
+Output stage
+------------
+
+``python3 -m sizing.output`` sizes the class-AB push-pull stage (an sg13_hv_pmos from vdd and an sg13_hv_nmos to vss, drains joined at out) for each termination, sets its quiescent current, finds its 1 dB compression point at every corner and runs the drain noise of both devices. It writes sizing/tables/output.csv, which the termination noise term reads through the reader functions of sizing/output.py. Those fail on a missing file, a garbled or repeated row and a missing entry.
+
+Drive
+~~~~~
+
+Each device must carry the peak current with its gate 0.2 V from its rail, at the drain-source voltage that the swing leaves at 3.0 V. With current feedback the stage drives the load directly, which swings 1 V peak, so each device carries 2 mA at 0.5 V. With the brute-force resistor the stage drives R_b + R_L = 1000 Ω and reaches 1.2 V peak, so each device carries 1.2 mA at 0.3 V. The gate limit of 0.2 V is what one uncascoded current-source device of the first stage leaves when it pulls a gate to its rail while it still carries the class-AB bias current. It is an assumption until the first stage exists.
+
+The width comes from the current density of two 10 µm fingers at both slow corners of the lowest supply, and the drawn device is then run at both again and widened by 1 µm until it carries the peak. At 2.8 V of gate drive the current falls with temperature, so ss_hot sets the width, not ss_cold (for the NMOS at L = 0.5 µm and 0.5 V, 263 µA/µm at -40 °C against 158 µA/µm at 125 °C). No gate is shorter than 0.5 µm, because the project's MOS units need that for their gate pads, and the finger counts are even for the same reason.
+
+With the brute-force resistor the output devices sit inside the C_f loop, so they take the shortest gate. With current feedback their drain noise reaches the load beside the sensed path, and at L = 0.5 µm it is mostly flicker noise even at 1 MHz. The flicker part of the drain noise falls as 1/L² at a given current while the gate area grows as L², so the study sizes each device at every L of 0.5 µm to 3 µm, runs its drain noise at 0.4 mA and 125 °C, and takes the shortest L whose noise amplitude at 1 MHz lies within 10 % of the least.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (µm)
+     - L (µm)
+     - Fingers
+     - S at 100 kHz (A²/Hz)
+     - S at 1 MHz (A²/Hz)
+     - S at 30 MHz (A²/Hz)
+     - C_in (pF)
+   * - NMOS
+     - 13
+     - 0.5
+     - 2
+     - 1.77e-21
+     - 2.03e-22
+     - 3.48e-23
+     - 0.03
+   * - NMOS
+     - 26
+     - 1
+     - 4
+     - 4.50e-22
+     - 6.95e-23
+     - 2.86e-23
+     - 0.09
+   * - NMOS
+     - 38
+     - 1.5
+     - 4
+     - 2.21e-22
+     - 4.52e-23
+     - 2.63e-23
+     - 0.20
+   * - NMOS
+     - 51
+     - 2
+     - 6
+     - 1.37e-22
+     - 3.67e-23
+     - 2.59e-23
+     - 0.34
+   * - NMOS (chosen)
+     - 77
+     - 3
+     - 8
+     - 7.49e-23
+     - 3.02e-23
+     - 2.53e-23
+     - 0.75
+   * - PMOS
+     - 46
+     - 0.5
+     - 8
+     - 5.01e-22
+     - 6.70e-23
+     - 3.48e-23
+     - 0.09
+   * - PMOS
+     - 89
+     - 1
+     - 10
+     - 1.24e-22
+     - 3.67e-23
+     - 3.02e-23
+     - 0.32
+   * - PMOS (chosen)
+     - 134
+     - 1.5
+     - 16
+     - 6.81e-23
+     - 3.23e-23
+     - 2.96e-23
+     - 0.70
+   * - PMOS
+     - 179
+     - 2
+     - 20
+     - 4.99e-23
+     - 3.05e-23
+     - 2.90e-23
+     - 1.23
+   * - PMOS
+     - 268
+     - 3
+     - 32
+     - 3.77e-23
+     - 2.95e-23
+     - 2.82e-23
+     - 2.73
+
+The table holds the current-feedback candidates, each carrying 2 mA at 0.5 V at ss_hot, with the drain noise S = (e_n·g_m)² and the input capacitance C_in from sizing.devices.noise_deck at 0.4 mA and 125 °C. Against the shortest gates, the chosen pair lowers S_n + S_p at 1 MHz from 2.70e-22 to 6.25e-23 A²/Hz, a factor of 2.1 in noise amplitude, and at 100 kHz by a factor of 4.0. It puts 1.45 pF of gate capacitance on the first stage's output, against 0.11 pF for the shortest gates, which the loop's pole placement must take.
+
 Output termination
 ------------------
 
@@ -135,6 +246,110 @@ The out pin drives the load through the 100 nF series capacitor C_s. A noise vol
 
 .. list-table::
    :header-rows: 1
+
+   * - Termination
+     - NMOS W / L, fingers
+     - PMOS W / L, fingers
+     - V_gs(n) + V_sg(p)
+     - Quiescent current at tt
+     - Over every corner
+   * - Brute-force resistor
+     - 12 µm / 0.5 µm, 2
+     - 43 µm / 0.5 µm, 8
+     - 2.283 V
+     - 0.407 mA
+     - 0.300 mA (ss_cold) to 0.572 mA (ff_cold)
+   * - Current feedback
+     - 77 µm / 3 µm, 8
+     - 134 µm / 1.5 µm, 16
+     - 2.345 V
+     - 0.389 mA
+     - 0.300 mA (ss_cold) to 0.502 mA (ff_cold)
+
+Quiescent current
+~~~~~~~~~~~~~~~~~
+
+The translinear class-AB loop of the real design is stood in for by a fixed sum of both gate-source voltages, V_gs(n) + V_sg(p), which the behavioural loop below keeps at every level. The study sweeps that sum at every corner and takes the least (rounded up to 1 mV) at which the lowest corner reaches 0.3 mA, 20 % over the 0.25 mA minimum of the quiescent row, because the row's 30 mismatch samples spread the current further. The quiescent currents then come from one .op run at each corner with the loop holding out at vdd/2, and a current outside 0.25 mA to 1.5 mA fails the study. The chosen devices sit near their zero-temperature-coefficient point, so the currents move little with temperature, and at ff_hot they stay under the supply budget's 0.5 mA times 1.48. No mismatch run was made.
+
+Compression
+~~~~~~~~~~~
+
+Each compression run puts the stage in a behavioural loop, so that only the stage limits. An error amplifier (a transconductance into a resistor and a capacitor, with a gain of 10⁴ and unity gain at 100 MHz) drives the NMOS gate directly and the PMOS gate through the class-AB offset, and each gate stops 0.2 V from its rail. The load is 100 nF and 500 Ω to ground. With the brute-force resistor R_b = 500 Ω sits between the stage and the load, and the loop holds the stage's own output at twice the wanted load voltage. With current feedback the stage drives the load directly and the loop holds the load voltage at 1 MHz and out at vdd/2 through a servo with a time constant of 1 ms. The loop's small-signal gain to the load is within 0.001 dB of 0 dB.
+
+A run lasts twelve cycles of a 1 MHz sine with a maximum time step of 1 ns, and the last two whole cycles are printed at 100 points a cycle. The fundamental at the load comes from a least-squares fit of an offset, a slope and every harmonic under the Nyquist frequency (numpy). The first run at each corner is the small-signal reference, 20 dB under the hand figure's 1 dB input. The next starts 2 dB under it and the amplitude rises in steps of 1.5 dB until a run is compressed by 1 dB, then the bracket is narrowed by interpolation until it is under 0.05 dB wide or eight runs are spent. The compression point is interpolated linearly in dB between the first run that reaches 1 dB and the one below it, and a search whose runs never reach 1 dB, or reach it at the lowest step, fails. One-off runs outside the study, at a fourfold smaller time step, at 400 points a cycle and of 30 cycles, each gave the same current-feedback figure at ss_hot to 0.001 dB.
+
+The hand figure clips the load voltage at the swing that the rails leave, vdd/2 minus the headroom (0.3 V with the resistor, of which the load gets half, and 0.5 V with current feedback), and takes the fundamental of a clipped sine, which is 1 dB compressed at an input of 1.2595 times the clip level. The test compares it with the simulation at ss_hot, where the devices were sized to just reach that headroom, within 1 dB. At the other corners the devices are stronger and the simulation lies up to 1.44 dB above the hand figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Corner
+     - Brute-force resistor (dBm)
+     - Hand (dBm)
+     - Current feedback (dBm)
+     - Hand (dBm)
+   * - 3.0 V
+     - ss_cold
+     - -2.69
+     - -3.43
+     - 2.45
+     - 1.00
+   * - 3.0 V
+     - ss_hot
+     - -3.36
+     - -3.43
+     - 1.03
+     - 1.00
+   * - 3.0 V
+     - tt
+     - -2.75
+     - -3.43
+     - 2.13
+     - 1.00
+   * - 3.3 V
+     - tt
+     - -1.83
+     - -2.41
+     - 3.16
+     - 2.22
+   * - 3.3 V
+     - sf_cold, sf_hot
+     - -1.59, -2.15
+     - -2.41
+     - 3.62, 2.39
+     - 2.22
+   * - 3.3 V
+     - fs_cold, fs_hot
+     - -1.67, -2.21
+     - -2.41
+     - 3.61, 2.41
+     - 2.22
+   * - 3.6 V
+     - tt
+     - -1.01
+     - -1.49
+     - 4.06
+     - 3.28
+   * - 3.6 V
+     - ff_cold
+     - -0.70
+     - -1.49
+     - 4.62
+     - 3.28
+   * - 3.6 V
+     - ff_hot
+     - -1.17
+     - -1.49
+     - 3.58
+     - 3.28
+
+The typical rows at 3.0 V and 3.6 V are tt devices at 27 °C. Current feedback meets the compression row at every corner, by 1.03 dB at ss_hot. The brute-force resistor misses it at every corner, by 0.70 dB at ff_cold to 3.36 dB at ss_hot. The 500 Ω load and R_b are ideal here, so an rppd R_b at its wcs corner would lower the resistor's figures further.
+
+Drain noise
+~~~~~~~~~~~
+
+The table gives S = (e_n·g_m)² of each output device at its quiescent current, from the tt .op runs at -40 °C, 27 °C and 125 °C at 3.3 V, at 10 kHz, 100 kHz, 1 MHz and 30 MHz, with C_in. The noise deck holds the drain at 1.0 V, not at vdd/2 where the devices rest. A second simulation takes the current-feedback NMOS's drain noise at 125 °C directly from the output noise and agrees with the table within 2 % at 1 MHz.
 
    * - Term
      - Source
@@ -173,6 +388,56 @@ The search chooses N = 1 and I_q = 0.3 mA, with an NMOS of W = 120 µm, L = 0.9 
 
    * - Termination
      - Temperature (°C)
+     - Quiescent current (mA)
+     - S_n at 100 kHz
+     - S_n at 1 MHz
+     - S_p at 100 kHz
+     - S_p at 1 MHz
+   * - Brute-force resistor
+     - -40
+     - 0.421
+     - 1.90e-21
+     - 2.11e-22
+     - 4.36e-22
+     - 5.43e-23
+   * - Brute-force resistor
+     - 27
+     - 0.407
+     - 1.92e-21
+     - 2.15e-22
+     - 4.76e-22
+     - 6.05e-23
+   * - Brute-force resistor
+     - 125
+     - 0.399
+     - 1.76e-21
+     - 2.01e-22
+     - 5.17e-22
+     - 6.73e-23
+   * - Current feedback
+     - -40
+     - 0.391
+     - 6.43e-23
+     - 2.37e-23
+     - 5.47e-23
+     - 2.57e-23
+   * - Current feedback
+     - 27
+     - 0.389
+     - 7.10e-23
+     - 2.71e-23
+     - 6.02e-23
+     - 2.86e-23
+   * - Current feedback
+     - 125
+     - 0.390
+     - 7.31e-23
+     - 2.96e-23
+     - 6.62e-23
+     - 3.18e-23
+
+The densities are in A²/Hz. With current feedback and N = 1, the term (Z ∥ R_L)·√((1+N)·(S_n + S_p)) of these devices is 2.8 nV/√Hz at the EMF at 1 MHz and 125 °C. The shortest gates would give 5.8 nV/√Hz at 0.4 mA.
+
      - Resistor, 100 kHz
      - Resistor, 1 MHz
      - Output devices, 100 kHz

@@ -94,9 +94,11 @@ The capacitor bench is compared at the typical corner, on the array's schematic,
 
 ## Sizing study
 
-The sizing code in sizing/ is Python with numpy and scipy, installed from PyPI by .ci/run. It computes the antenna capacitance into spec/antenna.spice, which every preamplifier testbench includes, fits the flicker coefficients of Step 1a, and searches the input stage of lowest antenna-referred noise within the supply current row from .noise runs of the kit's devices. doc/sizing.rst describes the method and the results, and `make sizing` reruns the whole study (several minutes). CI runs only the tests in tests/sizing, on the committed tables in sizing/tables.
+The sizing code in sizing/ is Python with numpy and scipy, installed from PyPI by .ci/run. It computes the antenna capacitance into spec/antenna.spice, which every preamplifier testbench includes, fits the flicker coefficients of Step 1a, searches the input stage of lowest antenna-referred noise within the supply current row from .noise runs of the kit's devices, and sizes the output stage with its compression point. doc/sizing.rst describes the method and the results, and `make sizing` reruns the whole study (several minutes). CI runs only the tests in tests/sizing, on the committed tables in sizing/tables.
 
 With the brute-force resistor (C_i = 0), the best current-reuse input stage and the leakage terms alone give 7.8 nV/(m√Hz) at 100 kHz and 4.5 nV/(m√Hz) at 1 MHz at 27 °C, and 11.6 and 5.6 nV/(m√Hz) at 125 °C, so both noise rows already miss at 125 °C before the output termination is counted. With the output termination added (sizing/tables/termination.csv), the brute-force resistor gives 12.1 and 6.5 nV/(m√Hz) at 125 °C and misses the 1 MHz row at 27 °C as well (5.4), and the best current-feedback design (N = 1, 0.3 mA of output quiescent current) gives 19.9 and 11.1 nV/(m√Hz) at 125 °C.
+
+The output stage of Step 1b (`python3 -m sizing.output`, sizing/tables/output.csv) reaches a 1 dB compression point of 1.03 dBm to 4.62 dBm over the corners with current feedback, and -3.36 dBm to -0.70 dBm with the brute-force resistor, which misses the compression row at every corner. Its quiescent current is 0.30 mA to 0.57 mA over the corners.
 
 ## Building and checking
 
@@ -138,7 +140,7 @@ Each check flattens the layout in Magic first, because a missing ring piece or a
 | cells | the primitive library: cells/leaf for the leaf cells, cells/tilers for the tilers and their test instances |
 | blocks | the preamplifier and the LDO (not built yet) |
 | benches | ngspice testbenches |
-| sizing | sizing code for the antenna, Step 1a and the input-stage noise, with its tables in sizing/tables |
+| sizing | sizing code for the antenna, Step 1a, the input-stage noise and the output stage, with its tables in sizing/tables |
 | spec | generated files that the benches include |
 | checks | the ring closure and centroid symmetry checks |
 | signoff | the signoff configurations, the locked limits and the pending list |

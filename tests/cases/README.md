@@ -107,3 +107,13 @@ The termination cases are inputs for tests/sizing/test_termination.py. The three
 | termination_noise_pmos_125c.log | the same for the chosen PMOS (W = 480 µm, L = 0.9 µm, 48 fingers) | equal to s_p_100k and s_p_1meg of that row |
 
 The tests derive garbled drive logs and tables in memory: a vdss of 0.49x5, a log cut before its vgs line, a drain current of 1.5 mA, and copies of the committed table with another generator line, a renamed column, its last row cut off, a garbled number, a row cut after its second-last field, N = 0 or N = 2 in the 27 °C feedback row, and a temperature of -41 °C.
+
+The output cases are inputs for tests/sizing/test_output.py. `python3 -m sizing.output` wrote the logs under build/sizing/output, and they were copied here unchanged. sizing/tables/output.csv comes from the same runs.
+
+| Case | Contents | Test expects |
+|---|---|---|
+| output_resistor_ss_hot_run1.log to output_resistor_ss_hot_run8.log | the eight compression runs of the brute-force resistor stage at ss_hot (3.0 V), run 1 the small-signal reference at 0.0756 V and runs 2 to 8 the stepped amplitudes | a compression point equal to the ss_hot row of sizing/tables/output.csv within 0.001 dB and within 1 dB of the hand figure, and that comparison failing 3.01 dB off in either direction or against the current-feedback hand figure |
+| output_quiescent_tt.log | the operating point of the brute-force resistor stage at tt | 0.407491 mA, the tt row of the table |
+| output_drain_noise.sp | a second simulation of the current-feedback output NMOS (W = 77 µm, L = 3 µm, 8 fingers) at its quiescent current at 125 °C, which takes the drain noise from the output noise at 1 MHz; the test inserts the corner lines after the title | S_n at 1 MHz within 2 % of the table |
+
+The tests derive further cases from these files in memory and commit none of them: the second run's log cut after 150 of its 201 record rows, the same log with one value of row 100 garbled, with its record header renamed, and read as a run of another amplitude; and the quiescent log with out at 1.65611 V, with a gate at its drive limit, read at another supply and with a garbled current. The table cases are written from sample results in a temporary folder and garbled in ten ways (a garbled number, a missing device or temperature, an empty value, an unknown quantity, an unknown termination, nine compression runs, a fractional finger count, another generator's first line and a renamed column), repeated, truncated and left missing.
