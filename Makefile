@@ -32,6 +32,7 @@ sizing: spec
 	python3 -m sizing.budget
 	python3 -m sizing.output
 	python3 -m sizing.termination
+	python3 -m sizing.loop
 
 # Draw every primitive test instance
 layout: $(BUILD)/layout.stamp

@@ -1,7 +1,7 @@
 Sizing study
 ============
 
-The sizing study decides, term by term, how low the antenna-referred noise of the preamplifier can go within the supply current row. The first part covers the antenna, Step 1a of the poster's method and every noise term that does not depend on the output termination: the input devices, the protection diodes and the pseudo-resistor. The second part sizes the output stage for both terminations, adds their noise, runs a behavioural model of the loop, and chooses the termination.
+The sizing study decides, term by term, how low the antenna-referred noise of the preamplifier can go within the supply current row. The first part covers the antenna, Step 1a of the poster's method and every noise term that does not depend on the output termination: the input devices, the protection diodes and the pseudo-resistor. The second part sizes the output stage for both terminations, adds their noise, runs a behavioural model of the whole loop, and chooses the termination.
 
 You run the whole study with ``make sizing``. It runs the commands below in order, each ngspice run with one thread in its own folder under build/sizing, and writes the tables in sizing/tables and the generated tables in doc/sizing_tables.rst. CI does not rerun the study. It runs the tests in tests/sizing on the committed tables, and one test fails when doc/sizing_tables.rst differs from a fresh search over them.
 
@@ -21,7 +21,7 @@ You run the whole study with ``make sizing``. It runs the commands below in orde
      - three .op runs
      - sizing/tables/leakage.csv
    * - ``python3 -m sizing.devices``
-     - 5400 .noise runs
+     - 3240 .noise runs
      - sizing/tables/devices.csv
    * - ``python3 -m sizing.budget``
      - six .noise runs of the chosen stages
@@ -32,6 +32,9 @@ You run the whole study with ``make sizing``. It runs the commands below in orde
    * - ``python3 -m sizing.termination``
      - 44 .dc runs and 120 .noise runs of the output devices
      - sizing/tables/termination.csv
+   * - ``python3 -m sizing.loop``
+     - eight .ac decks and four start-up transients of the behavioural loop
+     - sizing/tables/loop.csv, doc/loop_tables.rst
 
 Antenna model
 -------------
@@ -237,13 +240,6 @@ With the brute-force resistor the output devices sit inside the C_f loop, so the
 
 The table holds the current-feedback candidates, each carrying 2 mA at 0.5 V at ss_hot, with the drain noise S = (e_n·g_m)² and the input capacitance C_in from sizing.devices.noise_deck at 0.4 mA and 125 °C. Against the shortest gates, the chosen pair lowers S_n + S_p at 1 MHz from 2.70e-22 to 6.25e-23 A²/Hz, a factor of 2.1 in noise amplitude, and at 100 kHz by a factor of 4.0. It puts 1.45 pF of gate capacitance on the first stage's output, against 0.11 pF for the shortest gates, which the loop's pole placement must take.
 
-Output termination
-------------------
-
-``python3 -m sizing.termination`` adds the noise of the output termination to part 1's budget, for the brute-force resistor with part 1's C_i = 0 stage and for current feedback with its C_i = C_f stage. It runs the output devices under build/sizing/termination and writes sizing/tables/termination.csv, which gives every term at the EMF, part 1's terms, the field noise, the chosen N and the output-stage bias for each termination and temperature. You can pass the final output devices with ``--nmos W L`` and ``--pmos W L`` in micrometres.
-
-The out pin drives the load through the 100 nF series capacitor C_s. A noise voltage e that appears in series with the output impedance Z reaches the load as e·R_L/(Z + R_L + 1/(jωC_s)), and the EMF reaches the load with the gain A = (C_A/C_f)·R_L/(Z + R_L + 1/(jωC_s)), which is 0 dB at C_f = C_A/2. Such a source is therefore referred to the EMF by C_f/C_A = 1/2, whatever C_s. A noise current i into the out pin gives i·(Z ∥ (R_L + 1/(jωC_s))) at the pin, the load takes R_L/(R_L + 1/(jωC_s)) of it (0.9995 at 100 kHz, 0.999995 at 1 MHz), and the load is referred to the EMF by 1/|A| = 1. The net factor is Z·C_f/C_A = 250 Ω, which is Z ∥ R_L.
-
 .. list-table::
    :header-rows: 1
 
@@ -351,38 +347,6 @@ Drain noise
 
 The table gives S = (e_n·g_m)² of each output device at its quiescent current, from the tt .op runs at -40 °C, 27 °C and 125 °C at 3.3 V, at 10 kHz, 100 kHz, 1 MHz and 30 MHz, with C_in. The noise deck holds the drain at 1.0 V, not at vdd/2 where the devices rest. A second simulation takes the current-feedback NMOS's drain noise at 125 °C directly from the output noise and agrees with the table within 2 % at 1 MHz.
 
-   * - Term
-     - Source
-     - At the EMF
-   * - Series resistor R_b = Z
-     - √(4kT·R_b) in series with the output
-     - √(kT·Z)
-   * - Sense resistor R_s = N·Z·C_f/C_i
-     - √(4kT·R_s) at the sense node, C_i/C_f times that at out
-     - √(kT·Z·k) with k = N·C_i/C_f
-   * - Output devices, current feedback
-     - S_n + S_p into out, unseen by the replicas
-     - (Z ∥ R_L)·√(S_n + S_p)
-   * - Replicas
-     - (S_n + S_p)/N from the 1:N replicas, returned N times at out
-     - (Z ∥ R_L)·√(N·(S_n + S_p))
-   * - Output devices, brute-force resistor
-     - S_n + S_p into the stage output, inside the C_f loop
-     - √(S_n + S_p)·(R_b + R_L)·(C_f/C_A)/T
-
-With the brute-force resistor, a current i into the stage output gives i·Z_ol/(1 + T) there, where Z_ol is the open-loop impedance of that node and T the loop gain, and the EMF reaches that node with (C_A/C_f)·T/(1 + T), so the term is i·Z_ol·(C_f/C_A)/T. Z_ol is bounded by the load branch R_b + R_L = 1 kΩ, because the devices' output conductance, the node capacitance and the compensation lie beside it. T is taken as 40 dB, the plan's floor at 1 MHz, at both frequencies, although the loop gain at 100 kHz is higher.
-
-S_n and S_p come from a .noise run of each output device at its quiescent current, with S = (e_n·gm)² from sizing.devices.noise_deck. That deck holds the drain at 1.0 V, while the output devices rest at 1.65 V. A one-off run of the plan's devices at 1.65 V, 0.3 mA and 125 °C moved √S by less than 0.5 %.
-
-Output-stage search
-^^^^^^^^^^^^^^^^^^^
-
-The current-feedback design is searched over N from 1 to 8, the quiescent current I_q from 0.30 mA to 0.50 mA in steps of 0.05 mA, and L. The lowest current stays 20 % above the 0.25 mA edge of the quiescent-current row, because a stage set on the edge would put about half of its mismatch samples under it. At every L from 0.6 µm to 1.5 µm two pairs are tried, one with the plan's widths (NMOS 60 µm, PMOS 240 µm) and one with the widths scaled with L, with fingers of at most 10 µm. A pair is kept only where each device stays in saturation at the peak, with the model's vdss at most 0.5 V at 2 mA and |V_DS| = 0.5 V, at ss and at both -40 °C and 125 °C. At the plan's widths every longer L fails (vdss 0.549 V at L = 0.6 µm, ss, 125 °C). With scaled widths L = 1.2 µm fails by 0.4 mV, so the search keeps L = 0.45 µm to 0.9 µm.
-
-The replicas draw I_q/N, so the supply at ff_hot is 1.48·(1.55 mA + I_q + 0.3 mA + I_q/N), and it must stay within 4 mA. At the plan's 0.5 mA this refuses N = 1 (4.22 mA) and admits N = 2 (3.85 mA). The search keeps the candidate with the lowest worst ratio of field noise to limit over both noise rows and all three temperatures, with part 1's terms added in power. Ties go to the smaller N, current and L, so the choice does not depend on the order of the candidates.
-
-The search chooses N = 1 and I_q = 0.3 mA, with an NMOS of W = 120 µm, L = 0.9 µm (12 fingers) and a PMOS of W = 480 µm, L = 0.9 µm (48 fingers). The supply at ff_hot is then 3.63 mA, and the replicas take 0.3 mA of the 0.35 mA that part 1 allowed them. The longer devices have about 3.5 times the gate capacitance of the plan's (0.35 pF and 1.39 pF at 125 °C against 0.10 pF and 0.38 pF), which the output stage and the loop must carry. The brute-force design keeps the plan's devices at 0.5 mA, 3.48 mA at ff_hot.
-
 .. list-table::
    :header-rows: 1
 
@@ -438,6 +402,53 @@ The search chooses N = 1 and I_q = 0.3 mA, with an NMOS of W = 120 µm, L = 0.9 
 
 The densities are in A²/Hz. With current feedback and N = 1, the term (Z ∥ R_L)·√((1+N)·(S_n + S_p)) of these devices is 2.8 nV/√Hz at the EMF at 1 MHz and 125 °C. The shortest gates would give 5.8 nV/√Hz at 0.4 mA.
 
+Output termination
+------------------
+
+``python3 -m sizing.termination`` adds the noise of the output termination to part 1's budget, for the brute-force resistor with part 1's C_i = 0 stage and for current feedback with its C_i = C_f stage. It runs the output devices under build/sizing/termination and writes sizing/tables/termination.csv, which gives every term at the EMF, part 1's terms, the field noise, the chosen N and the output-stage bias for each termination and temperature. You can pass the final output devices with ``--nmos W L`` and ``--pmos W L`` in micrometres.
+
+The out pin drives the load through the 100 nF series capacitor C_s. A noise voltage e that appears in series with the output impedance Z reaches the load as e·R_L/(Z + R_L + 1/(jωC_s)), and the EMF reaches the load with the gain A = (C_A/C_f)·R_L/(Z + R_L + 1/(jωC_s)), which is 0 dB at C_f = C_A/2. Such a source is therefore referred to the EMF by C_f/C_A = 1/2, whatever C_s. A noise current i into the out pin gives i·(Z ∥ (R_L + 1/(jωC_s))) at the pin, the load takes R_L/(R_L + 1/(jωC_s)) of it (0.9995 at 100 kHz, 0.999995 at 1 MHz), and the load is referred to the EMF by 1/|A| = 1. The net factor is Z·C_f/C_A = 250 Ω, which is Z ∥ R_L.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Source
+     - At the EMF
+   * - Series resistor R_b = Z
+     - √(4kT·R_b) in series with the output
+     - √(kT·Z)
+   * - Sense resistor R_s = N·Z·C_f/C_i
+     - √(4kT·R_s) at the sense node, C_i/C_f times that at out
+     - √(kT·Z·k) with k = N·C_i/C_f
+   * - Output devices, current feedback
+     - S_n + S_p into out, unseen by the replicas
+     - (Z ∥ R_L)·√(S_n + S_p)
+   * - Replicas
+     - (S_n + S_p)/N from the 1:N replicas, returned N times at out
+     - (Z ∥ R_L)·√(N·(S_n + S_p))
+   * - Output devices, brute-force resistor
+     - S_n + S_p into the stage output, inside the C_f loop
+     - √(S_n + S_p)·(R_b + R_L)·(C_f/C_A)/T
+
+With the brute-force resistor, a current i into the stage output gives i·Z_ol/(1 + T) there, where Z_ol is the open-loop impedance of that node and T the loop gain, and the EMF reaches that node with (C_A/C_f)·T/(1 + T), so the term is i·Z_ol·(C_f/C_A)/T. Z_ol is bounded by the load branch R_b + R_L = 1 kΩ, because the devices' output conductance, the node capacitance and the compensation lie beside it. T is taken as 40 dB, the plan's floor at 1 MHz, at both frequencies, although the loop gain at 100 kHz is higher.
+
+S_n and S_p come from a .noise run of each output device at its quiescent current, with S = (e_n·gm)² from sizing.devices.noise_deck. That deck holds the drain at 1.0 V, while the output devices rest at 1.65 V. A one-off run of the plan's devices at 1.65 V, 0.3 mA and 125 °C moved √S by less than 0.5 %.
+
+Output-stage search
+^^^^^^^^^^^^^^^^^^^
+
+The current-feedback design is searched over N from 1 to 8, the quiescent current I_q from 0.30 mA to 0.50 mA in steps of 0.05 mA, and L. The lowest current stays 20 % above the 0.25 mA edge of the quiescent-current row, because a stage set on the edge would put about half of its mismatch samples under it. At every L from 0.6 µm to 1.5 µm two pairs are tried, one with the plan's widths (NMOS 60 µm, PMOS 240 µm) and one with the widths scaled with L, with fingers of at most 10 µm. A pair is kept only where each device stays in saturation at the peak, with the model's vdss at most 0.5 V at 2 mA and |V_DS| = 0.5 V, at ss and at both -40 °C and 125 °C. At the plan's widths every longer L fails (vdss 0.549 V at L = 0.6 µm, ss, 125 °C). With scaled widths L = 1.2 µm fails by 0.4 mV, so the search keeps L = 0.45 µm to 0.9 µm.
+
+The replicas draw I_q/N, so the supply at ff_hot is 1.48·(1.55 mA + I_q + 0.3 mA + I_q/N), and it must stay within 4 mA. At the plan's 0.5 mA this refuses N = 1 (4.22 mA) and admits N = 2 (3.85 mA). The search keeps the candidate with the lowest worst ratio of field noise to limit over both noise rows and all three temperatures, with part 1's terms added in power. Ties go to the smaller N, current and L, so the choice does not depend on the order of the candidates.
+
+The search chooses N = 1 and I_q = 0.3 mA, with an NMOS of W = 120 µm, L = 0.9 µm (12 fingers) and a PMOS of W = 480 µm, L = 0.9 µm (48 fingers). The supply at ff_hot is then 3.63 mA, and the replicas take 0.3 mA of the 0.35 mA that part 1 allowed them. The longer devices have about 3.5 times the gate capacitance of the plan's (0.35 pF and 1.39 pF at 125 °C against 0.10 pF and 0.38 pF), which the output stage and the loop must carry. The brute-force design keeps the plan's devices at 0.5 mA, 3.48 mA at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Termination
+     - Temperature (°C)
      - Resistor, 100 kHz
      - Resistor, 1 MHz
      - Output devices, 100 kHz
@@ -551,6 +562,66 @@ Three behavioural decks in tests/cases check the formulas at 1 MHz and 125 °C, 
      - Z_out (Ω)
      - 499.41
      - 500
+
+Behavioural loop
+----------------
+
+Before any transistor of the controller is drawn, a behavioural deck of the whole loop checks the plan: the sign of the loop, the gain and band, Z_out, the margins at every crossing of the return ratio, and the start-up. ``python3 -m sizing.loop`` writes the deck for each termination at ss_cold and ff_hot, runs it with at most three workers (twelve runs, a few seconds), and writes sizing/tables/loop.csv and the table below. The deck is generated in Python (sizing/loop.py) rather than filled into a template, because the two terminations differ in their elements, not only in values, and the start-up run adds a supply ramp, an EMF tone and a latch that the AC runs must not contain.
+
+The deck holds the EMF with C_A, the node ant with C_p and the diode leakage of sizing/tables/leakage.csv at the corner's temperature, and the gate node with C_in. A Middlebrook probe (Vprobe from ant to gate, Iprobe into ant) sits between them, where both the C_f loop and the replica loop pass. The input stage is a current I_in = I_0 + gm1·(V(gate) − V_0), held smoothly between zero and 3·I_0, which flows into the first stage's output node against the folding current I_0. A Miller capacitor with a nulling resistor of 1/gm2 joins that node to the output stage, an inverting transconductance whose reach falls to zero at either rail, so that the controller inverts from gate to out. The pseudo-resistor follows I = I_s·sinh(V/V_s), with its gates driven on to 1 MΩ during start-up. A servo integrates V(drive) − vdd/2 and injects into the first stage's output node, and a current loop integrates I_in − I_0 and drives pbias. With current feedback the output stage's current, divided by N, flows into R_s, and C_i returns the sense node to ant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Behavioural value
+     - Reason
+   * - Input stage
+     - gm1, C_in and V_0 of part 1's chosen stage at the corner's temperature, 1.55 mA
+     - from sizing/tables/devices.csv (tt devices)
+   * - First stage's output node
+     - 1 MΩ and 1 pF to mid-rail
+     - a cascoded folded mirror into the output devices' gates
+   * - Output stage
+     - gm2 = 15 mS, 20 kΩ and 1 pF, 4 mA reach falling to zero within about 0.25 V of a rail
+     - class AB at 0.5 mA quiescent, 2 mA at 0.5 V from a rail
+   * - Miller capacitor
+     - 13 pF with the resistor, 20 pF with current feedback, at the cap corner's scale
+     - return ratio above 40 dB at 1 MHz and a crossing at 100 MHz to 200 MHz
+   * - Termination
+     - R_b = 500 Ω, or N = 4, R_s = 2 kΩ and C_i = C_f
+     - Z_out = 500 Ω either way
+   * - Pseudo-resistor
+     - I_s = 9 pA, V_s = 0.1 V
+     - 9.9 GΩ at 4.7 pA (-40 °C) and 0.22 GΩ at 0.54 nA (125 °C)
+   * - Servo
+     - 100 µA/V into the first stage's output node, at most 200 µA, band edge 2 kHz at typical gm1
+     - sets the lower band edge
+   * - Current loop
+     - crossing at 0.25 Hz at typical gm1
+     - below the pseudo-resistor's pole at -40 °C (0.9 Hz), so that the slow pair that the two form keeps 70° of margin
+   * - Passives
+     - C_f, C_i and the Miller capacitor scaled with the cap corner, R_b and R_s with the res corner, by 1.1 (wcs) or 0.9 (bcs)
+     - the corners' pairing in the locked limits
+
+Every AC run first gives the operating point. It then sweeps the EMF-to-load gain at the middle trim code and at the code whose ideal passband gain lies nearest 0 dB, which is chosen from the corner's passives by the closed-form gain, not by a run at 27 °C. Both -3 dB edges are searched from 1 MHz outwards, so a resonance of the slow loops below the lower edge cannot stop the search. Z_out is V(out) over the current into the out pin, with an AC current into out, the EMF shorted, the 100 nF capacitor and the load kept, and the load's current taken out through the zero-volt source in series with the pin. The return ratio comes from both injections of the probe, and the margin at each crossing is the angle between T and −1, so a crossing near the servo's edge, where T leads, is judged like the fast one. Each AC deck is run once more with a quarter of its Miller capacitor.
+
+The start-up run ramps the supply in 10 µs and runs for 1.5 ms with a largest step of 0.1 µs. At power-up pbias is preset to the typical gate voltage, and the pseudo-resistor's gates are held on while the servo injects ten times harder and the current loop runs at 2 kHz, a tenth of that faster servo. The gates are released once the input current has been within 3 % of I_0, out within 100 mV of vdd/2 and the reference up for 50 µs. A run counts as settled from the last time its supply current entered 5 % of the operating point's and out entered 0.5 V from each rail, provided it stays so to the end. A 1 mV tone at 100 kHz on the EMF is fitted over the last 0.2 ms and gives the gain a second time.
+
+Results
+~~~~~~~
+
+.. include:: loop_tables.rst
+
+The loop is negative at both corners: the return ratio lags by 88° to 90° at 1 MHz, out rests at vdd/2 to within 1 µV, and no start-up run latches at a rail within its 1.5 ms. At the chosen trim code the gain lies within 0.12 dB of 0 dB, while the middle code gives -1.25 dB to -1.38 dB at ss_cold and +1.25 dB to +1.36 dB at ff_hot, so the gain row needs the trim. The lower edge lies between 1.7 kHz and 3.1 kHz, and the upper edge between 46 MHz and 169 MHz. The tone in the start-up run agrees with the AC gain at 100 kHz within 0.005 dB.
+
+The return ratio crosses 0 dB three times: at 0.2 Hz to 0.3 Hz, where the current loop meets the pseudo-resistor's pole, near the servo's edge, and at 107 MHz to 191 MHz. The least margin is 71.3°. With a quarter of its Miller capacitor the resistor termination reads 47° and fails the margin row as it should, but the current-feedback termination keeps 60.1° at ss_cold and 60.2° at ff_hot, so that case is a listed miss in tests/misses. With an eighth it reads 43°.
+
+With the resistor, Z_out follows R_b (550 Ω at ss_cold, 450 Ω at ff_hot) up to 30 MHz. With current feedback it is 429 Ω to 530 Ω at 10 kHz and 1 MHz but 114 Ω at 30 MHz at both corners. The replicas copy the whole current of the output devices, which includes the currents into the Miller capacitor, C_f and the output node's own capacitance (23 pF to 27 pF in all), and these divide Z_out from 11 MHz to 15 MHz up. A one-off run that sensed the current through the out pin instead, not kept, still gave 257 Ω at 30 MHz at ss_cold, where the return ratio is no longer large.
+
+The start-up settles at ss_cold (264 µs with the resistor, 458 µs with current feedback), but not at ff_hot with either termination. At 125 °C the pseudo-resistor carries the 0.54 nA of leakage only with 0.51 V across it, and at the release it carries almost nothing, so the leakage drains the node at about 31 mV/ms. The servo holds out until its 200 µA are used up, about 0.3 ms after the release, and the input current then stays 12.4 % low while out drifts up by 130 mV/ms. At 1.5 ms the supply current is 7.4 % (resistor) and 6.5 % (current feedback) low. To stay within its band for the rest of the run, the pseudo-resistor would have to take over about 89 % of the leakage at the instant of the release. A current loop that held the gate within the 3.1 mV that this band allows would need a crossing of the order of 60 kHz, thirty times above the servo's edge, where the slow loops oscillate (design review of the plan, finding 16). The start-up row therefore fails at ff_hot in this deck, and the release needs a change of plan, for example stepping pbias at the release by the drop that the pseudo-resistor will need.
+
+tests/sizing/test_loop.py checks the measurement code without the study's runs: the crossing finder on synthetic return ratios with one crossing, two crossings with the worse one first and last, a margin 0.4° on each side of the row and no crossing at all, the probe on two known two-pole loops run through ngspice (tests/cases/loop_probe_direct.spice and loop_probe_loaded.spice), the band search on a response with a resonance at 100 Hz above its -3 dB level, the Z_out bench on ideal 500 Ω and 2 kΩ sources, which must read 500 Ω and 2 kΩ and not 250 Ω and 400 Ω, the under-compensated copies, the settling, drift and tone fits, and garbled logs and tables. It also holds the committed table to hand formulas: the gain to C_A·R_L/(C_f·(R_L + R_b) + C_i·R_s/N) within 0.3 dB, Z_out at 1 MHz to R_b or (C_i/C_f)·R_s/N within 10 %, and the fast crossing with the resistor to β·gm1/(2π·C_c) within 30 %.
 
 Generated tables
 ----------------

@@ -100,6 +100,8 @@ With the brute-force resistor (C_i = 0), the best current-reuse input stage and 
 
 The output stage of Step 1b (`python3 -m sizing.output`, sizing/tables/output.csv) reaches a 1 dB compression point of 1.03 dBm to 4.62 dBm over the corners with current feedback, and -3.36 dBm to -0.70 dBm with the brute-force resistor, which misses the compression row at every corner. Its quiescent current is 0.30 mA to 0.57 mA over the corners.
 
+A behavioural deck of the whole loop (sizing/loop.py) runs both terminations at ss_cold and ff_hot and writes sizing/tables/loop.csv. In it the trimmed gain, the band edges and the margin at every crossing of the return ratio meet their rows, but the start-up does not settle at ff_hot, because the leakage drains the input node once the pseudo-resistor's gates are released, and with current feedback Z_out falls to 114 Ω at 30 MHz. doc/sizing.rst gives the figures.
+
 ## Building and checking
 
 You need the tools below on the PATH and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).

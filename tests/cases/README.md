@@ -117,3 +117,12 @@ The output cases are inputs for tests/sizing/test_output.py. `python3 -m sizing.
 | output_drain_noise.sp | a second simulation of the current-feedback output NMOS (W = 77 µm, L = 3 µm, 8 fingers) at its quiescent current at 125 °C, which takes the drain noise from the output noise at 1 MHz; the test inserts the corner lines after the title | S_n at 1 MHz within 2 % of the table |
 
 The tests derive further cases from these files in memory and commit none of them: the second run's log cut after 150 of its 201 record rows, the same log with one value of row 100 garbled, with its record header renamed, and read as a run of another amplitude; and the quiescent log with out at 1.65611 V, with a gate at its drive limit, read at another supply and with a garbled current. The table cases are written from sample results in a temporary folder and garbled in ten ways (a garbled number, a missing device or temperature, an empty value, an unknown quantity, an unknown termination, nine compression runs, a fractional finger count, another generator's first line and a renamed column), repeated, truncated and left missing.
+
+The loop cases are inputs for tests/sizing/test_loop.py and were written for the project. Each is a netlist fragment that the test places in a bench of sizing/loop.py.
+
+| Case | Contents | Test expects |
+|---|---|---|
+| loop_zout_500.spice | an ideal 500 Ω source at 1.65 V in place of the out pin | the Z_out bench reads 500 Ω at 10 kHz, 1 MHz and 30 MHz within 0.1 %, and V(out) alone reads 250 Ω |
+| loop_zout_2k.spice | the same with 2 kΩ | 2 kΩ, and V(out) alone reads 400 Ω |
+| loop_probe_direct.spice | a two-pole loop T(s) = 1000/((1 + s/p1)(1 + s/p2)), p1 = 2π·100 kHz, p2 = 2π·100 MHz, with ant driven by an ideal source | the probe gives the crossing of the formula within 0.2 % and its margin (51.9°) within 0.1° |
+| loop_probe_loaded.spice | the same loop returned to ant through 10 kΩ, with 0.1 pF at gate, which adds a pole at 159 MHz | the same against the formula with the third pole |
