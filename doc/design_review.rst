@@ -393,3 +393,34 @@ The plan then took the six cases of the second review. One reviewer who had only
        to vdd_out at the level above.
      - Not built yet. The supply bench with 30 samples, and a patch that
        doubles one replica, which must not move iq_out_ma.
+
+Found by the sizing study
+-------------------------
+
+The behavioural loop deck of the sizing study (sizing/loop.py) found one more case that fails as the plan stands. The plan is not changed yet, so the fix below is a proposal that needs the same review before it enters the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 18
+     - At 125 °C the pseudo-resistor carries the 0.54 nA of diode leakage
+       only with about 0.5 V across it. When the start-up phase releases its
+       gates, it carries almost nothing, so the leakage drains ant at about
+       31 mV/ms. The servo holds out for about 0.3 ms and then runs out of
+       range, the input current ends 12.4 % low, and the supply current is
+       6.5 % to 7.4 % low at 1.5 ms, so the start-up row fails at ff_hot with
+       either termination. A current loop fast enough to hold the gate would
+       sit thirty times above the servo's edge, against finding 16.
+     - serious
+     - Not fixed yet. One way is to step pbias at the release by the drop
+       that the released pseudo-resistor needs for the leakage, taken from a
+       replica of the diode and the pseudo-resistor that carries no signal.
+     - The start-up run of the behavioural loop deck at ff_hot, which must
+       settle within 1 ms (sizing/tables/loop.csv). The start-up bench of the
+       block is not built yet.

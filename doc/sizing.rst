@@ -33,8 +33,11 @@ You run the whole study with ``make sizing``. It runs the commands below in orde
      - 44 .dc runs and 120 .noise runs of the output devices
      - sizing/tables/termination.csv
    * - ``python3 -m sizing.loop``
-     - eight .ac decks and four start-up transients of the behavioural loop
+     - twelve .ac decks and six start-up transients of the behavioural loop
      - sizing/tables/loop.csv, doc/loop_tables.rst
+   * - ``python3 -m sizing.choice``
+     - no simulation
+     - doc/choice_tables.rst
 
 Antenna model
 -------------
@@ -566,7 +569,7 @@ Three behavioural decks in tests/cases check the formulas at 1 MHz and 125 °C, 
 Behavioural loop
 ----------------
 
-Before any transistor of the controller is drawn, a behavioural deck of the whole loop checks the plan: the sign of the loop, the gain and band, Z_out, the margins at every crossing of the return ratio, and the start-up. ``python3 -m sizing.loop`` writes the deck for each termination at ss_cold and ff_hot, runs it with at most three workers (twelve runs, a few seconds), and writes sizing/tables/loop.csv and the table below. The deck is generated in Python (sizing/loop.py) rather than filled into a template, because the two terminations differ in their elements, not only in values, and the start-up run adds a supply ramp, an EMF tone and a latch that the AC runs must not contain.
+Before any transistor of the controller is drawn, a behavioural deck of the whole loop checks the plan: the sign of the loop, the gain and band, Z_out, the margins at every crossing of the return ratio, and the start-up. ``python3 -m sizing.loop`` writes the deck for each termination at ss_cold, tt and ff_hot, runs it with at most three workers (eighteen runs, a few seconds), and writes sizing/tables/loop.csv and the table below. The deck is generated in Python (sizing/loop.py) rather than filled into a template, because the two terminations differ in their elements, not only in values, and the start-up run adds a supply ramp, an EMF tone and a latch that the AC runs must not contain.
 
 The deck holds the EMF with C_A, the node ant with C_p and the diode leakage of sizing/tables/leakage.csv at the corner's temperature, and the gate node with C_in. A Middlebrook probe (Vprobe from ant to gate, Iprobe into ant) sits between them, where both the C_f loop and the replica loop pass. The input stage is a current I_in = I_0 + gm1·(V(gate) − V_0), held smoothly between zero and 3·I_0, which flows into the first stage's output node against the folding current I_0. A Miller capacitor with a nulling resistor of 1/gm2 joins that node to the output stage, an inverting transconductance whose reach falls to zero at either rail, so that the controller inverts from gate to out. The pseudo-resistor follows I = I_s·sinh(V/V_s), with its gates driven on to 1 MΩ during start-up. A servo integrates V(drive) − vdd/2 and injects into the first stage's output node, and a current loop integrates I_in − I_0 and drives pbias. With current feedback the output stage's current, divided by N, flows into R_s, and C_i returns the sense node to ant.
 
@@ -619,9 +622,26 @@ The return ratio crosses 0 dB three times: at 0.2 Hz to 0.3 Hz, where the curren
 
 With the resistor, Z_out follows R_b (550 Ω at ss_cold, 450 Ω at ff_hot) up to 30 MHz. With current feedback it is 429 Ω to 530 Ω at 10 kHz and 1 MHz but 114 Ω at 30 MHz at both corners. The replicas copy the whole current of the output devices, which includes the currents into the Miller capacitor, C_f and the output node's own capacitance (23 pF to 27 pF in all), and these divide Z_out from 11 MHz to 15 MHz up. A one-off run that sensed the current through the out pin instead, not kept, still gave 257 Ω at 30 MHz at ss_cold, where the return ratio is no longer large.
 
-The start-up settles at ss_cold (264 µs with the resistor, 458 µs with current feedback), but not at ff_hot with either termination. At 125 °C the pseudo-resistor carries the 0.54 nA of leakage only with 0.51 V across it, and at the release it carries almost nothing, so the leakage drains the node at about 31 mV/ms. The servo holds out until its 200 µA are used up, about 0.3 ms after the release, and the input current then stays 12.4 % low while out drifts up by 130 mV/ms. At 1.5 ms the supply current is 7.4 % (resistor) and 6.5 % (current feedback) low. To stay within its band for the rest of the run, the pseudo-resistor would have to take over about 89 % of the leakage at the instant of the release. A current loop that held the gate within the 3.1 mV that this band allows would need a crossing of the order of 60 kHz, thirty times above the servo's edge, where the slow loops oscillate (design review of the plan, finding 16). The start-up row therefore fails at ff_hot in this deck, and the release needs a change of plan, for example stepping pbias at the release by the drop that the pseudo-resistor will need.
+The start-up settles at ss_cold (264 µs with the resistor, 458 µs with current feedback) and at tt with current feedback (442 µs), but not at ff_hot with either termination, nor at tt with the resistor, whose input current ends 3.4 mV of V(ant) off its rest. At 125 °C the pseudo-resistor carries the 0.54 nA of leakage only with 0.51 V across it, and at the release it carries almost nothing, so the leakage drains the node at about 31 mV/ms. The servo holds out until its 200 µA are used up, about 0.3 ms after the release, and the input current then stays 12.4 % low while out drifts up by 130 mV/ms. At 1.5 ms the supply current is 7.4 % (resistor) and 6.5 % (current feedback) low. To stay within its band for the rest of the run, the pseudo-resistor would have to take over about 89 % of the leakage at the instant of the release. A current loop that held the gate within the 3.1 mV that this band allows would need a crossing of the order of 60 kHz, thirty times above the servo's edge, where the slow loops oscillate (design review of the plan, finding 16). The start-up row therefore fails at ff_hot in this deck, and the release needs a change of plan, for example stepping pbias at the release by the drop that the pseudo-resistor will need.
 
 tests/sizing/test_loop.py checks the measurement code without the study's runs: the crossing finder on synthetic return ratios with one crossing, two crossings with the worse one first and last, a margin 0.4° on each side of the row and no crossing at all, the probe on two known two-pole loops run through ngspice (tests/cases/loop_probe_direct.spice and loop_probe_loaded.spice), the band search on a response with a resonance at 100 Hz above its -3 dB level, the Z_out bench on ideal 500 Ω and 2 kΩ sources, which must read 500 Ω and 2 kΩ and not 250 Ω and 400 Ω, the under-compensated copies, the settling, drift and tone fits, and garbled logs and tables. It also holds the committed table to hand formulas: the gain to C_A·R_L/(C_f·(R_L + R_b) + C_i·R_s/N) within 0.3 dB, Z_out at 1 MHz to R_b or (C_i/C_f)·R_s/N within 10 %, and the fast crossing with the resistor to β·gm1/(2π·C_c) within 30 %.
+
+Choice of the termination
+-------------------------
+
+``python3 -m sizing.choice`` tabulates every binding row for both terminations at -40 °C, 27 °C and 125 °C and chooses the one whose misses, summed in dB over rows and temperatures, are smaller. Both keep the 500 Ω output impedance as a constraint. The figures come from the committed tables:
+
+* The noise rows are part 1's input stage and leakage terms with the termination terms, from sizing.termination's formulas with the output devices and drain noise of sizing/tables/output.csv. For current feedback the replica ratio N is searched from 1 to 8 within the supply row.
+* The gain after the trim, the band edges and Z_out at 1 MHz come from the behavioural loop deck at ss_cold (-40 °C), tt (27 °C) and ff_hot (125 °C).
+* The compression point is the worst of the locked corners at each temperature (ss, ff, sf and fs at -40 °C and 125 °C, tt at 27 °C).
+* The supply current is the typical sum at -40 °C and 27 °C and the ff_hot estimate (1.48 times) at 125 °C, since a constant-gm reference draws less when cold.
+* Z_out is held to 400 Ω to 600 Ω, the plan's row, until it enters the locked limits with the schematic.
+
+A miss is 20·log10 of the ratio to the limit for a ratio row, and the difference in dB for the gain and compression rows. A tie between the sums would fail, so the choice never depends on the order of the candidates.
+
+.. include:: choice_tables.rst
+
+The brute-force resistor is chosen, with 12.44 dB of misses against 20.57 dB for current feedback. It misses the compression row at every temperature, by 1.83 dB to 3.36 dB (worst -3.36 dBm at ss_hot), the 1 MHz noise row at 27 °C and 125 °C (5.37 and 6.51 nV/(m√Hz)) and the 100 kHz noise row at 125 °C (12.10 nV/(m√Hz)). Current feedback meets the compression row everywhere (1.03 dBm at worst) but misses both noise rows at every temperature, because its output devices and replicas add their drain noise beside the sensed path. Its table is the first recorded attempt for the compression row, which the chosen termination leaves unmet. No limit is eased, and every missed row stays pending with its best figure.
 
 Generated tables
 ----------------

@@ -119,3 +119,151 @@ def choose(tables, rows):
     if len(ranked) > 1 and math.isclose(ranked[0][1], ranked[1][1], rel_tol=1e-9, abs_tol=1e-9):
         raise ValueError(f"the terminations tie at {ranked[0][1]:.3f} dB of misses")
     return ranked[0][0], sums
+
+
+# Rows of the choice, with the locked bounds; Z_out is the plan's row until it enters the lock
+UNITS = {"noise_100k": "nV/(m sqrt(Hz))", "noise_1meg": "nV/(m sqrt(Hz))", "gain_1meg": "dB",
+         "band_low": "kHz", "band_high": "MHz", "p1db": "dBm", "supply_current": "mA", "zout_1meg": "ohm"}
+ZOUT_ROW = {"minimum": 400.0, "maximum": 600.0}
+
+# Corners that stand for each temperature: the loop deck's, and every locked corner for compression
+LOOP_CORNERS = {-40: "ss_cold", 27: "tt", 125: "ff_hot"}
+COMPRESSION_CORNERS = {-40: ("ss_cold", "ff_cold", "sf_cold", "fs_cold"), 27: ("tt",),
+                       125: ("ss_hot", "ff_hot", "sf_hot", "fs_hot")}
+NOISE_FREQUENCIES = {"100k": 1e5, "1meg": 1e6}
+
+
+def locked_rows(path=None):
+    """Bounds of every row of the choice, from the locked limits."""
+    import tomllib
+    from . import budget
+    with open(path or budget.LIMITS_FILE, "rb") as stream:
+        data = tomllib.load(stream)
+    specs = {row.get("name"): row for row in data.get("spec", [])}
+
+    def bounds(name, unit="ratio", scale=1.0):
+        if name not in specs:
+            raise ValueError(f"the limits have no row {name}")
+        row = {"unit": unit}
+        for key, target in (("min", "minimum"), ("max", "maximum")):
+            if key in specs[name]:
+                if not isinstance(specs[name][key], (int, float)):
+                    raise ValueError(f"the row {name} has no numeric {key}")
+                row[target] = specs[name][key] * scale
+        return row
+
+    return {"noise_100k": bounds("noise_100k", scale=1e-9), "noise_1meg": bounds("noise_1meg", scale=1e-9),
+            "gain_1meg": bounds("gain_1meg", unit="db"), "band_low": bounds("band_low"),
+            "band_high": bounds("band_high"), "p1db": bounds("p1db", unit="db"),
+            "supply_current": bounds("supply_current"), "zout_1meg": dict(ZOUT_ROW)}
+
+
+def output_design(rows, termination):
+    """Output devices, tt quiescent current and drain-noise spectra of one termination."""
+    picked = [row for row in rows if row["termination"] == termination]
+    size = {(row["device"], row["quantity"]): row["value"] for row in picked
+            if row["quantity"] in ("w_um", "l_um", "nf")}
+    nmos, pmos = (tuple([kind] + [size[(kind, key)] for key in ("w_um", "l_um")] + [int(size[(kind, "nf")])])
+                  for kind in ("nmos", "pmos"))
+    quiescent = [row["value"] for row in picked if row["quantity"] == "iq_ma" and row["corner"] == "tt"]
+    if len(quiescent) != 1:
+        raise ValueError(f"the output table has no tt quiescent current for {termination}")
+    spectra = {}
+    for row in picked:
+        if row["quantity"] == "s_drain_a2_hz":
+            for label, frequency in NOISE_FREQUENCIES.items():
+                if math.isclose(row["frequency_hz"], frequency):
+                    device = nmos if row["device"] == "nmos" else pmos
+                    spectra.setdefault((device, quiescent[0], int(row["temp_c"])), {})[label] = row["value"]
+    return nmos, pmos, quiescent[0], spectra
+
+
+def compression(rows, termination, temp_c):
+    """Worst compression point in dBm over the locked corners at one temperature."""
+    values = [row["value"] for row in rows if row["termination"] == termination
+              and row["quantity"] == "p1db_dbm" and row["corner"] in COMPRESSION_CORNERS[temp_c]]
+    if len(values) != len(COMPRESSION_CORNERS[temp_c]):
+        raise ValueError(f"the output table lacks a compression point of {termination} at {temp_c} C")
+    return min(values)
+
+
+def choice_tables(output_rows, loop_figures):
+    """Every row of the choice for both terminations at each temperature, and their noise outcomes."""
+    from . import budget, termination as terms
+    limits = budget.read_limits()
+    quiescent_row = terms.read_quiescent_row()
+    tables, outcomes = {}, {}
+    for name in ("resistor", "feedback"):
+        chosen, power = terms.part1(name)
+        nmos, pmos, quiescent, spectra = output_design(output_rows, name)
+        output = terms.make_output(name)
+        if name == "resistor":
+            outcome = terms.resistor_outcome(quiescent, nmos, pmos, spectra, power, output, limits, chosen["input_ma"])
+        else:
+            candidates = [(n, quiescent, nmos, pmos) for n in range(1, 9)]
+            outcome, _, _ = terms.search(candidates, spectra, power, output, limits, chosen["input_ma"],
+                                         quiescent_row)
+        outcomes[name] = outcome
+        typical = outcome["supply_ma"] / budget.FF_HOT_FACTOR
+        table = {}
+        for temp_c in TEMPERATURES:
+            figures = loop_figures[(name, LOOP_CORNERS[temp_c])]
+            table[("noise_100k", temp_c)] = outcome["field"][temp_c]["100k"]
+            table[("noise_1meg", temp_c)] = outcome["field"][temp_c]["1meg"]
+            table[("gain_1meg", temp_c)] = figures["gain_1meg_db"]
+            table[("band_low", temp_c)] = figures["f_low_khz"]
+            table[("band_high", temp_c)] = figures["f_high_mhz"]
+            table[("p1db", temp_c)] = compression(output_rows, name, temp_c)
+            table[("supply_current", temp_c)] = outcome["supply_ma"] if temp_c == 125 else typical
+            table[("zout_1meg", temp_c)] = figures["zout_1meg_ohm"]
+        tables[name] = table
+    return tables, outcomes
+
+
+def report(tables, outcomes, rows):
+    """The generated tables of the choice, as reStructuredText."""
+    from . import budget
+    chosen, sums = choose(tables, rows)
+    out = [".. Generated by python3 -m sizing.choice from sizing/tables; do not edit.", ""]
+    for name, title in (("resistor", "Brute-force resistor"), ("feedback", "Current feedback")):
+        outcome = outcomes[name]
+        header = f"{title}, N = {outcome['n']}" if name == "feedback" else title
+        out += [header, "-" * len(header), ""]
+        lines = []
+        for row in rows:
+            cells = [row, UNITS[row]]
+            for temp_c in TEMPERATURES:
+                value = tables[name][(row, temp_c)]
+                shown = value * 1e9 if row.startswith("noise") else value
+                miss = row_miss_db(value, **rows[row])
+                cells.append(f"{shown:.2f}" + (f" (misses by {miss:.2f} dB)" if miss > 0 else ""))
+            lines.append(cells)
+        out.append(budget.table_rst(["Row", "Unit", "-40 C", "27 C", "125 C"], lines))
+        out.append(f"Summed misses: {sums[name]:.2f} dB.\n")
+    out.append(f"The chosen termination is the {'brute-force resistor' if chosen == 'resistor' else 'current feedback'}.\n")
+    return "\n".join(out), chosen, sums
+
+
+def study():
+    from . import loop, output
+    output_rows = output.read_table()
+    loop_figures = loop.read_table_file(loop.TABLE)
+    rows = locked_rows()
+    tables, outcomes = choice_tables(output_rows, loop_figures)
+    return report(tables, outcomes, rows)
+
+
+def main():
+    from pathlib import Path
+    from . import budget
+    text, chosen, sums = study()
+    for name, total in sums.items():
+        print(f"choice: {name}: {total:.2f} dB of misses over rows and temperatures")
+    print(f"choice: chosen {chosen}")
+    path = Path(budget.ROOT) / "doc" / "choice_tables.rst"
+    path.write_text(text)
+    print(f"choice: wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

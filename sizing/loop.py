@@ -22,7 +22,7 @@ RUNS = ROOT / "build" / "sizing" / "loop"
 DEVICES = ROOT / "sizing" / "tables" / "devices.csv"
 LEAKAGE = ROOT / "sizing" / "tables" / "leakage.csv"
 
-CORNERS = ("ss_cold", "ff_hot")
+CORNERS = ("ss_cold", "tt", "ff_hot")
 TERMINATIONS = ("resistor", "feedback")
 WORKERS = 3
 

@@ -101,3 +101,35 @@ def test_tie_fails():
     tables = {"resistor": full_table(4e-9, 0.0, -1.0), "feedback": full_table(4e-9, 0.0, -1.0)}
     with pytest.raises(ValueError, match="tie"):
         choice.choose(tables, ROWS)
+
+
+# Study on the committed tables
+
+def test_committed_choice_tables_match_a_fresh_study():
+    text, chosen, sums = choice.study()
+    assert text == (choice_root() / "doc" / "choice_tables.rst").read_text()
+    assert chosen == "resistor"
+    assert sums["resistor"] < sums["feedback"]
+
+
+def choice_root():
+    from sizing import budget
+    return budget.ROOT
+
+
+def test_compression_needs_every_corner_of_the_temperature():
+    rows = [{"termination": "resistor", "quantity": "p1db_dbm", "corner": corner, "value": value}
+            for corner, value in (("ss_hot", -3.0), ("ff_hot", -1.0), ("sf_hot", -2.0))]
+    with pytest.raises(ValueError, match="lacks a compression point"):
+        choice.compression(rows, "resistor", 125)
+    rows.append({"termination": "resistor", "quantity": "p1db_dbm", "corner": "fs_hot", "value": -2.5})
+    assert choice.compression(rows, "resistor", 125) == -3.0
+    assert choice.compression(list(reversed(rows)), "resistor", 125) == -3.0
+
+
+def test_locked_rows_without_a_row_fail(tmp_path):
+    from sizing import budget
+    path = tmp_path / "limits.toml"
+    path.write_text(budget.LIMITS_FILE.read_text().replace('name = "p1db"', 'name = "p1db_renamed"'))
+    with pytest.raises(ValueError, match="no row p1db"):
+        choice.locked_rows(path)

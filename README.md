@@ -94,13 +94,9 @@ The capacitor bench is compared at the typical corner, on the array's schematic,
 
 ## Sizing study
 
-The sizing code in sizing/ is Python with numpy and scipy, installed from PyPI by .ci/run. It computes the antenna capacitance into spec/antenna.spice, which every preamplifier testbench includes, fits the flicker coefficients of Step 1a, searches the input stage of lowest antenna-referred noise within the supply current row from .noise runs of the kit's devices, and sizes the output stage with its compression point. doc/sizing.rst describes the method and the results, and `make sizing` reruns the whole study (several minutes). CI runs only the tests in tests/sizing, on the committed tables in sizing/tables.
+The sizing code in sizing/ is Python with numpy and scipy, installed from PyPI by .ci/run. It computes the antenna capacitance into spec/antenna.spice, which every preamplifier testbench includes, fits the flicker coefficients of Step 1a, searches the input stage of lowest antenna-referred noise within the supply current row from .noise runs of the kit's devices, sizes the output stage for both terminations, runs a behavioural model of the whole loop, and chooses the termination. doc/sizing.rst describes the method and the results, and `make sizing` reruns the whole study (several minutes). CI runs only the tests in tests/sizing, on the committed tables in sizing/tables.
 
-With the brute-force resistor (C_i = 0), the best current-reuse input stage and the leakage terms alone give 7.8 nV/(m√Hz) at 100 kHz and 4.5 nV/(m√Hz) at 1 MHz at 27 °C, and 11.6 and 5.6 nV/(m√Hz) at 125 °C, so both noise rows already miss at 125 °C before the output termination is counted. With the output termination added (sizing/tables/termination.csv), the brute-force resistor gives 12.1 and 6.5 nV/(m√Hz) at 125 °C and misses the 1 MHz row at 27 °C as well (5.4), and the best current-feedback design (N = 1, 0.3 mA of output quiescent current) gives 19.9 and 11.1 nV/(m√Hz) at 125 °C.
-
-The output stage of Step 1b (`python3 -m sizing.output`, sizing/tables/output.csv) reaches a 1 dB compression point of 1.03 dBm to 4.62 dBm over the corners with current feedback, and -3.36 dBm to -0.70 dBm with the brute-force resistor, which misses the compression row at every corner. Its quiescent current is 0.30 mA to 0.57 mA over the corners.
-
-A behavioural deck of the whole loop (sizing/loop.py) runs both terminations at ss_cold and ff_hot and writes sizing/tables/loop.csv. In it the trimmed gain, the band edges and the margin at every crossing of the return ratio meet their rows, but the start-up does not settle at ff_hot, because the leakage drains the input node once the pseudo-resistor's gates are released, and with current feedback Z_out falls to 114 Ω at 30 MHz. doc/sizing.rst gives the figures.
+The study chooses the brute-force resistor, whose misses sum to 12.4 dB over rows and temperatures against 20.6 dB for current feedback. With it, the noise reaches 12.1 nV/(m√Hz) at 100 kHz and 6.5 nV/(m√Hz) at 1 MHz at 125 °C, and 5.4 nV/(m√Hz) at 1 MHz at 27 °C, before the cascodes and the bias are counted, and the compression point is -1.8 dBm at tt and -3.4 dBm at ss_hot. These rows stay in signoff/pending with their best figures. The behavioural deck also shows that the start-up does not settle at ff_hot, because the input node loses the diode leakage once the pseudo-resistor is released (doc/design_review.rst, case 18).
 
 ## Building and checking
 
