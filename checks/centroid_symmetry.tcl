@@ -250,6 +250,50 @@ proc centroid::capacitor {words} {
         w $w l $l top [lindex $rest 0] bottom [lindex $rest 3]
 }
 
+# Pair units through the common centroid
+
+# Each unit of two matched devices must have a unit of either device within one
+# grid step of its reflection through their common centroid. A single unit
+# moved by two steps then fails, although it moves its own device's centroid
+# by a fraction of a step. Returns the largest distance found and adds a
+# problem for every unit without a partner.
+proc centroid::partners {netA pointsA netB pointsB problemsName} {
+    variable gridUm
+    upvar 1 $problemsName problems
+    set units {}
+    foreach net [list $netA $netB] points [list $pointsA $pointsB] {
+        foreach point $points {
+            lappend units [concat $net $point]
+        }
+    }
+    set xCentre 0.0
+    set yCentre 0.0
+    foreach unit $units {
+        set xCentre [expr {$xCentre + [lindex $unit 1]}]
+        set yCentre [expr {$yCentre + [lindex $unit 2]}]
+    }
+    set xCentre [expr {$xCentre / [llength $units]}]
+    set yCentre [expr {$yCentre / [llength $units]}]
+
+    set worst 0.0
+    foreach unit $units {
+        lassign $unit net x y
+        set xMirror [expr {2 * $xCentre - $x}]
+        set yMirror [expr {2 * $yCentre - $y}]
+        set nearest Inf
+        foreach other $units {
+            set distance [expr {max(abs([lindex $other 1] - $xMirror), abs([lindex $other 2] - $yMirror))}]
+            set nearest [expr {min($nearest, $distance)}]
+        }
+        set worst [expr {max($worst, $nearest)}]
+        if {$nearest > $gridUm + 1e-9} {
+            lappend problems [format "a unit of %s at (%.5f, %.5f) um has no unit of %s or %s within %.3f um of its reflection through their common centroid (nearest %.5f um off)" \
+                $net $x $y $netA $netB $gridUm $nearest]
+        }
+    }
+    return $worst
+}
+
 # Resolve net aliases
 
 proc centroid::canonical {aliasMapName name} {
@@ -327,7 +371,10 @@ proc centroid::main {path} {
         puts [format "device %s %s units %d %s centroid %.5f %.5f um" \
             $net $model [llength $units] $sizeText $x $y]
         set signature [list $model [llength $units] $sizes]
-        lappend summaries [list $net $signature $x $y]
+        set points [lmap unit $units {
+            list [expr {[dict get $unit x] * $lengthUm}] [expr {[dict get $unit y] * $lengthUm}]
+        }]
+        lappend summaries [list $net $signature $x $y $points]
     }
 
     # Compare matched devices
@@ -336,14 +383,18 @@ proc centroid::main {path} {
     set largestPair ""
     set problems {}
     set count [llength $summaries]
+    set worstPartner 0.0
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $summaries $i] netA signatureA xA yA
+        lassign [lindex $summaries $i] netA signatureA xA yA pointsA
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $summaries $j] netB signatureB xB yB
+            lassign [lindex $summaries $j] netB signatureB xB yB pointsB
             if {$signatureA ne $signatureB} {
                 continue
             }
             lappend matched $i $j
+
+            # Pair every unit with a unit at its reflection through the common centroid
+            set worstPartner [expr {max($worstPartner, [partners $netA $pointsA $netB $pointsB problems])}]
             set dx [expr {abs($xA - $xB)}]
             set dy [expr {abs($yA - $yB)}]
             set difference [expr {max($dx, $dy)}]
@@ -362,6 +413,7 @@ proc centroid::main {path} {
         fail "fewer than two matched devices in $path"
     }
     puts [format "largest centroid difference %.5f um between %s" $largest $largestPair]
+    puts [format "largest distance of a unit from its partner's reflection %.5f um" $worstPartner]
 
     if {[llength $problems]} {
         fail [join $problems "; "]

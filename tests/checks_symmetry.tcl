@@ -10,30 +10,31 @@ proc symmetryCase {name file status lastPattern {outputPattern ""}} {
 symmetryCase pair_passes symmetry_pair.ext 0 {^centroid_symmetry PASS$} \
     {^device ga sg13_hv_nmos units 4 w=2\.000 l=0\.500 centroid 5\.00250 2\.50250 um$}
 
-# Check units moved by grid steps
-# One unit of four moved by two grid steps shifts its device's centroid by half a
-# step, which a centroid comparison cannot see. These cases are listed misses.
-symmetryCase move_5nm_passes symmetry_move_a_5nm.ext 0 {^centroid_symmetry PASS$}
-symmetryCase move_a_10nm_ga_first_fails symmetry_move_a_10nm_ga_first.ext 1 \
-    {^centroid_symmetry FAIL: centroids of g[ab] and g[ab] differ }
-symmetryCase move_a_10nm_gb_first_fails symmetry_move_a_10nm_gb_first.ext 1 \
-    {^centroid_symmetry FAIL: centroids of g[ab] and g[ab] differ }
-symmetryCase move_b_10nm_ga_first_fails symmetry_move_b_10nm_ga_first.ext 1 \
-    {^centroid_symmetry FAIL: centroids of g[ab] and g[ab] differ }
-symmetryCase move_b_10nm_gb_first_fails symmetry_move_b_10nm_gb_first.ext 1 \
-    {^centroid_symmetry FAIL: centroids of g[ab] and g[ab] differ }
-
-# Check centroid offsets at and past one grid step
-symmetryCase offset_5nm_passes symmetry_move_a_20nm.ext 0 {^centroid_symmetry PASS$} \
-    {^largest centroid difference 0\.00500 um between ga and gb$}
-symmetryCase offset_6nm_fails symmetry_move_a_25nm.ext 1 \
-    {^centroid_symmetry FAIL: centroids of ga and gb differ by 0\.00625 um in x and 0\.00000 um in y \(limit 0\.005 um\)$}
-
-# Check centroid offsets of two grid steps, either device moved, in both orders
+# Check one unit moved by grid steps
+# A unit of four moved by two grid steps moves its device's centroid by half a
+# step, so the check pairs every unit with a unit at its reflection through the
+# common centroid. Of eight units, one moved by 5 nm lies 5 - 2*5/8 = 3.75 nm
+# from its partner's reflection, and one moved by 10 nm 7.5 nm.
+symmetryCase move_5nm_passes symmetry_move_a_5nm.ext 0 {^centroid_symmetry PASS$} \
+    {^largest distance of a unit from its partner's reflection 0\.00375 um$}
 foreach moved {a b} {
     foreach first {ga gb} {
-        symmetryCase offset_10nm_${moved}_${first}_first_fails symmetry_move_${moved}_40nm_${first}_first.ext 1 \
-            {^centroid_symmetry FAIL: centroids of g[ab] and g[ab] differ by 0\.01000 um in x }
+        symmetryCase move_${moved}_10nm_${first}_first_fails symmetry_move_${moved}_10nm_${first}_first.ext 1 \
+            {^centroid_symmetry FAIL: a unit of g[ab] at \([-0-9.]+, [-0-9.]+\) um has no unit of g[ab] or g[ab] within 0\.005 um of its reflection through their common centroid}
+        symmetryCase move_${moved}_40nm_${first}_first_fails symmetry_move_${moved}_40nm_${first}_first.ext 1 \
+            {^centroid_symmetry FAIL: a unit of g[ab] at \([-0-9.]+, [-0-9.]+\) um has no unit of g[ab] or g[ab] within 0\.005 um of its reflection through their common centroid}
+    }
+}
+symmetryCase move_a_20nm_fails symmetry_move_a_20nm.ext 1 {^centroid_symmetry FAIL: a unit of g[ab] at \([-0-9.]+, [-0-9.]+\) um has no unit of g[ab] or g[ab] within 0\.005 um of its reflection through their common centroid}
+symmetryCase move_a_25nm_fails symmetry_move_a_25nm.ext 1 {^centroid_symmetry FAIL: a unit of g[ab] at \([-0-9.]+, [-0-9.]+\) um has no unit of g[ab] or g[ab] within 0\.005 um of its reflection through their common centroid}
+
+# Check centroid offsets at and past one grid step, every unit of one device moved
+symmetryCase offset_5nm_passes symmetry_shift_a_5nm.ext 0 {^centroid_symmetry PASS$} \
+    {^largest centroid difference 0\.00500 um between ga and gb$}
+foreach moved {a b} {
+    foreach first {ga gb} {
+        symmetryCase offset_10nm_${moved}_${first}_first_fails symmetry_shift_${moved}_10nm_${first}_first.ext 1 \
+            {^centroid_symmetry FAIL: centroids of g[ab] and g[ab] differ by 0\.01000 um in x and 0\.00000 um in y \(limit 0\.005 um\)$}
     }
 }
 
@@ -53,13 +54,12 @@ symmetryCase missing_scale_fails symmetry_no_scale.ext 1 {^centroid_symmetry FAI
 symmetryCase cap_pair_passes symmetry_cap_pair.ext 0 {^centroid_symmetry PASS$} \
     {^device ta cap_cmim units 4 w=2\.000 l=2\.000 centroid 7\.00000 3\.00000 um$}
 
-# Check capacitor centroid offsets at and past one grid step, in both orders
-symmetryCase cap_offset_5nm_passes symmetry_cap_move_a_20nm.ext 0 {^centroid_symmetry PASS$} \
-    {^largest centroid difference 0\.00500 um between t[ab] and t[ab]$}
+# Check capacitor units moved by four and five grid steps, in both orders
+symmetryCase cap_move_20nm_fails symmetry_cap_move_a_20nm.ext 1 {^centroid_symmetry FAIL: a unit of t[ab] at \([-0-9.]+, [-0-9.]+\) um has no unit of t[ab] or t[ab] within 0\.005 um of its reflection through their common centroid}
 foreach moved {a b} {
     foreach first {ta tb} {
-        symmetryCase cap_offset_6nm_${moved}_${first}_first_fails symmetry_cap_move_${moved}_25nm_${first}_first.ext 1 \
-            {^centroid_symmetry FAIL: centroids of t[ab] and t[ab] differ by 0\.00625 um in x and 0\.00000 um in y \(limit 0\.005 um\)$}
+        symmetryCase cap_move_25nm_${moved}_${first}_first_fails symmetry_cap_move_${moved}_25nm_${first}_first.ext 1 \
+            {^centroid_symmetry FAIL: a unit of t[ab] at \([-0-9.]+, [-0-9.]+\) um has no unit of t[ab] or t[ab] within 0\.005 um of its reflection through their common centroid}
     }
 }
 

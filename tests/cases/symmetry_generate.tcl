@@ -56,8 +56,8 @@ proc drawCapPattern {rows {shiftA 0} {shiftB 0}} {
 
 # Draw rows of units from a pattern such as {ABBA BAAB}.
 # The first unit of device A moves right by shiftA um, and the
-# first unit of device B by shiftB um.
-proc drawPattern {rows {shiftA 0} {shiftB 0}} {
+# first unit of device B by shiftB um; with every set, all of them.
+proc drawPattern {rows {shiftA 0} {shiftB 0} {every 0}} {
     set shift(A) $shiftA
     set shift(B) $shiftB
     set y 0
@@ -66,7 +66,9 @@ proc drawPattern {rows {shiftA 0} {shiftB 0}} {
         foreach letter [split $row ""] {
             set name [string tolower $letter]
             drawUnit [expr {$x + $shift($letter)}] $y g$name s d$name
-            set shift($letter) 0
+            if {!$every} {
+                set shift($letter) 0
+            }
             incr x 3
         }
         incr y 5
@@ -145,6 +147,25 @@ foreach step {10nm 40nm} {
         }
         file delete $source
     }
+}
+
+# Draw pairs with every unit of one device moved, which moves its centroid alone
+foreach {name shiftA shiftB} {
+    symmetry_shift_a_5nm 0.005 0
+    symmetry_shift_a_10nm 0.010 0
+    symmetry_shift_b_10nm 0 0.010
+} {
+    load $name
+    drawPattern {ABBA BAAB} $shiftA $shiftB 1
+    extractCase $name
+}
+foreach moved {a b} {
+    set source symmetry_shift_${moved}_10nm.ext
+    foreach first {ga gb} {
+        deriveCase $source symmetry_shift_${moved}_10nm_${first}_first.ext \
+            "with the device lines of $first first" "orderDevices \$lines $first"
+    }
+    file delete $source
 }
 
 # Draw dummies on one side only

@@ -127,7 +127,7 @@ Two figures are not judged by `signoff`, so the project checks them itself on th
 | Check | Command | Fails when |
 |---|---|---|
 | Ring closure | `make check-rings` | a guard ring is not a closed loop of tap diffusion, or a stretch of it lies more than 6 µm from a tap contact |
-| Centroid symmetry | `make check-symmetry` | the unit centroids of two matched devices (transistors by gate net, MIM capacitors by top-plate net) differ by more than one 5 nm grid step |
+| Centroid symmetry | `make check-symmetry` | the unit centroids of two matched devices (transistors by gate net, MIM capacitors by top-plate net) differ by more than one 5 nm grid step, or a unit has no unit of either device within one grid step of its reflection through their common centroid |
 
 Each check flattens the layout in Magic first, because a missing ring piece or a misplaced unit is invisible to extraction and LVS.
 

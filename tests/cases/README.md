@@ -24,23 +24,26 @@ A .ext file names its source in a comment on its first line. The .mag format has
 | closure_garbled.mag | closure_generate.tcl | closure_ring_closed.mag with its first hvptapdiff rectangle cut to three numbers | FAIL, cannot parse |
 | closure_truncated.mag | closure_generate.tcl | closure_ring_closed.mag without its last three lines | FAIL, truncated |
 | symmetry_pair.ext | symmetry_generate.tcl | two sg13_hv_nmos devices ga and gb of four units each (w 2 µm, l 0.5 µm), ABBA over BAAB | PASS |
-| symmetry_move_a_5nm.ext | symmetry_generate.tcl | one unit of ga moved 5 nm | PASS |
-| symmetry_move_a_10nm_ga_first.ext | symmetry_generate.tcl | one unit of ga moved 10 nm, device lines of ga first | PASS (centroid moves 2.5 nm) |
-| symmetry_move_a_10nm_gb_first.ext | symmetry_generate.tcl | the same, device lines of gb first | PASS (centroid moves 2.5 nm) |
-| symmetry_move_b_10nm_ga_first.ext | symmetry_generate.tcl | one unit of gb moved 10 nm, device lines of ga first | PASS (centroid moves 2.5 nm) |
-| symmetry_move_b_10nm_gb_first.ext | symmetry_generate.tcl | the same, device lines of gb first | PASS (centroid moves 2.5 nm) |
-| symmetry_move_a_20nm.ext | symmetry_generate.tcl | one unit of ga moved 20 nm, centroids 5 nm apart | PASS |
-| symmetry_move_a_25nm.ext | symmetry_generate.tcl | one unit of ga moved 25 nm, centroids 6.25 nm apart | FAIL |
+| symmetry_move_a_5nm.ext | symmetry_generate.tcl | one unit of ga moved 5 nm | PASS, 3.75 nm from its partner's reflection |
+| symmetry_move_a_10nm_ga_first.ext | symmetry_generate.tcl | one unit of ga moved 10 nm, device lines of ga first | FAIL, no partner within 5 nm of its reflection (7.5 nm off); its centroid moves 2.5 nm |
+| symmetry_move_a_10nm_gb_first.ext | symmetry_generate.tcl | the same, device lines of gb first | FAIL, no partner within 5 nm of its reflection (7.5 nm off); its centroid moves 2.5 nm |
+| symmetry_move_b_10nm_ga_first.ext | symmetry_generate.tcl | one unit of gb moved 10 nm, device lines of ga first | FAIL, no partner within 5 nm of its reflection (7.5 nm off); its centroid moves 2.5 nm |
+| symmetry_move_b_10nm_gb_first.ext | symmetry_generate.tcl | the same, device lines of gb first | FAIL, no partner within 5 nm of its reflection (7.5 nm off); its centroid moves 2.5 nm |
+| symmetry_move_a_20nm.ext | symmetry_generate.tcl | one unit of ga moved 20 nm, centroids 5 nm apart | FAIL, no partner |
+| symmetry_move_a_25nm.ext | symmetry_generate.tcl | one unit of ga moved 25 nm, centroids 6.25 nm apart | FAIL, no partner |
+| symmetry_move_a_40nm_ga_first.ext, symmetry_move_a_40nm_gb_first.ext, symmetry_move_b_40nm_ga_first.ext, symmetry_move_b_40nm_gb_first.ext | symmetry_generate.tcl | one unit of ga (or gb) moved 40 nm, with the device lines of ga or gb first | FAIL, no partner |
+| symmetry_shift_a_5nm.ext | symmetry_generate.tcl | every unit of ga moved 5 nm, centroids 5 nm apart, every unit on its partner's reflection | PASS |
+| symmetry_shift_a_10nm_ga_first.ext, symmetry_shift_a_10nm_gb_first.ext, symmetry_shift_b_10nm_ga_first.ext, symmetry_shift_b_10nm_gb_first.ext | symmetry_generate.tcl | every unit of ga (or gb) moved 10 nm, centroids 10 nm apart, with the device lines of ga or gb first | FAIL, centroids differ |
 | symmetry_dummies.ext | symmetry_generate.tcl | the pair with four dummies (gate, source and drain on vss) on its left only | PASS, 4 dummies left out |
 | symmetry_unmatched.ext | symmetry_generate.tcl | ga of four units and gb of two | FAIL, fewer than two matched devices |
 | symmetry_garbled.ext | symmetry_generate.tcl | symmetry_pair.ext with the last field of its first device line cut off | FAIL, cannot parse device line |
 | symmetry_no_scale.ext | symmetry_generate.tcl | symmetry_pair.ext without its scale line | FAIL, no scale line |
 | symmetry_cap_pair.ext | symmetry_generate.tcl | two cap_cmim capacitors ta and tb of four units each (2 µm square plates on one Metal5 bottom plate bot), ABBA over BAAB | PASS |
-| symmetry_cap_move_a_20nm.ext | symmetry_generate.tcl | one unit of ta moved 20 nm, centroids 5 nm apart | PASS |
-| symmetry_cap_move_a_25nm_ta_first.ext | symmetry_generate.tcl | one unit of ta moved 25 nm, centroids 6.25 nm apart, device lines of ta first | FAIL |
-| symmetry_cap_move_a_25nm_tb_first.ext | symmetry_generate.tcl | the same, device lines of tb first | FAIL |
-| symmetry_cap_move_b_25nm_ta_first.ext | symmetry_generate.tcl | one unit of tb moved 25 nm, device lines of ta first | FAIL |
-| symmetry_cap_move_b_25nm_tb_first.ext | symmetry_generate.tcl | the same, device lines of tb first | FAIL |
+| symmetry_cap_move_a_20nm.ext | symmetry_generate.tcl | one unit of ta moved 20 nm, centroids 5 nm apart | FAIL, no partner |
+| symmetry_cap_move_a_25nm_ta_first.ext | symmetry_generate.tcl | one unit of ta moved 25 nm, centroids 6.25 nm apart, device lines of ta first | FAIL, no partner |
+| symmetry_cap_move_a_25nm_tb_first.ext | symmetry_generate.tcl | the same, device lines of tb first | FAIL, no partner |
+| symmetry_cap_move_b_25nm_ta_first.ext | symmetry_generate.tcl | one unit of tb moved 25 nm, device lines of ta first | FAIL, no partner |
+| symmetry_cap_move_b_25nm_tb_first.ext | symmetry_generate.tcl | the same, device lines of tb first | FAIL, no partner |
 | symmetry_cap_dummies.ext | symmetry_generate.tcl | the capacitor pair with four dummies (both plates on bot) on its left only | PASS, 4 dummies left out |
 | symmetry_cap_garbled.ext | symmetry_generate.tcl | symmetry_cap_pair.ext with the last field of its first device line cut off | FAIL, cannot parse device line |
 
@@ -48,7 +51,7 @@ closure_missing.mag and symmetry_missing.ext do not exist; the tests use them as
 
 Magic writes the cap lines of a .ext file in no fixed order, so running the script again may reorder those lines in the older cases; the check does not read them.
 
-The tests of the four 10 nm cases expect FAIL and fail today: a centroid is the mean of four units, so one unit moved 10 nm moves it by 2.5 nm, under the 5 nm limit.
+A centroid is the mean of its device's units, so one unit moved 10 nm moves it by only 2.5 nm. The check therefore also pairs every unit with a unit at its reflection through the common centroid of both devices.
 
 The mirror cases are inputs for tests/mirror_bench_test.tcl and were written for the project.
 
