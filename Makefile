@@ -4,6 +4,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(KIT_RC)
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 BUILD := build
 
 PRIMITIVES := pair_cc_nmos pair_id_pmos mirror_1to4_nmos protection_diodes res_array_8 cap_array_4x4
@@ -11,10 +13,12 @@ RINGED := $(PRIMITIVES)
 CENTROID := pair_cc_nmos cap_array_4x4
 RESISTIVE := res_array_8
 CONFIGS := primitives preamp ldo
+# Configurations whose layouts the build draws, for the kit's KLayout LVS
+LVS_CONFIGS := primitives
 
 LEAF := $(wildcard cells/*.tcl cells/leaf/*.tcl cells/tilers/*.tcl)
 
-.PHONY: all layout spec sizing check test check-layout check-rings check-symmetry signoff pending clean
+.PHONY: all layout spec sizing check test check-layout check-rings check-symmetry lvs-klayout signoff pending clean
 
 all: layout spec
 
@@ -58,6 +62,10 @@ check-symmetry: $(foreach cell,$(CENTROID),$(BUILD)/flat/$(cell)_flat.mag)
 
 check-layout: check-rings check-symmetry
 
+# Run the kit's KLayout LVS on every cell of the configurations
+lvs-klayout: $(BUILD)/layout.stamp
+	BUILD=$(BUILD) tclsh checks/klayout_lvs.tcl $(LVS_CONFIGS:%=signoff/%.toml)
+
 # Tests of the project's own code
 test:
 	tclsh tests/run_tests.tcl
@@ -74,7 +82,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
-check: layout test check-layout signoff pending
+check: layout test check-layout lvs-klayout signoff pending
 
 clean:
 	rm -rf $(BUILD)

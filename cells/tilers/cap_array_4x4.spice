@@ -17,4 +17,26 @@ XB4 tb bot cap_cmim w=8.2u l=8.2u
 XB5 tb bot cap_cmim w=8.2u l=8.2u
 XB6 tb bot cap_cmim w=8.2u l=8.2u
 XB7 tb bot cap_cmim w=8.2u l=8.2u
+
+* Dummies: the ring of 20 units around the core, both plates on bot
+XD0 bot bot cap_cmim w=8.2u l=8.2u
+XD1 bot bot cap_cmim w=8.2u l=8.2u
+XD2 bot bot cap_cmim w=8.2u l=8.2u
+XD3 bot bot cap_cmim w=8.2u l=8.2u
+XD4 bot bot cap_cmim w=8.2u l=8.2u
+XD5 bot bot cap_cmim w=8.2u l=8.2u
+XD6 bot bot cap_cmim w=8.2u l=8.2u
+XD7 bot bot cap_cmim w=8.2u l=8.2u
+XD8 bot bot cap_cmim w=8.2u l=8.2u
+XD9 bot bot cap_cmim w=8.2u l=8.2u
+XD10 bot bot cap_cmim w=8.2u l=8.2u
+XD11 bot bot cap_cmim w=8.2u l=8.2u
+XD12 bot bot cap_cmim w=8.2u l=8.2u
+XD13 bot bot cap_cmim w=8.2u l=8.2u
+XD14 bot bot cap_cmim w=8.2u l=8.2u
+XD15 bot bot cap_cmim w=8.2u l=8.2u
+XD16 bot bot cap_cmim w=8.2u l=8.2u
+XD17 bot bot cap_cmim w=8.2u l=8.2u
+XD18 bot bot cap_cmim w=8.2u l=8.2u
+XD19 bot bot cap_cmim w=8.2u l=8.2u
 .ends

@@ -9,4 +9,8 @@ XB0 b1 b_1 vss rppd w=2u l=10u
 XB1 b_1 b_2 vss rppd w=2u l=10u
 XB2 b_2 b_3 vss rppd w=2u l=10u
 XB3 b_3 b2 vss rppd w=2u l=10u
+
+* Dummies: the units D at both row ends, both heads on vss
+XD0 vss vss vss rppd w=2u l=10u
+XD1 vss vss vss rppd w=2u l=10u
 .ends

@@ -18,7 +18,7 @@ The leaf cells are drawn with box, paint and label commands on the kit's Magic t
 | rppd_unit | w, l | one straight rppd resistor (unsalicided p+ poly) of width w and length l, with a row of poly contacts and its Metal1 at each end |
 | cmim_unit | w, l | one cap_cmim: a MIM top plate of w by l on its Metal5 bottom plate, with the plate contact (Vmim) and a TopMetal1 pad over it |
 
-The ring flavour is `ptap` (p+ tap in the substrate) or `ntap` (n+ tap in an n-well). The number of fingers nf must be even, because the sources, the outer diffusion and the dummy gates of a unit all share one net, which makes the dummies shorted devices that LVS drops. A unit needs l of at least 0.5 µm, so that its gate pads clear the drain column.
+The ring flavour is `ptap` (p+ tap in the substrate) or `ntap` (n+ tap in an n-well). The number of fingers nf must be even, because the sources, the outer diffusion and the dummy gates of a unit all share one net, which makes the dummies shorted devices. A unit needs l of at least 0.5 µm, so that its gate pads clear the drain column.
 
 The tilers in cells/tilers place leaf cells and wire them.
 
@@ -30,7 +30,7 @@ The tilers in cells/tilers place leaf cells and wire them.
 | res_array | two or more resistors from rppd units interleaved in one row, with a dummy unit at each end, joined in series by Metal2 links, in a p+ guard ring |
 | cap_array | two capacitors A and B from cmim_unit units, common-centroid, inside a full ring of dummy units and a p+ guard ring, with a TopMetal1 track of each capacitor beside each row |
 
-The pair and the mirror share one row floorplan (cells/unit_rows.tcl). A row is written as a string of unit letters, and the letter D is a dummy unit whose gates and drains are tied to the source bar, so that LVS drops it as a shorted device. Every unit's risers cross all Metal2 tracks of its row, so each unit sees the same wiring. The mirror's reference unit is diode-connected on the track `in`, which also carries every gate, and the output drains share the track `out`.
+The pair and the mirror share one row floorplan (cells/unit_rows.tcl). A row is written as a string of unit letters, and the letter D is a dummy unit whose gates and drains are tied to the source bar, which makes it a shorted device. Every unit's risers cross all Metal2 tracks of its row, so each unit sees the same wiring. The mirror's reference unit is diode-connected on the track `in`, which also carries every gate, and the output drains share the track `out`.
 
 A protection diode needs w and l on the 5 nm grid and of at least 0.48 µm, the smallest size of the kit's dantenna and dpantenna devices. Each diode of the test instance stays TGO.a + TGO.b (0.54 µm) inside its ring, so that the thick-oxide marker that Magic grows around the ring stays off the diode. The instance is extracted with capacitance only (parasitics = "c" in signoff/primitives.toml), because Magic's resistance extraction fails on the kit's antenna diodes.
 
@@ -53,7 +53,18 @@ The guard_ring tiler stops with an error that names the box where the box is emp
 | res_array_8 | two rppd resistors A and B of 4 units each (w = 2 µm, l = 10 µm per unit), interleaved in one row (D ABBAABBA D), in a p+ guard ring | a1, a2, b1, b2, vss |
 | cap_array_4x4 | two capacitors A and B of 8 cap_cmim units each (w = l = 8.2 µm per unit), in rows ABBA, BAAB, ABBA, BAAB from the bottom, inside a ring of 20 dummy units and a p+ guard ring | ta, tb, bot, vss |
 
-Each test instance has its own SPICE schematic beside its Tcl file. The unit of cap_array_4x4 is the smallest square on a 0.1 µm step that reaches 100 fF in the kit's model (102.17 fF).
+Each test instance has its own SPICE schematic beside its Tcl file. A schematic lists the dummy devices too, after a comment line that names them, so that a simulation of the schematic sees their junctions. Signoff's netgen run drops every shorted dummy on both sides. The kit's KLayout LVS extracts the shorted MOS fingers of a cell, whose body lies on another net, as one device and merges the schematic's dummy lines into one device alike, and it extracts no device from a dummy whose terminals all lie on one net.
+
+| Instance | Dummy lines in the schematic | Kit's KLayout LVS extracts |
+|---|---|---|
+| pair_cc_nmos | XE: the end fingers of the 8 units (w = 40 µm, ng = 16) | one sg13_hv_nmos of W = 40 µm, L = 1 µm on s, body on vss |
+| pair_id_pmos | XE: the end fingers of the 8 units (w = 40 µm, ng = 16); XD0, XD1: the dummy units (w = 10 µm, ng = 4 each) | one sg13_hv_pmos of W = 60 µm, L = 1 µm on s, body on vdd |
+| mirror_1to4_nmos | XE: the end fingers of the 5 units (w = 25 µm, ng = 10); XD0, XD1: the dummy units (w = 10 µm, ng = 4 each) | one sg13_hv_nmos of W = 45 µm, L = 2 µm on s, body on vss |
+| protection_diodes | none | none |
+| res_array_8 | XD0, XD1: the dummy units, all terminals on vss | none |
+| cap_array_4x4 | XD0 to XD19: the ring of dummy units, both plates on bot | none |
+
+The unit of cap_array_4x4 is the smallest square on a 0.1 µm step that reaches 100 fF in the kit's model (102.17 fF).
 
 The units of res_array_8 are 2 µm wide, four times the kit minimum, because both mismatch terms of the kit's rppd model shrink with width: the sheet term goes as 1/√(w·l) and the edge term as 1/(w·√l). From those parameters, a unit of 2 µm by 10 µm gives a ratio σ of about 0.27 %, and a minimum-width unit of the same value (0.5 µm by 2.5 µm) about 1.35 %. The length of 10 µm gives 1.33 kΩ per unit and 5.3 kΩ per resistor. The series orders (A: units 1, 5, 4, 8; B: units 2, 6, 7, 3) give each resistor two top links of four unit pitches, on track levels that sum alike, and one bottom link of one pitch.
 
@@ -106,7 +117,9 @@ You need the tools below on the PATH and the IHP SG13G2 kit under PDK_ROOT (defa
 |---|---|
 | Magic 8.3 | drawing, flattening and extraction for the own checks |
 | ngspice 45 | testbenches, with the kit's .spiceinit and corner libraries |
-| KLayout and netgen | DRC and LVS, run by `signoff`; KLayout also adds EXTBlock to the resistor GDS in the build |
+| KLayout 0.30 | the kit's DRC inside `signoff`, the kit's LVS by `make lvs-klayout`, and EXTBlock for the resistor GDS in the build |
+| Python with the klayout module | the kit's LVS script, run as $PYTHON_EXE (default /opt/eda/bin/python3) |
+| netgen | the LVS inside `signoff` |
 | tclsh 8.6 with tcllib | the own checks and their tests |
 | Python 3.11 with numpy, scipy and pytest | the sizing code and its tests |
 | signoff | the project's sign-off |
@@ -115,10 +128,12 @@ On a fresh machine, two commands do everything:
 
 ```
 make          # builds every layout and netlist from source into build/
-make check    # runs the tests, the own layout checks and signoff
+make check    # runs the tests, the own layout checks, the kit's KLayout LVS and signoff
 ```
 
 `make check` is the command that CI runs. It ends by printing signoff/pending. The sign-off of each configuration (signoff/primitives.toml, signoff/preamp.toml, signoff/ldo.toml) is `signoff run`, and only a last line of SIGNOFF PASS means that the configuration is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Two LVS runs compare each layout with its schematic: netgen inside `signoff`, on Magic's extraction, and the kit's KLayout LVS deck by `make lvs-klayout`. The second is one of the project's own checks, and only signoff's last line signs a configuration off.
 
 ### Own layout checks
 
@@ -131,6 +146,28 @@ Two figures are not judged by `signoff`, so the project checks them itself on th
 
 Each check flattens the layout in Magic first, because a missing ring piece or a misplaced unit is invisible to extraction and LVS.
 
+### Kit's KLayout LVS
+
+`make lvs-klayout` runs the kit's LVS script (libs.tech/klayout/tech/lvs/run_lvs.py, flat mode) on every cell of the configurations in the Makefile's LVS_CONFIGS, today signoff/primitives.toml, from whose cell list and paths checks/klayout_lvs.tcl reads what to run. A .mag layout is read from the GDS that the build writes from it, and res_array_8 from the GDS with EXTBlock that the configuration names. Each cell runs in its own folder build/lvs-klayout/CELL, which holds the netlist CELL.cdl, the script's output run.log, the deck's log CELL.log with the verdict, the comparison database CELL.lvsdb and the extracted netlist. The target fails where a cell's netlists do not match, a layout or schematic is missing, a run does not finish within 300 s (LVS_SECONDS) or the deck's log has no verdict. The kit's script takes no count limit, so the time-out is its only bound; a run takes about 3 s.
+
+The kit's LVS reads a kit device only from the card letter of its kind, and an X card as a call of an empty subcircuit whose name takes in the card's parameters. checks/cdl_netlist.tcl therefore writes the netlist from the schematic with the cards below, keeps the calls of subcircuits that the schematics define, and fails on any other card, on a wrong node count, on a kit device without w or l, on parameters passed to an own subcircuit and on a missing file. It leaves out a dummy whose terminals all lie on one net, because the kit's LVS extracts no device from such a dummy in the layout.
+
+| Kit device | Card | Found in |
+|---|---|---|
+| sg13_hv_nmos, sg13_hv_pmos | `M<name> d g s b model w= l= ng=` | PREFIX_MAP in rule_decks/globals.lvs, the lvs_format of the kit's xschem symbols |
+| rppd | `R<name> n1 n2 body rppd w= l=` | the three-terminal poly form in rule_decks/custom_reader.lvs |
+| cap_cmim | `C<name> top bottom cap_cmim w= l=` | the two-terminal form in rule_decks/custom_reader.lvs and the symbol's lvs_format |
+| dantenna, dpantenna | `D<name> anode cathode model w= l=` | PREFIX_MAP and the symbols' lvs_format |
+
+| Instance | Kit's KLayout LVS | Devices extracted |
+|---|---|---|
+| pair_cc_nmos | match | 3 |
+| pair_id_pmos | match | 3 |
+| mirror_1to4_nmos | match | 3 |
+| protection_diodes | match | 2 |
+| res_array_8 | match | 2 |
+| cap_array_4x4 | match | 2 |
+
 ## Repository
 
 | Folder | Contents |
@@ -140,7 +177,7 @@ Each check flattens the layout in Magic first, because a missing ring piece or a
 | benches | ngspice testbenches |
 | sizing | sizing code for the antenna, Step 1a, the input-stage noise and the output stage, with its tables in sizing/tables |
 | spec | generated files that the benches include |
-| checks | the ring closure and centroid symmetry checks |
+| checks | the ring closure and centroid symmetry checks, and the netlist writer and run of the kit's KLayout LVS |
 | signoff | the signoff configurations, the locked limits and the pending list |
 | views | symbol, LEF, Verilog-A model and datasheet (not written yet) |
 | tests | tests of the project's own code, with tests/cases (inputs written for the project) and tests/fixtures (files from elsewhere) |

@@ -129,3 +129,21 @@ The loop cases are inputs for tests/sizing/test_loop.py and were written for the
 | loop_zout_2k.spice | the same with 2 kΩ | 2 kΩ, and V(out) alone reads 400 Ω |
 | loop_probe_direct.spice | a two-pole loop T(s) = 1000/((1 + s/p1)(1 + s/p2)), p1 = 2π·100 kHz, p2 = 2π·100 MHz, with ant driven by an ideal source | the probe gives the crossing of the formula within 0.2 % and its margin (51.9°) within 0.1° |
 | loop_probe_loaded.spice | the same loop returned to ant through 10 kΩ, with 0.1 pF at gate, which adds a pole at 159 MHz | the same against the formula with the third pole |
+
+The cdl_ and lvs_ cases are inputs for tests/klayout_lvs_test.tcl and were written for the project. The cdl_ cases go through checks/cdl_netlist.tcl, and the lvs_ cases through checks/klayout_lvs.tcl on the pair_cc_nmos layout, which the test builds in a temporary folder.
+
+| Case | Contents | Test expects |
+|---|---|---|
+| cdl_mos.spice | an sg13_hv_nmos, an sg13_hv_pmos with ng= on a continuation line, and a MOS dummy with drain, gate and source on s and its body on vss | three M cards, the dummy kept |
+| cdl_rppd.spice | an rppd and an rppd dummy with all terminals on vss | one R card with the body as third node, and a comment line for the dummy left out |
+| cdl_cmim.spice | a cap_cmim and a cap_cmim dummy with both plates on bot | one C card, and a comment line for the dummy left out |
+| cdl_diodes.spice | a dantenna and a dpantenna | two D cards |
+| cdl_own_call.spice | two calls of an own subcircuit that is defined after them | both X cards unchanged, the subcircuit's rppd as an R card |
+| cdl_nokit.spice | a call of nokit_device, which is neither a kit device nor an own subcircuit | FAIL, cannot convert |
+| cdl_mos_three_nodes.spice | an sg13_hv_nmos with three nodes, one short of four | FAIL, wrong node count |
+| cdl_own_m.spice | a call of an own subcircuit with m=2 | FAIL, parameters on an own subcircuit |
+| cdl_no_ends.spice | a subcircuit without its .ends | FAIL, no .ends |
+| lvs_pair_wider_unit.patch | a deliberate test bug for a copy of cells/tilers/pair_cc_nmos.spice that widens unit A0 from 5 µm to 6 µm | FAIL, netlists do not match |
+| lvs_no_verdict.py | a stand-in for the kit's LVS script that writes the deck's log without a verdict | FAIL, no verdict |
+
+The test also runs the unchanged schematic, which must match with 3 devices extracted, res_array_8 from the GDS that Magic writes without EXTBlock, which must not match, and the kit's script with a time limit of 1 s, which must fail as a run that did not finish. cdl_missing.spice, lvs_missing.gds, lvs_missing.spice and lvs_missing.toml do not exist; the tests use them as missing files. The configuration of each run, and one whose cells is no array, which must fail, are written in the temporary folder.
