@@ -1,7 +1,6 @@
 # Noise table of the thick-oxide input devices
 
 import argparse
-import csv
 import itertools
 import math
 import os
@@ -125,15 +124,8 @@ def write_table(rows, path, generator):
 
 def read_table(path):
     """Rows of a table file, with numbers as floats; a garbled row fails."""
-    with Path(path).open() as stream:
-        lines = [line for line in stream if not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    if reader.fieldnames is None or tuple(reader.fieldnames) != COLUMNS:
-        raise ValueError(f"{path}: the columns are not {', '.join(COLUMNS)}")
     rows = []
-    for number, record in enumerate(reader, start=2):
-        if None in record or any(value in (None, "") for value in record.values()):
-            raise ValueError(f"{path}: row {number} is garbled")
+    for number, record in tables.records(path, COLUMNS):
         row = {"device": record["device"]}
         if row["device"] not in ("nmos", "pmos"):
             raise ValueError(f"{path}: row {number} names device {record['device']}")

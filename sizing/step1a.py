@@ -1,7 +1,6 @@
 # Step 1a, flicker noise feasibility
 
 import argparse
-import csv
 import math
 import os
 import re
@@ -307,15 +306,8 @@ def write_table(rows, path, generator):
 
 def read_table(path):
     """Rows of a flicker table by device, with numbers as floats; a garbled row fails."""
-    with Path(path).open() as stream:
-        lines = [line for line in stream if not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    if reader.fieldnames is None or tuple(reader.fieldnames) != COLUMNS:
-        raise ValueError(f"{path}: the columns are not {', '.join(COLUMNS)}")
     rows = {}
-    for number, record in enumerate(reader, start=2):
-        if None in record or any(value in (None, "") for value in record.values()):
-            raise ValueError(f"{path}: row {number} is garbled")
+    for number, record in tables.records(path, COLUMNS):
         device = record["device"]
         if device not in ("nmos", "pmos") or device in rows:
             raise ValueError(f"{path}: row {number} names device {device}")

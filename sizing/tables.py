@@ -20,3 +20,17 @@ def write(rows, path, columns, generator, notes=(), blank=False):
         writer.writeheader()
         for row in rows:
             writer.writerow({key: row.get(key, "") if blank else row[key] for key in columns})
+
+
+def records(path, columns):
+    """Row number and record of every data row of a table file, skipping comment
+    lines; wrong columns, or a row with a missing or empty field, fail."""
+    with Path(path).open() as stream:
+        lines = [line for line in stream if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames is None or tuple(reader.fieldnames) != tuple(columns):
+        raise ValueError(f"{path}: the columns are not {', '.join(columns)}")
+    for number, record in enumerate(reader, start=2):
+        if None in record or any(value in (None, "") for value in record.values()):
+            raise ValueError(f"{path}: row {number} is garbled")
+        yield number, record
