@@ -4,7 +4,6 @@ import argparse
 import itertools
 import math
 import os
-from pathlib import Path
 
 import numpy as np
 
