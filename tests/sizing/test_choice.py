@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from sizing import choice
+from sizing import budget, choice
 
 C_ANTENNA = 7.7157e-12
 RESISTOR = {"c_feedback": C_ANTENNA / 2, "resistor": 500.0}
@@ -107,14 +107,9 @@ def test_tie_fails():
 
 def test_committed_choice_tables_match_a_fresh_study():
     text, chosen, sums = choice.study()
-    assert text == (choice_root() / "doc" / "choice_tables.rst").read_text()
+    assert text == (budget.ROOT / "doc" / "choice_tables.rst").read_text()
     assert chosen == "resistor"
     assert sums["resistor"] < sums["feedback"]
-
-
-def choice_root():
-    from sizing import budget
-    return budget.ROOT
 
 
 def test_compression_needs_every_corner_of_the_temperature():
@@ -128,7 +123,6 @@ def test_compression_needs_every_corner_of_the_temperature():
 
 
 def test_locked_rows_without_a_row_fail(tmp_path):
-    from sizing import budget
     path = tmp_path / "limits.toml"
     path.write_text(budget.LIMITS_FILE.read_text().replace('name = "p1db"', 'name = "p1db_renamed"'))
     with pytest.raises(ValueError, match="no row p1db"):
