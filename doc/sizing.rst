@@ -58,11 +58,11 @@ Input devices
 
 ``python3 -m sizing.devices`` runs one .noise analysis for each device, size, finger count, drain current and temperature of its sweep (sizing/devices.py). The drain sits at 1.0 V on a voltage source that is also its AC ground, as under a cascode, and the current through that source is the noise output, so the analysis gives the gate-referred noise density e_n. A DC sweep of the gate finds the bias for the drain current, because a servo loop settled at a gate of kilovolts in some runs. The table holds gm, the model's C_gg and the input capacitance C_in from the gate current at 1 MHz, and e_n at 10 kHz, 100 kHz, 1 MHz and 30 MHz.
 
-Use C_in, not C_gg, for the noise gain. The model's C_gg leaves out the overlap capacitance, which is 40 % of C_in for a 1000 µm NMOS device at L = 0.45 µm and 1 mA (0.78 pF against 1.34 pF at 125 °C).
+Use C_in, not C_gg, for the noise gain. The model's C_gg leaves out the overlap capacitance, which is 40 % of C_in for a 1000 µm NMOS device at L = 0.45 µm and 1 mA (0.78 pF against 1.34 pF at 125 °C, from a one-off run of the same deck).
 
-The sweep covers W from 250 µm to 8000 µm, L from the minimum (0.45 µm NMOS, 0.4 µm PMOS) to 1.5 µm, fingers of 2.5 µm, 5 µm and 10 µm, and -40 °C, 27 °C and 125 °C. The currents are the largest typical input current that the supply row leaves with and without the replicas (1.55 mA and 1.9 mA), half of each for the anti-series stage, and two lower ones.
+The sweep covers W from 250 µm to 8000 µm, L from 0.5 µm, the shortest gate that the project's MOS unit draws, to 1.5 µm, fingers of 2.5 µm, 5 µm and 10 µm, and -40 °C, 27 °C and 125 °C. The currents are the largest typical input current that the supply row leaves with and without the replicas (1.55 mA and 1.9 mA), half of each for the anti-series stage, and two lower ones.
 
-The finger count matters. Within the model's stated range of finger widths (0.3 µm to 10 µm), the widest finger is the quietest: for the chosen NMOS device (W = 2000 µm, L = 0.45 µm, 1.55 mA, 125 °C), e_n at 1 MHz is 1.67 nV/√Hz with 200 fingers of 10 µm, 1.87 nV/√Hz with 5 µm and 2.23 nV/√Hz with 2.5 µm, because the model adds noise for each finger. One-off runs outside the stated range, not used in the table, were quieter still up to fingers of 40 µm to 80 µm and much worse beyond, where the distributed gate resistance takes over (2.18 nV/√Hz with 400 µm fingers of a 4000 µm device). The sweep stops at 10 µm because the model card gives no figures beyond it.
+The finger count matters. Within the model's stated range of finger widths (0.3 µm to 10 µm), the widest finger is the quietest: for the chosen NMOS device (W = 2000 µm, L = 0.5 µm, 1.55 mA, 125 °C), e_n at 1 MHz is 1.68 nV/√Hz with 200 fingers of 10 µm, 1.90 nV/√Hz with 5 µm and 2.27 nV/√Hz with 2.5 µm, because the model adds noise for each finger. One-off runs outside the stated range, not used in the table, were quieter still up to fingers of 40 µm to 80 µm and much worse beyond, where the distributed gate resistance takes over (2.18 nV/√Hz with 400 µm fingers of a 4000 µm device). The sweep stops at 10 µm because the model card gives no figures beyond it.
 
 Leakage
 -------
@@ -82,12 +82,12 @@ The supply row limits the input current. A constant-gm reference rises by 44 % t
 
 For each scheme and each C_i, the search pairs every table entry at every current within that limit (every NMOS size with every PMOS size for the current-reuse stage) and keeps the design with the lowest worst ratio of noise to limit over both binding rows and all three temperatures. One design is evaluated at every temperature. The generated tables also give the best figure of each row at each temperature over all designs, which may come from different designs.
 
-The composed device term refers all of the gate-referred noise with the whole noise gain. The gate resistance's noise, however, sits in series with the device's own gate capacitance, so the real capacitive divider refers part of it with a smaller gain. The budget therefore simulates each chosen stage again as the EMF, C_A, the rest of the node capacitance and both biased input devices (sizing/crosscheck.py), and the generated tables give the field noise with the simulated term. With fingers of 10 µm the two agree within 4 %. With the wider fingers of the one-off runs the simulation lay up to 14 % below the composition. A test requires the two to agree within 20 % at 125 °C, which catches a factor of 2, and the simulation never to lie more than 2 % above the composition.
+The composed device term refers all of the gate-referred noise with the whole noise gain. The gate resistance's noise, however, sits in series with the device's own gate capacitance, so the real capacitive divider refers part of it with a smaller gain. The budget therefore simulates each chosen stage again as the EMF, C_A, the rest of the node capacitance and both biased input devices (sizing/crosscheck.py), and the generated tables give the field noise with the simulated term. With fingers of 10 µm the two agree within 5 %. With the wider fingers of the one-off runs the simulation lay up to 14 % below the composition. A test requires the two to agree within 20 % at 125 °C, which catches a factor of 2, and the simulation never to lie more than 2 % above the composition.
 
 Results
 -------
 
-The current-reuse stage is chosen for both values of C_i. At the same current it has the transconductance of two devices and no second device's noise, and its worst ratio of noise to limit is 1.16 with C_i = 0 against 1.77 for the best anti-series stage.
+The current-reuse stage is chosen for both values of C_i. At the same current it has the transconductance of two devices and no second device's noise, and its worst ratio of noise to limit is 1.19 with C_i = 0 against 1.80 for the best anti-series stage. The same devices are chosen for both values of C_i.
 
 .. list-table::
    :header-rows: 1
@@ -100,40 +100,40 @@ The current-reuse stage is chosen for both values of C_i. At the same current it
      - 125 °C
      - Limit
    * - 0
-     - 1.55 mA, NMOS W = 2000 µm, L = 0.45 µm, 200 fingers, PMOS W = 2000 µm, L = 0.4 µm, 200 fingers
+     - 1.55 mA, NMOS W = 2000 µm, L = 0.5 µm, 200 fingers, PMOS W = 1000 µm, L = 0.5 µm, 100 fingers
      - noise_100k
-     - 6.45
-     - 7.79
-     - 11.64
+     - 6.62
+     - 8.01
+     - 11.88
      - 10
    * - 0
      -
      - noise_1meg
-     - 3.78
-     - 4.47
-     - 5.61
+     - 3.84
+     - 4.54
+     - 5.70
      - 5
    * - C_f
-     - 1.55 mA, NMOS W = 2000 µm, L = 0.45 µm, 200 fingers, PMOS W = 1000 µm, L = 0.4 µm, 100 fingers
+     - the same
      - noise_100k
      - 8.12
-     - 9.66
-     - 13.51
+     - 9.68
+     - 13.55
      - 10
    * - C_f
      -
      - noise_1meg
-     - 4.50
-     - 5.31
-     - 6.63
+     - 4.74
+     - 5.59
+     - 7.00
      - 5
 
-The figures are field noise in nV/(m√Hz) of the input stage and the leakage terms alone, with the simulated device term, from ``python3 -m sizing.budget`` on the committed tables. The output termination, the cascodes, the folding mirror and the bias are not in them yet, so they are lower bounds for the finished block. With C_i = 0 both noise rows miss at 125 °C, the 100 kHz row by 1.64 nV/(m√Hz), because the leakage terms alone take 7.7 of the 10 nV/(m√Hz) there whatever the input stage. With C_i = C_f the larger noise gain also misses the 1 MHz row at 27 °C. The best figure of each row over all designs is in the generated tables (11.39 and 5.33 nV/(m√Hz) at 125 °C with C_i = 0, composed). No limit is eased, and both noise rows stay pending.
+The figures are field noise in nV/(m√Hz) of the input stage and the leakage terms alone, with the simulated device term, from ``python3 -m sizing.budget`` on the committed tables. The output termination, the cascodes, the folding mirror and the bias are not in them yet, so they are lower bounds for the finished block. With C_i = 0 both noise rows miss at 125 °C, the 100 kHz row by 1.88 nV/(m√Hz), because the leakage terms alone take 7.7 of the 10 nV/(m√Hz) there whatever the input stage. With C_i = C_f the larger noise gain also misses the 1 MHz row at 27 °C. The best figure of each row over all designs is in the generated tables (11.68 and 5.60 nV/(m√Hz) at 125 °C with C_i = 0, composed). No limit is eased, and both noise rows stay pending.
 
 Input pair with half the width
 ------------------------------
 
-The fault input_pair_w_halved halves both input devices' W and keeps their finger count. Because the chosen devices lie below capacitive matching (C_in = 5.4 pF against 12.1 pF for the rest of the node with C_i = 0), halving them raises both rows. With C_i = 0 the composed figures rise from 7.83 to 9.25 nV/(m√Hz) at 100 kHz and from 4.53 to 4.84 nV/(m√Hz) at 1 MHz at 27 °C, and from 11.63 to 13.01 and from 5.60 to 6.01 at 125 °C. At 27 °C neither row crosses its limit, and at 125 °C both fail with or without the fault, so the noise rows alone do not catch it in this budget. Its second entry compares the input capacitance from .op with the sized value (5.42 pF at 27 °C against 2.87 pF halved).
+The fault input_pair_w_halved halves both input devices' W and keeps their finger count. Because the chosen devices lie below capacitive matching (C_in = 4.8 pF against 12.1 pF for the rest of the node with C_i = 0), halving them raises both rows. With C_i = 0 the composed figures rise from 8.07 to 9.71 nV/(m√Hz) at 100 kHz and from 4.66 to 5.05 nV/(m√Hz) at 1 MHz at 27 °C, and from 11.91 to 13.57 and from 5.76 to 6.29 at 125 °C. At 27 °C only the 1 MHz row crosses its limit, by 0.05 nV/(m√Hz), less than the 1 % to 3 % by which the composed device term lies above the simulated one, and at 125 °C both rows fail with or without the fault. The noise rows alone therefore cannot be relied on to catch it in this budget, and its second entry compares the input capacitance from .op with the sized value (4.76 pF at 27 °C against 2.52 pF halved).
 
 Output stage
 ------------
@@ -466,64 +466,64 @@ The search chooses N = 1 and I_q = 0.3 mA, with an NMOS of W = 120 µm, L = 0.9 
      - 1.27
      - 0.26
      - 0.10
-     - 3.26
-     - 1.94
-     - 7.01
-     - 4.64
+     - 3.35
+     - 1.99
+     - 7.18
+     - 4.73
    * - resistor
      - 27
      - 1.44
      - 1.44
      - 0.27
      - 0.10
-     - 3.91
-     - 2.26
-     - 8.36
-     - 5.37
+     - 4.04
+     - 2.33
+     - 8.59
+     - 5.48
    * - resistor
      - 125
      - 1.66
      - 1.66
      - 0.26
      - 0.10
-     - 5.81
-     - 2.80
-     - 12.10
-     - 6.51
-   * - current feedback
+     - 5.95
+     - 2.88
+     - 12.37
+     - 6.65
+   * - feedback
      - -40
      - 1.27
      - 1.27
      - 6.81
      - 3.76
      - 4.10
-     - 2.33
+     - 2.44
      - 16.11
-     - 9.20
-   * - current feedback
+     - 9.32
+   * - feedback
      - 27
      - 1.44
      - 1.44
      - 7.08
      - 3.96
-     - 4.86
-     - 2.72
-     - 17.43
-     - 10.03
-   * - current feedback
+     - 4.88
+     - 2.86
+     - 17.44
+     - 10.19
+   * - feedback
      - 125
      - 1.66
      - 1.66
      - 7.08
      - 4.10
-     - 6.77
-     - 3.35
-     - 19.88
-     - 11.10
+     - 6.79
+     - 3.53
+     - 19.91
+     - 11.32
 
 The terms are at the EMF in nV/√Hz and the field noise is in nV/(m√Hz), against limits of 10 at 100 kHz and 5 at 1 MHz. The resistor column is R_b for the brute-force design and the sense resistor for current feedback, and the output-device column includes the replicas. Part 1's terms are the composed ones of the budget, which differ by at most 3.3 % from the stage simulation.
 
-With the brute-force resistor the output devices add at most 0.6 % of the noise power (at -40 °C and 100 kHz). Both rows still miss at 125 °C, and the 1 MHz row now misses at 27 °C as well, because √(kT·Z) adds 1.44 nV/√Hz to part 1's 2.26 nV/√Hz. With current feedback, the output and replica devices are the largest term at every temperature, and the best design misses both rows at every temperature, by up to a factor of 2.22 (1 MHz, 125 °C). At the plan's devices and 0.5 mA, with the smallest N that fits the supply row (N = 2), the search prints 19.38 nV/(m√Hz) at 1 MHz and 125 °C. No limit is eased, and both noise rows stay pending.
+With the brute-force resistor the output devices add at most 0.6 % of the noise power (at -40 °C and 100 kHz). Both rows still miss at 125 °C, and the 1 MHz row now misses at 27 °C as well, because √(kT·Z) adds 1.44 nV/√Hz to part 1's 2.33 nV/√Hz. With current feedback, the output and replica devices are the largest term at every temperature, and the best design misses both rows at every temperature, by up to a factor of 2.26 (1 MHz, 125 °C). At the plan's devices and 0.5 mA, with the smallest N that fits the supply row (N = 2), the search prints 19.50 nV/(m√Hz) at 1 MHz and 125 °C. No limit is eased, and both noise rows stay pending.
 
 Behavioural decks
 ^^^^^^^^^^^^^^^^^
@@ -590,7 +590,7 @@ The deck holds the EMF with C_A, the node ant with C_p and the diode leakage of 
      - class AB at 0.5 mA quiescent, 2 mA at 0.5 V from a rail
    * - Miller capacitor
      - 13 pF with the resistor, 20 pF with current feedback, at the cap corner's scale
-     - return ratio above 40 dB at 1 MHz and a crossing at 100 MHz to 200 MHz
+     - return ratio above 40 dB at 1 MHz and a crossing near 100 MHz to 200 MHz
    * - Termination
      - R_b = 500 Ω, or N = 4, R_s = 2 kΩ and C_i = C_f
      - Z_out = 500 Ω either way
@@ -616,13 +616,13 @@ Results
 
 .. include:: loop_tables.rst
 
-The loop is negative at both corners: the return ratio lags by 88° to 90° at 1 MHz, out rests at vdd/2 to within 1 µV, and no start-up run latches at a rail within its 1.5 ms. At the chosen trim code the gain lies within 0.12 dB of 0 dB, while the middle code gives -1.25 dB to -1.38 dB at ss_cold and +1.25 dB to +1.36 dB at ff_hot, so the gain row needs the trim. The lower edge lies between 1.7 kHz and 3.1 kHz, and the upper edge between 46 MHz and 169 MHz. The tone in the start-up run agrees with the AC gain at 100 kHz within 0.005 dB.
+The loop is negative at every corner: the return ratio lags by 88° to 90° at 1 MHz, out rests at vdd/2 to within 1 µV, and no start-up run latches at a rail within its 1.5 ms. At the chosen trim code the gain lies within 0.12 dB of 0 dB, while the middle code gives -1.25 dB to -1.38 dB at ss_cold and +1.25 dB to +1.36 dB at ff_hot, so the gain row needs the trim. The lower edge lies between 1.7 kHz and 3.1 kHz, and the upper edge between 42 MHz and 148 MHz. The tone in the start-up run agrees with the AC gain at 100 kHz within 0.005 dB.
 
-The return ratio crosses 0 dB three times: at 0.2 Hz to 0.3 Hz, where the current loop meets the pseudo-resistor's pole, near the servo's edge, and at 107 MHz to 191 MHz. The least margin is 71.3°. With a quarter of its Miller capacitor the resistor termination reads 47° and fails the margin row as it should, but the current-feedback termination keeps 60.1° at ss_cold and 60.2° at ff_hot, so that case is a listed miss in tests/misses. With an eighth it reads 43°.
+The return ratio crosses 0 dB three times: at 0.2 Hz to 0.3 Hz, where the current loop meets the pseudo-resistor's pole, near the servo's edge, and at 95 MHz to 173 MHz. The least margin is 71.0°. With a quarter of its Miller capacitor the resistor termination reads 49° to 50° and fails the margin row as it should, but the current-feedback termination keeps 61.2° to 61.9°, so that case is a listed miss in tests/misses.
 
-With the resistor, Z_out follows R_b (550 Ω at ss_cold, 450 Ω at ff_hot) up to 30 MHz. With current feedback it is 429 Ω to 530 Ω at 10 kHz and 1 MHz but 114 Ω at 30 MHz at both corners. The replicas copy the whole current of the output devices, which includes the currents into the Miller capacitor, C_f and the output node's own capacitance (23 pF to 27 pF in all), and these divide Z_out from 11 MHz to 15 MHz up. A one-off run that sensed the current through the out pin instead, not kept, still gave 257 Ω at 30 MHz at ss_cold, where the return ratio is no longer large.
+With the resistor, Z_out follows R_b (550 Ω at ss_cold, 450 Ω at ff_hot) up to 30 MHz. With current feedback it is 429 Ω to 530 Ω at 10 kHz and 1 MHz but 112 Ω to 113 Ω at 30 MHz at every corner. The replicas copy the whole current of the output devices, which includes the currents into the Miller capacitor, C_f and the output node's own capacitance (23 pF to 27 pF in all), and these divide Z_out from 11 MHz to 15 MHz up. A one-off run that sensed the current through the out pin instead, not kept, still gave 257 Ω at 30 MHz at ss_cold, where the return ratio is no longer large.
 
-The start-up settles at ss_cold (264 µs with the resistor, 458 µs with current feedback) and at tt with current feedback (442 µs), but not at ff_hot with either termination, nor at tt with the resistor, whose input current ends 3.4 mV of V(ant) off its rest. At 125 °C the pseudo-resistor carries the 0.54 nA of leakage only with 0.51 V across it, and at the release it carries almost nothing, so the leakage drains the node at about 31 mV/ms. The servo holds out until its 200 µA are used up, about 0.3 ms after the release, and the input current then stays 12.4 % low while out drifts up by 130 mV/ms. At 1.5 ms the supply current is 7.4 % (resistor) and 6.5 % (current feedback) low. To stay within its band for the rest of the run, the pseudo-resistor would have to take over about 89 % of the leakage at the instant of the release. A current loop that held the gate within the 3.1 mV that this band allows would need a crossing of the order of 60 kHz, thirty times above the servo's edge, where the slow loops oscillate (design review of the plan, finding 16). The start-up row therefore fails at ff_hot in this deck, and the release needs a change of plan, for example stepping pbias at the release by the drop that the pseudo-resistor will need.
+The start-up settles at ss_cold (237 µs with the resistor, 451 µs with current feedback) and at tt with current feedback (433 µs), but not at ff_hot with either termination, nor at tt with the resistor, where V(ant) ends 3.7 mV below its rest. At 125 °C the pseudo-resistor carries the 0.54 nA of leakage only with 0.51 V across it, and at the release it carries almost nothing, so the leakage drains the node at about 31 mV/ms. The servo holds out until its 200 µA are used up, about 0.3 ms after the release, and the input current then stays 12.4 % low while out drifts up by 130 mV/ms. At 1.5 ms the supply current is 7.4 % (resistor) and 6.5 % (current feedback) low. To stay within its band for the rest of the run, the pseudo-resistor would have to take over about 89 % of the leakage at the instant of the release. A current loop that held the gate within the 3.1 mV that this band allows would need a crossing of the order of 60 kHz, thirty times above the servo's edge, where the slow loops oscillate (design review of the plan, finding 16). The start-up row therefore fails at ff_hot in this deck, and the release needs a change of plan, for example stepping pbias at the release by the drop that the pseudo-resistor will need.
 
 tests/sizing/test_loop.py checks the measurement code without the study's runs: the crossing finder on synthetic return ratios with one crossing, two crossings with the worse one first and last, a margin 0.4° on each side of the row and no crossing at all, the probe on two known two-pole loops run through ngspice (tests/cases/loop_probe_direct.spice and loop_probe_loaded.spice), the band search on a response with a resonance at 100 Hz above its -3 dB level, the Z_out bench on ideal 500 Ω and 2 kΩ sources, which must read 500 Ω and 2 kΩ and not 250 Ω and 400 Ω, the under-compensated copies, the settling, drift and tone fits, and garbled logs and tables. It also holds the committed table to hand formulas: the gain to C_A·R_L/(C_f·(R_L + R_b) + C_i·R_s/N) within 0.3 dB, Z_out at 1 MHz to R_b or (C_i/C_f)·R_s/N within 10 %, and the fast crossing with the resistor to β·gm1/(2π·C_c) within 30 %.
 
@@ -641,7 +641,7 @@ A miss is 20·log10 of the ratio to the limit for a ratio row, and the differenc
 
 .. include:: choice_tables.rst
 
-The brute-force resistor is chosen, with 12.44 dB of misses against 20.57 dB for current feedback. It misses the compression row at every temperature, by 1.83 dB to 3.36 dB (worst -3.36 dBm at ss_hot), the 1 MHz noise row at 27 °C and 125 °C (5.37 and 6.51 nV/(m√Hz)) and the 100 kHz noise row at 125 °C (12.10 nV/(m√Hz)). Current feedback meets the compression row everywhere (1.03 dBm at worst) but misses both noise rows at every temperature, because its output devices and replicas add their drain noise beside the sensed path. Its table is the first recorded attempt for the compression row, which the chosen termination leaves unmet. No limit is eased, and every missed row stays pending with its best figure.
+The brute-force resistor is chosen, with 12.99 dB of misses against 21.23 dB for current feedback. It misses the compression row at every temperature, by 1.83 dB to 3.36 dB (worst -3.36 dBm at ss_hot), the 1 MHz noise row at 27 °C and 125 °C (5.48 and 6.65 nV/(m√Hz)) and the 100 kHz noise row at 125 °C (12.37 nV/(m√Hz)). Current feedback meets the compression row everywhere (1.03 dBm at worst) but misses both noise rows at every temperature, because its output devices and replicas add their drain noise beside the sensed path. Its table is the first recorded attempt for the compression row, which the chosen termination leaves unmet. No limit is eased, and every missed row stays pending with its best figure.
 
 Generated tables
 ----------------

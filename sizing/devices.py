@@ -21,7 +21,8 @@ VDS = 1.0
 
 # Sweep of the table
 TEMPERATURES = (-40, 27, 125)
-LENGTHS = {"nmos": (0.45, 0.6, 0.8, 1.0, 1.5), "pmos": (0.4, 0.6, 0.8, 1.0, 1.5)}
+# Gates start at 0.5 um, the shortest that the project's MOS unit draws
+LENGTHS = {"nmos": (0.5, 0.6, 0.8, 1.0, 1.5), "pmos": (0.5, 0.6, 0.8, 1.0, 1.5)}
 WIDTHS = (250, 500, 1000, 2000, 4000, 8000)
 # Fingers stop at 10 um, the widest that the kit's model card states as valid
 FINGER_WIDTHS = (2.5, 5.0, 10.0)

@@ -107,7 +107,7 @@ The capacitor bench is compared at the typical corner, on the array's schematic,
 
 The sizing code in sizing/ is Python with numpy and scipy, installed from PyPI by .ci/run. It computes the antenna capacitance into spec/antenna.spice, which every preamplifier testbench includes, fits the flicker coefficients of Step 1a, searches the input stage of lowest antenna-referred noise within the supply current row from .noise runs of the kit's devices, sizes the output stage for both terminations, runs a behavioural model of the whole loop, and chooses the termination. doc/sizing.rst describes the method and the results, and `make sizing` reruns the whole study (several minutes). CI runs only the tests in tests/sizing, on the committed tables in sizing/tables.
 
-The study chooses the brute-force resistor, whose misses sum to 12.4 dB over rows and temperatures against 20.6 dB for current feedback. With it, the noise reaches 12.1 nV/(m√Hz) at 100 kHz and 6.5 nV/(m√Hz) at 1 MHz at 125 °C, and 5.4 nV/(m√Hz) at 1 MHz at 27 °C, before the cascodes and the bias are counted, and the compression point is -1.8 dBm at tt and -3.4 dBm at ss_hot. These rows stay in signoff/pending with their best figures. The behavioural deck also shows that the start-up does not settle at ff_hot, because the input node loses the diode leakage once the pseudo-resistor is released (doc/design_review.rst, case 18).
+The study chooses the brute-force resistor, whose misses sum to 13.0 dB over rows and temperatures against 21.2 dB for current feedback. With it, the noise reaches 12.4 nV/(m√Hz) at 100 kHz and 6.7 nV/(m√Hz) at 1 MHz at 125 °C, and 5.5 nV/(m√Hz) at 1 MHz at 27 °C, before the cascodes and the bias are counted, and the compression point is -1.8 dBm at tt and -3.4 dBm at ss_hot. These rows stay in signoff/pending with their best figures. The behavioural deck also shows that the start-up does not settle at ff_hot, because the input node loses the diode leakage once the pseudo-resistor is released (doc/design_review.rst, case 18).
 
 ## Building and checking
 
