@@ -7,13 +7,11 @@ from pathlib import Path
 from . import budget, loop, output
 from . import termination as terms
 
-# Trim of C_f (and C_i with current feedback): one 4-bit code over about +-20 %
-TRIM_STEP = 0.027
-TRIM_CODES = 16
-TRIM_MIDDLE = 8
-
-# Spread of the passives between their corners, from the kit's corner files
-PASSIVE_SPREAD = {"typ": 0.0, "bcs": -0.10, "wcs": 0.10}
+# Trim of C_f (and C_i with current feedback) and the passives' corners, as the loop deck has them
+TRIM_STEP = loop.TRIM_STEP
+TRIM_CODES = loop.TRIM_CODES
+TRIM_MIDDLE = loop.TRIM_MIDDLE
+trim_factor = loop.trim_factor
 
 # Body temperature coefficients of rppd in the kit's model card (tc1, tc2)
 RPPD_TC1 = 170e-6
@@ -26,11 +24,7 @@ TEMPERATURES = (-40, 27, 125)
 def rppd_factor(res, temp_c):
     """Resistance of an rppd body over its typical value at 27 C."""
     delta = temp_c - 27
-    return (1 + PASSIVE_SPREAD[res]) * (1 + RPPD_TC1 * delta + RPPD_TC2 * delta ** 2)
-
-
-def trim_factor(code):
-    return 1 + TRIM_STEP * (code - TRIM_MIDDLE)
+    return loop.PASSIVE_SCALE[res] * (1 + RPPD_TC1 * delta + RPPD_TC2 * delta ** 2)
 
 
 def load_gain(termination, c_antenna, c_feedback, resistor, c_replica=0.0, replicas=1, load=500.0):
@@ -62,7 +56,7 @@ def trimmed_gain(termination, c_antenna, nominal, cap, res, temp_c):
     and replicas, all at typical passives and 27 C. The code scales C_f and C_i
     together, so that the output impedance does not follow the trim.
     """
-    capacitance = 1 + PASSIVE_SPREAD[cap]
+    capacitance = loop.PASSIVE_SCALE[cap]
 
     def gain_db(code, temperature):
         factor = capacitance * trim_factor(code)

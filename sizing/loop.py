@@ -168,7 +168,7 @@ class Loop:
 
     @property
     def trim(self):
-        return 1 + (self.trim_code - TRIM_MIDDLE) * TRIM_STEP
+        return trim_factor(self.trim_code)
 
 
 def read_limits(path=budget.LIMITS_FILE):
@@ -265,10 +265,14 @@ def passband_gain(loop, trim=None):
     return loop.c_antenna * loop.r_load / denominator
 
 
+def trim_factor(code):
+    """Scale of the trimmed capacitors at a trim code."""
+    return 1 + (code - TRIM_MIDDLE) * TRIM_STEP
+
+
 def trim_code(loop):
     """Code whose ideal passband gain lies nearest 0 dB."""
-    return min(range(TRIM_CODES),
-               key=lambda code: abs(math.log(passband_gain(loop, 1 + (code - TRIM_MIDDLE) * TRIM_STEP))))
+    return min(range(TRIM_CODES), key=lambda code: abs(math.log(passband_gain(loop, trim_factor(code)))))
 
 
 def pseudo_current(voltage):
