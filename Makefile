@@ -42,9 +42,12 @@ sizing: spec
 # Draw every primitive test instance
 layout: $(BUILD)/layout.stamp
 
+# Remove the earlier layouts first, because a failed build must leave none behind
 $(BUILD)/layout.stamp: $(LEAF) cells/extblock.py
+	rm -rf $(BUILD)/mag $(BUILD)/gds $@
 	@mkdir -p $(BUILD)
 	BUILD=$(BUILD) $(MAGIC) cells/build.tcl > $(BUILD)/layout.log 2>&1 || { tail -20 $(BUILD)/layout.log; exit 1; }
+	@grep -q "^build: done$$" $(BUILD)/layout.log || { tail -20 $(BUILD)/layout.log; echo "layout: the build stopped before build: done"; exit 1; }
 	@grep "^build:" $(BUILD)/layout.log
 	klayout -b -r cells/extblock.py -rd gds="$(RESISTIVE:%=$(BUILD)/gds/%.gds)"
 	@touch $@

@@ -1,5 +1,7 @@
 # EXTBlock for poly resistors
 
+import sys
+
 import pya
 
 GATPOLY = (5, 0)
@@ -24,9 +26,13 @@ def add_extblock(path):
         return pya.Region(top.begin_shapes_rec(layout.layer(*pair)))
     bodies = region(POLYRES)
     resistors = (region(GATPOLY) + bodies).merged().interacting(bodies)
+
+    # Refuse a file without a resistor
+    # KLayout exits with status 0 from sys.exit with a message string. Print the
+    # message and pass the status as a number instead.
     if resistors.is_empty():
-        print(f"extblock: {path} has no poly resistor")
-        return
+        print(f"extblock: {path} has no poly resistor", file=sys.stderr)
+        sys.exit(1)
 
     # Grow it by the enclosure and close gaps under the space rule
     grow = round(ENCLOSURE / layout.dbu)
@@ -43,5 +49,9 @@ def add_extblock(path):
 
 
 # Treat each file that klayout -b -r names in -rd gds="a.gds b.gds"
-for path in gds.split():
+paths = gds.split()
+if not paths:
+    print("extblock: no GDS file given in -rd gds", file=sys.stderr)
+    sys.exit(1)
+for path in paths:
     add_extblock(path)

@@ -10,7 +10,7 @@ set ::env(OUTDIR) $outputFolder
 lassign [testing::run [list magic -dnull -noconsole -rcfile $rcFile \
     [file join $testing::root tests cap_array_draw.tcl]]] status output
 unset ::env(OUTDIR)
-testing::record cap_array:draws [expr {$status == 0 && [string match "*small array drawn*" $output] ? "" : "magic exit status $status:\n$output"}]
+testing::record cap_array:draws [expr {$status == 0 && [regexp -line {^cap_array_draw: done$} $output] ? "" : "magic exit status $status, or no done line:\n$output"}]
 
 # Check that units near the kit minimum have no DRC error in Magic
 foreach size {{1.14 1.145} {1.5 2.0} {2.05 2.05} {8.2 8.2}} {

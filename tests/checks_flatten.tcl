@@ -25,6 +25,8 @@ if {[auto_execok magic] eq ""} {
     set problem ""
     if {$status != 0} {
         set problem "exit status $status:\n$output"
+    } elseif {![regexp -line {^flatten: done$} $output]} {
+        set problem "no line flatten: done:\n$output"
     } elseif {![file exists $flat] || ![file exists [file rootname $flat].ext]} {
         set problem "no flat layout or extraction in $outputFolder"
     } else {
@@ -44,6 +46,33 @@ if {[auto_execok magic] eq ""} {
     # Refuse a missing layout
     lassign [flattenRun [testing::case closure_missing.mag] $outputFolder] status output
     testing::record flatten:missing_layout_fails [expr {$status != 0 ? "" : "exit status 0 for a missing layout"}]
+
+    # Write a file that Magic cannot read although it ends like a layout
+    set unreadable [file join $outputFolder unreadable closure_unreadable.mag]
+    file mkdir [file dirname $unreadable]
+    set channel [open $unreadable w]
+    puts $channel "not a layout\n<< end >>"
+    close $channel
+
+    # Refuse a truncated and an unreadable layout, and stop at a Tcl error
+    # The output folder of the last run lies under a plain file, so that file
+    # mkdir raises a Tcl error.
+    foreach {name layout folder pattern} [list \
+        truncated_layout_fails [testing::case closure_truncated.mag] $outputFolder {does not end in << end >>} \
+        unreadable_layout_fails $unreadable $outputFolder {Magic cannot load layout .*closure_unreadable.mag} \
+        tcl_error_fails [testing::case closure_ring_closed.mag] [file join $unreadable flat] {^flatten: failed: can't create directory}] {
+        lassign [flattenRun $layout $folder] status output
+        if {$status == 0} {
+            set problem "exit status 0:\n$output"
+        } elseif {[regexp -line {^flatten: done$} $output]} {
+            set problem "printed flatten: done:\n$output"
+        } elseif {![regexp -line -- $pattern $output]} {
+            set problem "output does not match '$pattern':\n$output"
+        } else {
+            set problem ""
+        }
+        testing::record flatten:$name $problem
+    }
 }
 
 # Remove the work folder

@@ -101,7 +101,7 @@ lassign [testing::run [list magic -dnull -noconsole -rcfile \
     [file join $testing::root cells build.tcl]]] status output
 set layout [file join $lvsFolder build gds pair_cc_nmos.gds]
 testing::record klayout_lvs:layouts_built \
-    [expr {$status == 0 && [file exists $layout] ? "" : "magic exit status $status:\n$output"}]
+    [expr {$status == 0 && [regexp -line {^build: done$} $output] && [file exists $layout] ? "" : "magic exit status $status, or no done line or GDS:\n$output"}]
 
 # Run the LVS target's script on one cell with the given environment
 # Returns the exit status, the last line and the output.

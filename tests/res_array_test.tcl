@@ -10,7 +10,7 @@ set ::env(OUTDIR) $outputFolder
 lassign [testing::run [list magic -dnull -noconsole -rcfile $rcFile \
     [file join $testing::root tests res_array_draw.tcl]]] status output
 unset ::env(OUTDIR)
-testing::record res_array:draws [expr {$status == 0 ? "" : "magic exit status $status:\n$output"}]
+testing::record res_array:draws [expr {$status == 0 && [regexp -line {^res_array_draw: done$} $output] ? "" : "magic exit status $status, or no done line:\n$output"}]
 
 # Check that the kit minimum of 0.5 um by 0.5 um extracts as one rppd of that size
 testing::record rppd_unit:kit_minimum_extracts \

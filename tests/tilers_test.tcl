@@ -10,7 +10,7 @@ set ::env(OUTDIR) $outputFolder
 lassign [testing::run [list magic -dnull -noconsole -rcfile $rcFile \
     [file join $testing::root tests guard_ring_draw.tcl]]] status output
 unset ::env(OUTDIR)
-testing::record guard_ring:draws [expr {$status == 0 ? "" : "magic exit status $status:\n$output"}]
+testing::record guard_ring:draws [expr {$status == 0 && [regexp -line {^guard_ring_draw: done$} $output] ? "" : "magic exit status $status, or no done line:\n$output"}]
 
 # Check that every ring around an arbitrary box is closed
 foreach name {odd_box tall_box offset_box} {

@@ -131,6 +131,8 @@ make          # builds every layout and netlist from source into build/
 make check    # runs the tests, the own layout checks, the kit's KLayout LVS and signoff
 ```
 
+The build first removes the earlier layouts in build/mag and build/gds and its stamp build/layout.stamp, and its log build/layout.log ends in the line `build: done`. A leaf or tiler call that fails stops the build with a non-zero status and a message that names the cell (for example `build: cap_array_4x4 failed: ...`), so the later checks never judge the layouts of an earlier build.
+
 `make check` is the command that CI runs. It ends by printing signoff/pending. The sign-off of each configuration (signoff/primitives.toml, signoff/preamp.toml, signoff/ldo.toml) is `signoff run`, and only a last line of SIGNOFF PASS means that the configuration is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two LVS runs compare each layout with its schematic: netgen inside `signoff`, on Magic's extraction, and the kit's KLayout LVS deck by `make lvs-klayout`. The second is one of the project's own checks, and only signoff's last line signs a configuration off.

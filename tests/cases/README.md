@@ -147,3 +147,12 @@ The cdl_ and lvs_ cases are inputs for tests/klayout_lvs_test.tcl and were writt
 | lvs_no_verdict.py | a stand-in for the kit's LVS script that writes the deck's log without a verdict | FAIL, no verdict |
 
 The test also runs the unchanged schematic, which must match with 3 devices extracted, res_array_8 from the GDS that Magic writes without EXTBlock, which must not match, and the kit's script with a time limit of 1 s, which must fail as a run that did not finish. cdl_missing.spice, lvs_missing.gds, lvs_missing.spice and lvs_missing.toml do not exist; the tests use them as missing files. The configuration of each run, and one whose cells is no array, which must fail, are written in the temporary folder.
+
+The build_ cases are inputs for tests/build_test.tcl and were written for the project. The test copies the Makefile and cells/ into a temporary folder, applies a case there with `patch -p1` and runs `make layout` in the copy.
+
+| Case | Contents | Test expects |
+|---|---|---|
+| build_cap_rows_off_centre.patch | a deliberate test bug for cells/tilers/cap_array_4x4.tcl that changes the top row from BAAB to ABAB, so that the centroids of A and B differ and the cap_array tiler refuses the floorplan | make fails with `build: cap_array_4x4 failed:`, both in an empty build folder and with `make -B layout` over a good build, and leaves no layout.stamp, .mag or .gds |
+| build_quits_early.patch | a deliberate test bug for cells/build.tcl that quits Magic right after drawing, before any file is written | make fails because the log has no line `build: done`, and leaves no layout.stamp |
+
+The test also gives cells/extblock.py the protection_diodes GDS of the good build, which holds no poly resistor, and the run must fail. tests/checks_flatten.tcl gives checks/flatten.tcl closure_truncated.mag, a file in its temporary folder that ends like a layout but is none, and an output folder below a plain file, and each run must fail without the line `flatten: done`.
