@@ -10,7 +10,10 @@ BUILD := build
 
 PRIMITIVES := pair_cc_nmos pair_id_pmos mirror_1to4_nmos protection_diodes res_array_8 cap_array_4x4
 RINGED := $(PRIMITIVES)
-CENTROID := pair_cc_nmos cap_array_4x4
+# Matched instances and the arrangement that the symmetry check holds each to
+MATCHED := pair_cc_nmos:common-centroid pair_id_pmos:interdigitated mirror_1to4_nmos:mirror \
+	res_array_8:common-centroid cap_array_4x4:common-centroid
+CENTROID := $(foreach entry,$(MATCHED),$(firstword $(subst :, ,$(entry))))
 RESISTIVE := res_array_8
 CONFIGS := primitives preamp ldo
 # Configurations whose layouts the build draws, for the kit's KLayout LVS
@@ -56,12 +59,16 @@ $(BUILD)/layout.stamp: $(LEAF) cells/extblock.py
 $(BUILD)/flat/%_flat.mag: $(BUILD)/layout.stamp checks/flatten.tcl
 	@mkdir -p $(BUILD)/flat
 	LAYOUT=$(BUILD)/mag/$*.mag OUTDIR=$(BUILD)/flat $(MAGIC) checks/flatten.tcl > $(BUILD)/flat/$*.log 2>&1 || { tail -20 $(BUILD)/flat/$*.log; exit 1; }
+	@grep -q "^flatten: done$$" $(BUILD)/flat/$*.log || { tail -20 $(BUILD)/flat/$*.log; echo "flatten: $* stopped before flatten: done"; exit 1; }
 
 check-rings: $(foreach cell,$(RINGED),$(BUILD)/flat/$(cell)_flat.mag)
 	@for cell in $(RINGED); do echo "check-rings: $$cell"; tclsh checks/ring_closure.tcl $(BUILD)/flat/$${cell}_flat.mag || exit 1; done
 
 check-symmetry: $(foreach cell,$(CENTROID),$(BUILD)/flat/$(cell)_flat.mag)
-	@for cell in $(CENTROID); do echo "check-symmetry: $$cell"; tclsh checks/centroid_symmetry.tcl $(BUILD)/flat/$${cell}_flat.ext || exit 1; done
+	@status=0; for entry in $(MATCHED); do cell=$${entry%%:*}; arrangement=$${entry#*:}; \
+	    echo "check-symmetry: $$cell ($$arrangement)"; \
+	    tclsh checks/centroid_symmetry.tcl $$arrangement $(BUILD)/flat/$${cell}_flat.ext || status=1; \
+	done; exit $$status
 
 check-layout: check-rings check-symmetry
 

@@ -28,7 +28,7 @@ testing::expectCheck cap_array:small_ring_closed ring_closure.tcl \
     [file join $outputFolder cap_array_small_flat.mag] 0 {^ring_closure PASS$}
 testing::expectCheck cap_array:small_centroids_shared centroid_symmetry.tcl \
     [file join $outputFolder cap_array_small_flat.ext] 0 {^centroid_symmetry PASS$} \
-    {^left out 16 dummy capacitors$}
+    {^left out 16 dummy capacitors$} common-centroid
 
 # Remove the work folder
 file delete -force $outputFolder

@@ -59,9 +59,13 @@ proc testing::run {command} {
 }
 
 # Run a check on one case and compare status, last line and output
-proc testing::expectCheck {name script file status lastPattern {outputPattern ""}} {
+# Leading arguments go before the case file, and an empty file is left out.
+proc testing::expectCheck {name script file status lastPattern {outputPattern ""} {leading {}}} {
     variable root
-    set command [list [info nameofexecutable] [file join $root checks $script] $file]
+    set command [concat [list [info nameofexecutable] [file join $root checks $script]] $leading]
+    if {$file ne ""} {
+        lappend command $file
+    }
     lassign [run $command] actual output
     set last [lindex [split [string trimright $output \n] \n] end]
     set problem ""

@@ -144,9 +144,19 @@ Two figures are not judged by `signoff`, so the project checks them itself on th
 | Check | Command | Fails when |
 |---|---|---|
 | Ring closure | `make check-rings` | a guard ring is not a closed loop of tap diffusion, or a stretch of it lies more than 6 µm from a tap contact |
-| Centroid symmetry | `make check-symmetry` | the unit centroids of two matched devices (transistors by gate net, MIM capacitors by top-plate net) differ by more than one 5 nm grid step, or a unit has no unit of either device within one grid step of its reflection through their common centroid |
+| Centroid symmetry | `make check-symmetry` | two matched devices break the rule of the instance's arrangement (table below) by more than one 5 nm grid step |
 
 Each check flattens the layout in Magic first, because a missing ring piece or a misplaced unit is invisible to extraction and LVS.
+
+The symmetry check reads the flat extraction and groups the units into devices. A transistor unit belongs to the device of its gate and diffusion nets, and one whose diffusions lie on one net is a dummy. A MIM unit belongs to the device of its two plates, and one with both plates on one net is a dummy. Resistor units are chained into one resistor across every net that is no port and that no other terminal touches, and a unit with both ends on one net is a dummy. Two devices are matched where they have the same model, unit size and unit count (for a mirror, the same model and unit size). The Makefile's MATCHED list gives each instance its arrangement, and the check holds every matched pair to that arrangement's rule.
+
+| Arrangement | Instances | Rule |
+|---|---|---|
+| common-centroid | pair_cc_nmos, res_array_8, cap_array_4x4 | the centroids agree within one grid step, every unit has a unit within one grid step of its reflection through the common centroid, and that unit is of the other device for every unit (ABBA over BAAB) or of its own device for every unit (ABBAABBA) |
+| interdigitated | pair_id_pmos | one translation carries every unit of one device to within one grid step of a unit of the other, and the centroids, a translation apart by design, are only printed |
+| mirror | mirror_1to4_nmos | the common-centroid rule, between devices of unequal unit counts |
+
+A swap of two neighbouring units fails the rule of a single relation for every unit, and the moved centroids fail too. Two things pass the check although they change the layout, and both stand in tests/misses. A unit swapped with its own partner through the common centroid (ABBA over BAAB becoming BBBA over BAAA) keeps every reflection on the other device, so only the centroid comparison sees it. Every unit of one interdigitated device moved by the same step keeps one translation onto the other device, so the check passes it. A mirror of odd ratio cannot be common-centroid in one row (the tiler writes DOROOD for 1:3), and the check fails it.
 
 ### Kit's KLayout LVS
 

@@ -49,6 +49,31 @@ A .ext file names its source in a comment on its first line. The .mag format has
 
 closure_missing.mag and symmetry_missing.ext do not exist; the tests use them as missing files.
 
+tests/checks_symmetry.tcl runs these cases as common-centroid unless a case names another arrangement. symmetry_pair.ext checked as interdigitated must fail, because ABBA over BAAB has no one translation from A onto B, and symmetry_unmatched.ext checked as a mirror must fail its comparison of devices of unequal unit counts. An unknown arrangement (staggered) and a missing one must fail too.
+
+symmetry_layouts.txt lists the cases of tests/symmetry_layout_test.tcl, which builds the primitive test instances in a temporary folder with cells/build.tcl, changes one, flattens and extracts it with checks/flatten.tcl and runs the symmetry check with the instance's arrangement. A move shifts uses of the built top cell by whole nm with tests/symmetry_move.tcl in Magic, and a patch is a deliberate test bug applied to a copy of cells/ before the build. The column first puts the device lines that hold a net first (or, with !, those that do not), so that a case runs in both orders. Each case must give the verdict and exactly the problems that its line names.
+
+| Case | Change | Check says |
+|---|---|---|
+| pair_cc_good, pair_id_good, mirror_good, res_good, cap_good | none | PASS |
+| res_unit_1_up_5nm | resistor unit 1 (of A) up 5 nm | PASS, 3.75 nm from its reflection |
+| res_unit_1_up_10nm | the same by 10 nm | FAIL, no unit at its reflection (7.5 nm off), centroid moved 2.5 nm |
+| res_unit_1_up_35nm, res_unit_2_up_35nm | unit 1 (of A) or unit 2 (of B) up 35 nm | FAIL, no unit at its reflection, centroids 8.75 nm apart |
+| mirror_unit_0_5_right_5nm | output unit 0_5 right 5 nm | PASS |
+| mirror_unit_0_5_right_10nm_out_first, mirror_unit_0_5_right_10nm_reference_first | the same by 10 nm, output or reference device lines first | FAIL, no unit at its reflection (6 nm off) |
+| mirror_reference_right_10nm | reference unit 0_3 right 10 nm | FAIL, no unit at its reflection, centroids 10 nm apart |
+| pair_id_unit_0_2_left_5nm | interdigitated unit 0_2 (of B) left 5 nm | PASS, 5 nm from its translated partner |
+| pair_id_unit_0_2_left_10nm | the same by 10 nm | FAIL, no translation |
+| pair_id_unit_0_2_left_35nm_ga_first, pair_id_unit_0_2_left_35nm_gb_first | the same by 35 nm, ga or gb device lines first | FAIL, no translation |
+| pair_id_row_ababbaab | symmetry_pair_id_ababbaab.patch, the row D ABABBAAB D | FAIL, no translation |
+| pair_id_device_a_left_35nm | every unit of A left 35 nm | FAIL expected, PASS given (listed miss) |
+| pair_cc_swap_neighbours | tests/faults/centroid_unit_moved.patch, BAAB becomes BABA | FAIL, mixed half-turn relation and centroids apart |
+| pair_cc_swap_partners | symmetry_pair_cc_swap_partners.patch, BBBA over BAAA | FAIL with a mixed relation expected, centroids apart alone given (listed miss) |
+| cap_unit_2_2_right_10nm | capacitor unit 2_2 right 10 nm | FAIL, no unit at its reflection |
+| mirror_ratio_3 | symmetry_mirror_ratio_3.patch, the row D O R O O D | FAIL, mixed half-turn relation and centroids apart |
+
+The test also derives two cases from the good extractions: res_array_8 with the last field of its first rppd line cut off, which must fail as a line it cannot parse, and mirror_1to4_nmos checked as interdigitated, which must fail with fewer than two matched devices.
+
 Magic writes the cap lines of a .ext file in no fixed order, so running the script again may reorder those lines in the older cases; the check does not read them.
 
 A centroid is the mean of its device's units, so one unit moved 10 nm moves it by only 2.5 nm. The check therefore also pairs every unit with a unit at its reflection through the common centroid of both devices.
