@@ -413,8 +413,9 @@ proc centroid::reflections {nameA pointsA nameB pointsB problemsName} {
 # Compare two interdigitated devices
 
 # Finds one translation that carries every unit of A onto a unit of B. Every
-# candidate is the step from the lowest left unit of A to a unit of B, and the
-# one that leaves the largest distance smallest is kept. Units are microns
+# candidate is the step from the leftmost unit of A (the lowest of those that
+# share its x) to a unit of B, and the one that leaves the largest distance
+# smallest is kept. Units are microns
 # apart, so two units of A cannot land within a grid step of one unit of B.
 # Returns that distance and the step, and adds a problem where it exceeds one
 # grid step.
