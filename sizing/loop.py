@@ -165,6 +165,7 @@ class Loop:
     current_boost: float
     v_preset: float
     trim_code: int = TRIM_MIDDLE
+    replicas: int = REPLICAS
 
     @property
     def trim(self):
@@ -261,7 +262,7 @@ def design(termination, corner, stage, currents, r_load):
 def passband_gain(loop, trim=None):
     """EMF-to-load gain of the ideal loop, C_A R_L / (C_f (R_L + R_b) + C_i R_s / N)."""
     trim = loop.trim if trim is None else trim
-    denominator = trim * (loop.c_feedback * (loop.r_load + loop.r_brute) + loop.c_replica * loop.r_sense / REPLICAS)
+    denominator = trim * (loop.c_feedback * (loop.r_load + loop.r_brute) + loop.c_replica * loop.r_sense / loop.replicas)
     return loop.c_antenna * loop.r_load / denominator
 
 
@@ -318,7 +319,7 @@ def netlist(loop, startup):
     gates on until the release condition holds; otherwise the supply is at
     its level and the gates are released.
     """
-    feedback = loop.termination == "feedback"
+    feedback = loop.r_sense > 0
     trim = loop.trim
     vdd = loop.corner.vdd
     lines = [
@@ -374,17 +375,18 @@ def netlist(loop, startup):
         "",
     ]
 
-    # Termination
+    # Termination: replicas into the sense resistor, a series resistor, or both
     if feedback:
         lines += [
             "* Replicas of the output devices into the sense resistor",
-            "Vjoin drive out dc 0",
-            f"Fsense 0 sense Vstage {1 / REPLICAS:g}",
+            f"Fsense 0 sense Vstage {1 / loop.replicas:g}",
             f"Rsense sense vmid {loop.r_sense:.6g}",
             f"Creplica sense ant {loop.c_replica * trim:.7g}",
         ]
+    if loop.r_brute > 0:
+        lines += ["* Series output resistor", f"Rbrute drive out {loop.r_brute:.6g}"]
     else:
-        lines += ["* Brute-force output resistor", f"Rbrute drive out {loop.r_brute:.6g}"]
+        lines += ["Vjoin drive out dc 0"]
     lines += ["", *load_lines(loop.r_load, injected=0), ""]
 
     # Slow loops, whose leak resistors give each integrator the finite DC gain
@@ -476,7 +478,7 @@ def ac_deck(loop):
     echoes = "\n".join(f"let {name} = {expression}\necho \"{name} = $&{name}\""
                        for name, expression in OPERATING_POINT.items())
     trim_lines = [f"alter cfeedback = {loop.c_feedback * loop.trim:.7g}"]
-    if loop.termination == "feedback":
+    if loop.c_replica > 0:
         trim_lines.append(f"alter creplica = {loop.c_replica * loop.trim:.7g}")
     rest = loop.v_gate + pseudo_voltage(loop.leakage)
     nodeset = (f".nodeset v(ant)={loop.v_gate:.6g} v(gate)={loop.v_gate:.6g} v(pbias)={rest:.6g}"
