@@ -40,6 +40,7 @@ sizing: spec
 	python3 -m sizing.output
 	python3 -m sizing.termination
 	python3 -m sizing.loop
+	python3 -m sizing.mixed
 	python3 -m sizing.choice
 
 # Draw every primitive test instance

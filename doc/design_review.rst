@@ -3,14 +3,16 @@ Design review
 
 The preamplifier is an integrating transimpedance amplifier in SG13G2 3.3 V
 devices. A cascoded common-source input stage and a class-AB push-pull output
-stage integrate the antenna current on C_f, and feedback of the output current
-sets a 500 Ω output impedance. Its plan (Architecture of the antenna
+stage integrate the antenna current on C_f, and a series resistor, feedback of
+the output current or both set a 500 Ω output impedance. Its plan (Architecture of the antenna
 preamplifier and its layout primitives) went through two design reviews before
-any design work. Each row below is a case that fails as the plan stood, with its
-severity, the rule that the plan or the part follows from now on, and the test
-or run that will show the rule holding. None of the sizing code, the
-preamplifier schematic, the testbenches or the datasheet exists yet, so every
-test named here is still to be built, and a row stays open until its test runs.
+any design work and a third after the second part of the sizing study. Each
+row below is a case that fails as the plan stood, with its severity, the rule
+that the plan or the part follows from now on, and the test or run that shows
+the rule holding. The sizing study covers some rows with its own runs. The
+preamplifier schematic, its testbenches and the datasheet do not exist yet, so
+every test named for them is still to be built, and a row stays open until its
+test runs.
 Before you build one of these parts, read its rows. When a later change alters
 the architecture, its findings are added here in the same form.
 
@@ -394,10 +396,10 @@ The plan then took the six cases of the second review. One reviewer who had only
      - Not built yet. The supply bench with 30 samples, and a patch that
        doubles one replica, which must not move iq_out_ma.
 
-Found by the sizing study
--------------------------
+Third review
+------------
 
-The behavioural loop deck of the sizing study (sizing/loop.py) found one more case that fails as the plan stands. The plan is not changed yet, so the fix below is a proposal that needs the same review before it enters the plan.
+The sizing study chose the brute-force resistor (12.99 dB of summed misses against 21.23 dB for current feedback) and its behavioural loop deck (sizing/loop.py) found case 18 below. The plan then biased the pseudo-resistor from a leakage replica, asked for a mixed termination to be compared before the schematic, and planned the attempts for the unmet rows. One reviewer who had only the requirements and the changed plan worked its cases by hand and with short ngspice runs of the kit's dantenna and hv PMOS models. The plan was changed as given below, and no limit was eased. The sizing study's third part builds the runs named in the last column. Where a row names a block bench, that bench is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -418,9 +420,101 @@ The behavioural loop deck of the sizing study (sizing/loop.py) found one more ca
        either termination. A current loop fast enough to hold the gate would
        sit thirty times above the servo's edge, against finding 16.
      - serious
-     - Not fixed yet. One way is to step pbias at the release by the drop
-       that the released pseudo-resistor needs for the leakage, taken from a
-       replica of the diode and the pseudo-resistor that carries no signal.
-     - The start-up run of the behavioural loop deck at ff_hot, which must
+     - The pseudo-resistor's gate bias comes from a leakage replica: a
+       dantenna of the same drawn size, fed through a replica pseudo-resistor
+       whose gate a local loop sets so that it carries its own diode's
+       leakage at the designed drop. The main gates sit on that bias from
+       power-up.
+     - The start-up runs of the behavioural loop deck at ff_hot, which must
        settle within 1 ms (sizing/tables/loop.csv). The start-up bench of the
-       block is not built yet.
+       block at every corner.
+   * - 19
+     - Released from hard-on gates, the pseudo-resistor has almost no drop
+       across it and carries nothing, whatever its bias (25 %, 59 %, 79 % and
+       100 % of its current at 10, 30, 50 and 110 mV). ant falls 22 mV in the
+       first millisecond and about 0.1 V by 40 ms, 3.5 times the servo's
+       range, and a 1.5 ms bench ends before the servo runs out.
+     - serious
+     - The gates are never driven hard on. ant is precharged through a
+       separate switch from a buffered copy of the replica's node, whose far
+       end is joined to the main far end, so that the designed drop stands
+       across the main pseudo-resistor when the switch opens. The drift rate
+       of V(ant) at the end of the run is printed.
+     - The start-up runs of the behavioural loop deck at ff_hot and ss_cold,
+       with the drift of V(ant) over the last 0.5 ms. The start-up bench of
+       the block at ff_hot and ss_cold.
+   * - 20
+     - A pseudo-resistor at a fixed gate-to-source bias saturates, so moving
+       its far end changes its current by about 3 %. With the replica leaking
+       20 % less than the ant diode at ff_hot, ant falls by about 0.26 V until
+       its own diode leaks no more, and the slow loop rails. A run that only
+       adds replica leakage tests the harmless sign.
+     - serious
+     - The slow loop's correction is added to the main pseudo-resistor's
+       gate bias on top of the replica bias, and its reach covers the replica
+       20 % off in either sign at -40 °C and 125 °C with the range of ant that
+       the input current needs.
+     - The behavioural loop deck's start-up runs at ff_hot and ss_cold with
+       a bench current source that puts the replica's leakage 20 % low and
+       20 % high. The same two cases of the block's start-up bench, each kept
+       as a row.
+   * - 21
+     - The compression row was shown out of reach only for R_b = 500 Ω. With
+       R_b = 200 Ω and current feedback for the other 300 Ω, a 1.5 V stage
+       peak clips the load at 1.07 V, so the bound is +1.6 dBm at 3.0 V, and
+       R_b = 150 Ω gives +0.3 dBm with 0.3 V of headroom. The tables of the
+       sizing study are analysis, not simulated attempts. The true bound of a
+       limited output is the square wave's 4c/π, which still gives -0.4 dBm
+       for R_b = 500 Ω at 3.0 V.
+     - serious
+     - The sizing study sweeps R_b from 0 Ω to 500 Ω with current feedback
+       for the rest and chooses again by the summed-dB rule before the
+       schematic is drawn. The bound is stated as 4c/π. An attempt is a
+       transistor-level design with every binding row printed.
+     - The mixed-termination sweep (sizing/mixed.py) and the new choice
+       (sizing/choice.py), with the 4c/π bound checked by hand in
+       tests/sizing/test_mixed.py. The recorded attempts in the
+       preamplifier's document are not made yet.
+   * - 22
+     - output_w_quartered aims at p1db, which the brute-force design misses
+       at every corner, so the fault is caught with or without the patch,
+       even with a broken bench. input_pair_w_halved has the same hole on
+       noise_1meg at 27 °C and 125 °C.
+     - serious
+     - For each unmet binding row a goal holds the design to its best figure,
+       and the fault names that goal beside the specification's row.
+     - Not built yet. The two faults on the schematic and after extraction.
+   * - 23
+     - At 125 °C √(kT·R_b) of 500 Ω is 1.66 nV/√Hz at the EMF, 3.3 nV/(m√Hz),
+       not the 2.9 that the plan took from 27 °C, so the input stage's
+       allowance at 1 MHz is 3.7 nV/(m√Hz), not 4.1.
+     - moderate
+     - Every term is taken at each corner's own temperature.
+     - The termination terms of sizing/termination.py and sizing/mixed.py,
+       each at -40 °C, 27 °C and 125 °C. The noise hand formula at ss_hot is
+       not built yet.
+   * - 24
+     - With the gates hard on during start-up the pseudo-resistor conducts
+       about 0.29 µS against 0.74 nS in operation, so the slow loop is about
+       400 times faster than designed and faster than the servo, the
+       third-order case that oscillates.
+     - moderate
+     - The gates are never driven hard on, the precharge switch of case 19
+       charges ant, and the slow loop keeps its low bandwidth during
+       start-up.
+     - The slow loop's and the servo's own crossings in the behavioural loop
+       deck, in operation and with the precharge switch closed. The loop
+       bench of the block once in the start-up configuration.
+   * - 25
+     - At -40 °C the dantenna leaks about 4.5 pA, so the pseudo-resistor's
+       conductance and the slow loop's bandwidth fall by at least 120 times,
+       and an error left at the release is still there at 1 ms. ngspice's
+       default gmin adds about 2 pA, 46 % of the model's leakage, so the
+       simulated loop looks faster than silicon.
+     - moderate
+     - The precharge switch opens only once the input current is inside the
+       settling tolerance. The leakage table and the start-up runs record the
+       gmin share.
+     - The behavioural loop deck's start-up at ss_cold, with the input
+       current at 1 ms against the operating point and the gmin share at
+       -40 °C. The start-up bench of the block at ss_cold.

@@ -35,6 +35,9 @@ You run the whole study with ``make sizing``. It runs the commands below in orde
    * - ``python3 -m sizing.loop``
      - twelve .ac decks and six start-up transients of the behavioural loop
      - sizing/tables/loop.csv, doc/loop_tables.rst
+   * - ``python3 -m sizing.mixed``
+     - about 1600 runs on at most four workers: drive, quiescent and .noise runs of seven output stages, at most 8 .tran runs for each stage and corner, and 21 .ac decks of the behavioural loop
+     - sizing/tables/mixed.csv, doc/mixed_tables.rst
    * - ``python3 -m sizing.choice``
      - no simulation
      - doc/choice_tables.rst
@@ -566,6 +569,97 @@ Three behavioural decks in tests/cases check the formulas at 1 MHz and 125 °C, 
      - 499.41
      - 500
 
+Mixed termination
+-----------------
+
+``python3 -m sizing.mixed`` sweeps the series resistor R_b over 0, 100, 150, 200, 250, 300 and 500 Ω, and current feedback makes up the rest of the 500 Ω output impedance, Z_fb = 500 Ω − R_b. R_b = 0 is pure current feedback, and R_b = 500 Ω is the brute-force resistor with no replicas (C_i = 0), whose output devices sit inside the C_f loop. Every candidate keeps C_f = C_A/2, so that the gain into the load is 0 dB. For each R_b the command sizes the output stage, sets its quiescent current, searches N, I_q and C_i for the lowest noise, and finds the compression point at every corner. It then runs the behavioural loop deck of every candidate last. It runs at most four ngspice runs at a time in folders under build/sizing/mixed and writes sizing/tables/mixed.csv and doc/mixed_tables.rst. Its last run made 1578 ngspice runs in 135 s. The reader of the table fails on a missing, garbled, repeated or incomplete table, and a test compares doc/mixed_tables.rst with a fresh rendering of the committed table.
+
+Drive
+~~~~~
+
+The load must swing 1 V peak for 0 dBm into 500 Ω. The stage node then swings (1 + R_b/R_L)·1 V, which leaves each device a headroom h = vdd/2 − (1 + R_b/R_L)·1 V at 3.0 V, the supply of ss_hot. No device is sized for less than 0.1 V (HEADROOM_FLOOR in sizing/mixed.py), because in deep triode the width that carries the peak grows as 1/V_DS and the gate load with it. Up to R_b = 200 Ω the peak is therefore 2 mA. Above it the floor holds h at 0.1 V and the peak falls to (vdd/2 − h)/(R_b + R_L), which is 1.87 mA at 250 Ω, 1.75 mA at 300 Ω and 1.4 mA at 500 Ω. The devices are then sized as the output stage above, with each gate 0.2 V from its rail, the gate length chosen by noise where there are replicas, and the shortest gate for R_b = 500 Ω.
+
+Quiescent current and search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The class-AB offset sets the quiescent current as in the output stage. For each current from 0.30 mA to 0.50 mA in steps of 0.05 mA, never under 1.2 times the row's 0.25 mA, the offset is the least at which every corner reaches that current. The .op run at every corner must then lie within 0.25 mA to 1.5 mA, or the study fails. The wide devices of R_b = 200 Ω to 500 Ω spread more over the corners, so with 0.3 mA at the lowest corner they draw 0.55 mA to 0.57 mA at tt. The supply estimate takes that typical current as I_q, so 1.48·(I_in + I_q + 0.3 mA + I_q/N) at ff_hot must stay within 4 mA.
+
+For each candidate with replicas the search covers N from 1 to 8, the five quiescent currents, and C_i/C_f in steps of 0.05 from the least that keeps the sense node's swing I_pk·Z_fb·C_f/C_i within 1 V up to 1.0. That least ratio is 1.0 at R_b = 0 and falls to 0.35 at R_b = 300 Ω. At every point part 1's input stage is chosen again, with the candidate's C_i in its noise gain and with the input current that the supply row leaves beside I_q and I_q/N. The search keeps the point with the lowest worst ratio of field noise to limit over both noise rows and all three temperatures, and ties go to the smaller N, current and C_i, so the order of the points does not matter. R_b = 500 Ω takes the lowest current only, as the output stage does.
+
+Noise
+~~~~~
+
+Each term is taken at its own temperature (-40 °C, 27 °C and 125 °C), referred to the EMF, and referred to the field by L_A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Source
+     - At the EMF
+   * - Series resistor R_b
+     - √(4kT·R_b) in series with the output
+     - √(kT·R_b)
+   * - Sense resistor R_s = N·Z_fb·C_f/C_i
+     - √(4kT·R_s) at the sense node, C_i/C_f times that at the stage node
+     - √(kT·Z_fb·k) with k = N·C_i/C_f
+   * - Output devices and replicas
+     - (1 + N)·(S_n + S_p) into the stage node, unseen by the sense path
+     - Z_fb·(C_f/C_A)·√((1 + N)·(S_n + S_p))
+   * - Output devices, R_b = 500 Ω
+     - S_n + S_p inside the C_f loop
+     - √(S_n + S_p)·(R_b + R_L)·(C_f/C_A)/T
+   * - Part 1
+     - the input stage chosen again for C_i and the supply, the diodes and the pseudo-resistor
+     - as in the noise budget
+
+A noise current that the replicas do not see meets Z_fb beside the branch R_b + R_L + 1/(jωC_s) at the stage node, and the load takes R_L/(R_b + R_L + 1/(jωC_s)) of that node's voltage. Divided by the gain A = (C_A/C_f)·R_L/(Z_out + R_L + 1/(jωC_s)), the referral is exactly Z_fb·C_f/C_A, which is 150 Ω at R_b = 200 Ω against 250 Ω with pure current feedback. sizing/termination.py derives it once, with R_b as a series part of Z_out, and R_b = 0 gives the figures of the termination study unchanged.
+
+tests/cases/termination_mixed.sp checks the terms at 1 MHz and 125 °C. It has an ideal controller, R_b = 200 Ω, N = 3 and C_i = 0.6·C_f, the output and replica noise as noisy resistors whose currents are copied into the stage node and the sense node, a noisy sense resistor, and the noiseless load through 100 nF. tests/sizing/test_termination.py runs it and requires agreement within 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Deck
+     - Formula
+   * - R_b at the EMF (nV/√Hz)
+     - 1.0487
+     - 1.0485
+   * - sense resistor at the EMF (nV/√Hz)
+     - 1.7225
+     - 1.7229
+   * - output devices at the EMF (nV/√Hz)
+     - 3.0366
+     - 3.0373
+   * - replicas at the EMF (nV/√Hz)
+     - 5.2595
+     - 5.2607
+   * - all four (nV/√Hz)
+     - 6.3992
+     - 6.4006
+   * - Z_out (Ω)
+     - 499.82
+     - 500
+
+Compression and loop
+~~~~~~~~~~~~~~~~~~~~
+
+The compression point comes from the counted search of the output stage (at most eight runs of twelve cycles at each corner, with a maximum step of 1 ns) at every locked corner and at tt at 3.0 V and 3.6 V. With replicas the behavioural loop holds the load at 1 MHz and out at vdd/2 through the DC servo, and R_b sits between the stage node and the 100 nF capacitor. Beside each simulated figure the tables give the hard clip at the sized headroom and the bound 4c/π, where c = (vdd/2)·R_L/(R_b + R_L) is the load's clip level with no headroom at all. An output limited to ±c gives at most the fundamental of a square wave, 4c/π, whatever its drive, so R_b = 500 Ω cannot reach more than -0.40 dBm at 3.0 V.
+
+The gain at 1 MHz after the trim, both -3 dB edges and Z_out at 1 MHz come from the behavioural loop deck at ss_cold, tt and ff_hot. Each candidate is the loop deck's design of the nearest pure termination with the candidate's R_b, R_s = N·Z_fb·C_f/C_i, C_i and N, scaled with the corner's passives, the 20 pF Miller capacitor of current feedback, part 1's stage as chosen again, and the trim code that sizing.loop would pick. The command adds ``.option rshunt=1e15`` to each of these decks, because the operating point at ss_cold of R_b = 100 Ω to 250 Ω failed gmin and source stepping without it. At ant the shunt carries 0.7 fA, 0.015 % of the diode leakage at -40 °C.
+
+Results
+~~~~~~~
+
+.. include:: mixed_tables.rst
+
+Every candidate up to R_b = 250 Ω meets the compression row at every corner, by 0.44 dB at worst (R_b = 250 Ω at ss_hot). R_b = 300 Ω misses it only at ss_hot (-0.11 dBm), and R_b = 500 Ω misses it at every corner (-2.07 dBm at ss_hot against its bound of -0.40 dBm). At ss_hot, where the devices were sized to just reach the headroom, every simulated figure lies within 0.05 dB of the hard clip.
+
+The search chooses N = 1 and the lowest quiescent current at every R_b, with C_i at the least that the sense swing allows. From 100 Ω to 300 Ω the typical quiescent current of 0.43 mA to 0.57 mA leaves less than 1.55 mA for the input stage at N = 1, and the search prefers the 0.95 mA stage at N = 1 to the 1.55 mA stage at N = 2. The noise at 1 MHz and 125 °C falls from 9.57 nV/(m√Hz) at R_b = 0 to 8.04 at R_b = 300 Ω, against 6.65 for R_b = 500 Ω and a limit of 5. The input stage and leakage terms (3.2 to 3.6 nV/√Hz at the EMF) and the output devices with their replicas (1.9 to 3.0 nV/√Hz) stay the largest terms of every candidate with replicas.
+
+With N = 1 the upper -3 dB edge of every candidate with replicas lies at 16.5 MHz to 24 MHz, under the 30 MHz row, against 42 MHz to 59 MHz for the loop deck's own current-feedback design with N = 4 and 139 MHz to 148 MHz for R_b = 500 Ω. The replicas copy the whole stage current, including the currents into C_f, the Miller capacitor and the stage node, and the sense node's pole at R_s·C_i = N·Z_fb·C_f sets the frequency above which that copy stops acting. A one-off run of the loop deck's current-feedback design at tt, not kept, gave an upper edge of 19.2 MHz with N = 1, 20.6 MHz with N = 2, 54.4 MHz with N = 4 and 195 MHz with N = 8. The noise search does not see the band, and the choice below sums its misses.
+
 Behavioural loop
 ----------------
 
@@ -629,19 +723,62 @@ tests/sizing/test_loop.py checks the measurement code without the study's runs: 
 Choice of the termination
 -------------------------
 
-``python3 -m sizing.choice`` tabulates every binding row for both terminations at -40 °C, 27 °C and 125 °C and chooses the one whose misses, summed in dB over rows and temperatures, are smaller. Both keep the 500 Ω output impedance as a constraint. The figures come from the committed tables:
+``python3 -m sizing.choice`` tabulates every binding row for nine candidates at -40 °C, 27 °C and 125 °C and chooses the one whose misses, summed in dB over rows and temperatures, are the least. The candidates are the two pure designs of the output stage and termination studies (the brute-force resistor and current feedback) and the seven points of the mixed sweep. Every candidate keeps the 500 Ω output impedance as a constraint. The figures come from the committed tables:
 
-* The noise rows are part 1's input stage and leakage terms with the termination terms, from sizing.termination's formulas with the output devices and drain noise of sizing/tables/output.csv. For current feedback the replica ratio N is searched from 1 to 8 within the supply row.
-* The gain after the trim, the band edges and Z_out at 1 MHz come from the behavioural loop deck at ss_cold (-40 °C), tt (27 °C) and ff_hot (125 °C).
+* The noise rows are part 1's input stage and leakage terms with the termination terms. For the two pure designs they come from sizing.termination's formulas with the output devices and drain noise of sizing/tables/output.csv, with N searched from 1 to 8 for current feedback. For the sweep they come from sizing/tables/mixed.csv.
+* The gain after the trim, the band edges and Z_out at 1 MHz come from the behavioural loop deck at ss_cold (-40 °C), tt (27 °C) and ff_hot (125 °C), through sizing/tables/loop.csv for the pure designs and sizing/tables/mixed.csv for the sweep.
 * The compression point is the worst of the locked corners at each temperature (ss, ff, sf and fs at -40 °C and 125 °C, tt at 27 °C).
 * The supply current is the typical sum at -40 °C and 27 °C and the ff_hot estimate (1.48 times) at 125 °C, since a constant-gm reference draws less when cold.
-* Z_out is held to 400 Ω to 600 Ω, the plan's row, until it enters the locked limits with the schematic.
+* Z_out is held to the locked row zout_1meg, 400 Ω to 600 Ω.
 
-A miss is 20·log10 of the ratio to the limit for a ratio row, and the difference in dB for the gain and compression rows. A tie between the sums would fail, so the choice never depends on the order of the candidates.
+The output stage's quiescent-current row is held by the sizing itself, where a corner outside it fails the study, so it is not a row of the choice. A miss is 20·log10 of the ratio to the limit for a ratio row, and the difference in dB for the gain and compression rows. A tie for the least sum fails, so the choice never depends on the order of the candidates, and a test lists them in both orders and shuffled.
 
 .. include:: choice_tables.rst
 
-The brute-force resistor is chosen, with 12.99 dB of misses against 21.23 dB for current feedback. It misses the compression row at every temperature, by 1.83 dB to 3.36 dB (worst -3.36 dBm at ss_hot), the 1 MHz noise row at 27 °C and 125 °C (5.48 and 6.65 nV/(m√Hz)) and the 100 kHz noise row at 125 °C (12.37 nV/(m√Hz)). Current feedback meets the compression row everywhere (1.03 dBm at worst) but misses both noise rows at every temperature, because its output devices and replicas add their drain noise beside the sensed path. Its table is the first recorded attempt for the compression row, which the chosen termination leaves unmet. No limit is eased, and every missed row stays pending with its best figure.
+R_b = 500 Ω alone, with its output stage sized for the 0.1 V floor of the sweep, is chosen with 10.05 dB of misses. Part 2's brute-force resistor, sized for 0.3 V, follows with 12.99 dB, and the best mixed candidate, R_b = 300 Ω, has 19.25 dB. The floor's wider output devices raise the compression point by 0.8 dB to 1.3 dB over part 2's resistor at a supply of 3.55 mA at ff_hot, and the noise is the same within 0.01 nV/(m√Hz), because the output devices sit inside the C_f loop. Every mixed candidate misses the upper band edge with N = 1, but without those misses R_b = 300 Ω would still sum to 11.55 dB, because it misses the 1 MHz noise row at every temperature and the 100 kHz row at 27 °C and 125 °C. Pure current feedback meets the compression row everywhere (1.03 dBm at worst) and misses both noise rows at every temperature.
+
+The chosen design leaves three binding rows unmet. Each stays pending with the figure below, and no limit is eased.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Temperature
+     - Figure of the chosen design
+     - Limit
+     - Made by
+   * - noise_100k
+     - 125 °C
+     - 12.37 nV/(m√Hz)
+     - 10 nV/(m√Hz)
+     - ``python3 -m sizing.mixed``
+   * - noise_1meg
+     - 27 °C
+     - 5.48 nV/(m√Hz)
+     - 5 nV/(m√Hz)
+     - ``python3 -m sizing.mixed``
+   * - noise_1meg
+     - 125 °C
+     - 6.65 nV/(m√Hz)
+     - 5 nV/(m√Hz)
+     - ``python3 -m sizing.mixed``
+   * - p1db
+     - -40 °C (ss_cold)
+     - -1.85 dBm
+     - 0 dBm
+     - ``python3 -m sizing.mixed``
+   * - p1db
+     - 27 °C (tt)
+     - -1.01 dBm
+     - 0 dBm
+     - ``python3 -m sizing.mixed``
+   * - p1db
+     - 125 °C (ss_hot)
+     - -2.07 dBm
+     - 0 dBm
+     - ``python3 -m sizing.mixed``
+
+Only part 2's brute-force resistor comes as close to the noise rows, within 0.005 nV/(m√Hz) of these figures. The bound 4c/π limits the compression point of R_b = 500 Ω to -0.40 dBm at 3.0 V whatever its output devices. The sums of every candidate are in the generated tables above, from ``python3 -m sizing.choice``.
 
 Generated tables
 ----------------

@@ -60,15 +60,38 @@ def read_limits(path=LIMITS_FILE):
     return Limits(noise, stretch, maximum("supply_current"))
 
 
-def supply_at_ff_hot(input_ma, replicas):
-    """Whole supply current at ff_hot in mA for a typical input current."""
-    typical = input_ma + sum(OTHER_PARTS_MA.values()) + (REPLICA_MA if replicas else 0.0)
+def replica_current(replicas):
+    """Typical replica current in mA: the plan's allowance for True, none for
+    False, or the current in mA given."""
+    if isinstance(replicas, bool):
+        return REPLICA_MA if replicas else 0.0
+    if not (isinstance(replicas, (int, float)) and math.isfinite(replicas) and replicas >= 0):
+        raise ValueError(f"{replicas!r} is no replica current in mA")
+    return float(replicas)
+
+
+def other_parts(output_ma=None):
+    """Typical current in mA of everything but the input stage and the replicas."""
+    if output_ma is None:
+        return sum(OTHER_PARTS_MA.values())
+    if not (isinstance(output_ma, (int, float)) and math.isfinite(output_ma) and output_ma > 0):
+        raise ValueError(f"{output_ma!r} is no output-stage current in mA")
+    return output_ma + OTHER_PARTS_MA["reference, cascode bias and servo"]
+
+
+def supply_at_ff_hot(input_ma, replicas, output_ma=None):
+    """Whole supply current at ff_hot in mA for a typical input current.
+
+    replicas is True, False or the replicas' current in mA; output_ma is the
+    output stage's quiescent current, the plan's 0.5 mA where not given.
+    """
+    typical = input_ma + other_parts(output_ma) + replica_current(replicas)
     return FF_HOT_FACTOR * typical
 
 
-def input_current_limit(limit_ma, replicas):
+def input_current_limit(limit_ma, replicas, output_ma=None):
     """Largest typical input current in mA that keeps the ff_hot supply within the row."""
-    return limit_ma / FF_HOT_FACTOR - sum(OTHER_PARTS_MA.values()) - (REPLICA_MA if replicas else 0.0)
+    return limit_ma / FF_HOT_FACTOR - other_parts(output_ma) - replica_current(replicas)
 
 
 @dataclass
@@ -157,15 +180,16 @@ def columns(rows, shape):
             for key in ("gm_s", "cgg_f", "cin_f") + tuple(devices.FREQUENCIES)}
 
 
-def search(table, node, limits, replicas, schemes=SCHEMES):
+def search(table, node, limits, replicas, schemes=SCHEMES, output_ma=None):
     """Best design of each scheme within the supply row, and the best figure of each row.
 
     The best design has the lowest worst ratio of noise to limit over both rows
     and all temperatures. Every NMOS size is paired with every PMOS size for the
     current-reuse stage. Ties keep the design met first in the sorted sizes.
+    replicas and output_ma set the rest of the supply as supply_at_ff_hot takes them.
     """
     rows = index(table)
-    ceiling = input_current_limit(limits.supply_ma, replicas)
+    ceiling = input_current_limit(limits.supply_ma, replicas, output_ma)
     currents = sorted({row["id_ma"] for row in table})
     result = {}
     for scheme in schemes:
@@ -211,7 +235,7 @@ def search(table, node, limits, replicas, schemes=SCHEMES):
         if best is None:
             raise ValueError(f"no design of {scheme} fits the supply row ({ceiling:.3f} mA typical input)")
         best["best_rows"] = best_rows
-        best["supply_ff_hot_ma"] = supply_at_ff_hot(best["input_ma"], replicas)
+        best["supply_ff_hot_ma"] = supply_at_ff_hot(best["input_ma"], replicas, output_ma)
         result[scheme] = best
     return result
 
@@ -228,9 +252,15 @@ CASES = (("resistor", "C_i = 0 (brute-force resistor)", False),
          ("feedback", "C_i = C_f (current feedback)", True))
 
 
-def make_node(c_antenna, l_antenna, currents, replicas, resistor=0.0):
+def make_node(c_antenna, l_antenna, currents, c_replica, resistor=0.0):
+    """The input node with C_f = C_A/2; c_replica is True for C_i = C_f, False
+    for none, or C_i in F."""
     c_feedback = FEEDBACK_SHARE * c_antenna
-    return Node(c_antenna, c_feedback, c_feedback if replicas else 0.0, l_antenna, currents, resistor)
+    if isinstance(c_replica, bool):
+        c_replica = c_feedback if c_replica else 0.0
+    elif not (isinstance(c_replica, (int, float)) and math.isfinite(c_replica) and c_replica >= 0):
+        raise ValueError(f"{c_replica!r} is no replica capacitance")
+    return Node(c_antenna, c_feedback, float(c_replica), l_antenna, currents, resistor)
 
 
 def halved(design):

@@ -53,11 +53,18 @@ C_SERIES = 100e-9
 
 @dataclass(frozen=True)
 class Termination:
+    """An output termination: R_b in series, and replicas where current feedback
+    makes the rest of the 500 ohm."""
     name: str
     title: str
     headroom_v: float
     series_ohm: float
     noise_sets_length: bool
+    replicas: bool = False
+
+    def __post_init__(self):
+        if not (self.replicas or self.series_ohm > 0):
+            raise OutputError(f"the termination {self.name} has neither R_b nor replicas")
 
     def peak_ma(self, vdd):
         """Peak stage current in mA when the stage swings to the headroom at vdd."""
@@ -65,12 +72,18 @@ class Termination:
 
     def target_scale(self):
         """Amplitude at the regulated node over the amplitude at the load."""
+        if self.replicas:
+            return 1.0
         return (self.series_ohm + R_LOAD) / R_LOAD
+
+
+class OutputError(ValueError):
+    pass
 
 
 TERMINATIONS = {
     "resistor": Termination("resistor", "brute-force resistor (C_i = 0)", 0.3, 500.0, False),
-    "feedback": Termination("feedback", "current feedback (C_i = C_f)", 0.5, 0.0, True),
+    "feedback": Termination("feedback", "current feedback (C_i = C_f)", 0.5, 0.0, True, replicas=True),
 }
 
 
@@ -153,10 +166,6 @@ QUANTITIES = {
     "cin_f": ("device", "temp_c"),
     "s_drain_a2_hz": ("device", "temp_c", "frequency_hz"),
 }
-
-
-class OutputError(ValueError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -333,7 +342,7 @@ def termination_lines(termination, corner, amplitude):
     """Load, regulated node and target of a termination, for a load amplitude in volts."""
     half = corner.vdd / 2
     target = termination.target_scale() * amplitude
-    if termination.series_ohm:
+    if not termination.replicas:
         return f"""Rseries out series {termination.series_ohm:g}
 Cseries series load {C_SERIES:g}
 Rload load 0 {R_LOAD:g}
@@ -341,7 +350,11 @@ Bsense sense 0 V = v(out)
 Vtarget target 0 dc {half:g} sin({half:g} {target:.9g} {FREQUENCY:g})"""
 
     # Regulate the load at 1 MHz and out at DC, through a servo far slower than the run
-    return f"""Cseries out load {C_SERIES:g}
+    if termination.series_ohm:
+        series = f"Rseries out series {termination.series_ohm:g}\nCseries series load {C_SERIES:g}"
+    else:
+        series = f"Cseries out load {C_SERIES:g}"
+    return f"""{series}
 Rload load 0 {R_LOAD:g}
 Bdrift drift 0 V = v(out) - {half:g}
 Rservo drift servo {SERVO_OHM:g}
@@ -653,6 +666,18 @@ def hand_p1db(termination, vdd):
     return dbm(load_clip(termination, vdd) * clip_overdrive() * 10 ** (-COMPRESSION_DB / 20))
 
 
+def square_bound(series_ohm, vdd):
+    """Compression bound in dBm of a stage clipped at the rails with no headroom.
+
+    The load then stays within c = (vdd/2)*R_L/(R_b + R_L), and no drive gives
+    more than the fundamental of a square wave of that level, 4c/pi.
+    """
+    if not (series_ohm >= 0 and vdd > 0):
+        raise OutputError(f"R_b = {series_ohm} ohm and vdd = {vdd} V give no clip level")
+    clip = vdd / 2 * R_LOAD / (series_ohm + R_LOAD)
+    return dbm(4 * clip / math.pi)
+
+
 def compare_with_hand(simulated_dbm, hand_dbm, tolerance_db=HAND_TOLERANCE_DB):
     """Fail where the simulated and the hand compression points differ by more than the tolerance."""
     if not (math.isfinite(simulated_dbm) and math.isfinite(hand_dbm)):
@@ -665,8 +690,9 @@ def compare_with_hand(simulated_dbm, hand_dbm, tolerance_db=HAND_TOLERANCE_DB):
 
 
 def _compression_chain(job):
-    termination_name, corner, sizes, bias_v, folder = job
-    termination = TERMINATIONS[termination_name]
+    termination, corner, sizes, bias_v, folder = job
+    if isinstance(termination, str):
+        termination = TERMINATIONS[termination]
     runs = []
 
     # Run one deck per amplitude in its own folder
@@ -680,7 +706,7 @@ def _compression_chain(job):
     hand_amplitude = load_clip(termination, corner.vdd) * clip_overdrive()
     p1db, small_signal, points = compression_search(measure, hand_amplitude * 10 ** (REFERENCE_DB / 20),
                                                     hand_amplitude * 10 ** (START_DB / 20))
-    return (termination_name, corner.name), {"p1db_dbm": p1db, "gain": small_signal, "points": points,
+    return (termination.name, corner.name), {"p1db_dbm": p1db, "gain": small_signal, "points": points,
                                              "runs": len(runs)}
 
 

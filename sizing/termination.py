@@ -73,7 +73,11 @@ def kelvin(temp_c):
 
 @dataclass(frozen=True)
 class Output:
-    """The input node's capacitances and everything beyond the out pin."""
+    """The input node's capacitances and everything beyond the out pin.
+
+    series is R_b between the stage node and the out pin, the part of Z that
+    current feedback does not make. Without replicas the whole Z is R_b.
+    """
     c_antenna: float
     c_feedback: float
     c_replica: float
@@ -81,6 +85,25 @@ class Output:
     z: float = Z_OUT
     r_load: float = R_LOAD
     c_series: float = C_SERIES
+    series: float = 0.0
+
+    def __post_init__(self):
+        if not 0 <= self.series <= self.z:
+            raise ValueError(f"R_b = {self.series:g} ohm lies outside 0 to Z = {self.z:g} ohm")
+        if self.c_replica > 0 and self.series >= self.z:
+            raise ValueError(f"R_b = {self.series:g} ohm leaves nothing of Z for the current feedback")
+        if self.c_replica <= 0 and self.series not in (0.0, self.z):
+            raise ValueError(f"R_b = {self.series:g} ohm needs replicas for the rest of Z")
+
+    @property
+    def r_series(self):
+        """R_b in ohm."""
+        return self.series if self.c_replica > 0 else self.z
+
+    @property
+    def z_feedback(self):
+        """The part of Z that the current feedback makes at the stage node."""
+        return self.z - self.r_series
 
     def load_branch(self, frequency):
         return self.r_load + 1 / (2j * math.pi * frequency * self.c_series)
@@ -101,13 +124,24 @@ class Output:
     def pin_to_load(self, frequency):
         return self.r_load / self.load_branch(frequency)
 
+    def stage_impedance(self, frequency):
+        """Impedance at the stage node, Z - R_b beside R_b and the load branch."""
+        feedback = self.z_feedback
+        branch = self.r_series + self.load_branch(frequency)
+        return feedback * branch / (feedback + branch)
+
+    def stage_to_load(self, frequency):
+        """Share of the stage node's voltage that reaches the load."""
+        return self.r_load / (self.r_series + self.load_branch(frequency))
+
     def voltage_referral(self, frequency):
         """EMF-referred volts per volt of open-circuit noise at the stage output."""
         return abs(self.load_fraction(frequency)) / abs(self.gain(frequency))
 
     def current_referral(self, frequency):
-        """EMF-referred volts per ampere of noise current into the out pin."""
-        return abs(self.pin_impedance(frequency)) * abs(self.pin_to_load(frequency)) / abs(self.gain(frequency))
+        """EMF-referred volts per ampere of noise current into the stage node
+        that the replicas do not see, (Z - R_b)*C_f/C_A for any R_b."""
+        return abs(self.stage_impedance(frequency)) * abs(self.stage_to_load(frequency)) / abs(self.gain(frequency))
 
 
 def make_output(termination, c_antenna=None, l_antenna=None):
@@ -118,6 +152,17 @@ def make_output(termination, c_antenna=None, l_antenna=None):
     l_antenna = antenna.effective_length() if l_antenna is None else l_antenna
     c_feedback = budget.FEEDBACK_SHARE * c_antenna
     return Output(c_antenna, c_feedback, c_feedback if termination == "feedback" else 0.0, l_antenna)
+
+
+def make_mixed_output(r_series, replica_ratio, c_antenna=None, l_antenna=None):
+    """A series R_b with current feedback for the rest of Z, C_i = replica_ratio*C_f
+    and C_f = C_A/2; R_b = Z with no replicas is the brute-force resistor."""
+    c_antenna = antenna.antenna_capacitance() if c_antenna is None else c_antenna
+    l_antenna = antenna.effective_length() if l_antenna is None else l_antenna
+    c_feedback = budget.FEEDBACK_SHARE * c_antenna
+    if not replica_ratio >= 0:
+        raise ValueError(f"C_i/C_f = {replica_ratio} is negative")
+    return Output(c_antenna, c_feedback, replica_ratio * c_feedback, l_antenna, series=float(r_series))
 
 
 def check_density(drain_noise):
@@ -133,26 +178,27 @@ def check_ratio(n):
 # Terms at the EMF in V/sqrt(Hz)
 
 def series_resistor_term(output, temp_c, frequency):
-    """R_b's 4kT*R_b at the stage output, sqrt(kT*Z) at the EMF for R_b = R_L and 0 dB."""
-    return math.sqrt(4 * constants.k * kelvin(temp_c) * output.z) * output.voltage_referral(frequency)
+    """R_b's 4kT*R_b in series with the output, sqrt(kT*R_b) at the EMF for 0 dB."""
+    return math.sqrt(4 * constants.k * kelvin(temp_c) * output.r_series) * output.voltage_referral(frequency)
 
 
 def sense_resistance(output, n):
-    """R_s that gives Z = (C_i/C_f)*R_s/N."""
+    """R_s that gives Z - R_b = (C_i/C_f)*R_s/N."""
     check_ratio(n)
     if not output.c_replica > 0:
         raise ValueError("a sense resistor needs C_i > 0")
-    return n * output.z * output.c_feedback / output.c_replica
+    return n * output.z_feedback * output.c_feedback / output.c_replica
 
 
 def sense_resistor_term(output, temp_c, frequency, n):
-    """R_s's noise returned through C_i is C_i/C_f times it at out, sqrt(kT*Z*k) at the EMF."""
+    """R_s's noise returned through C_i is C_i/C_f times it at the stage node,
+    sqrt(kT*(Z - R_b)*k) at the EMF."""
     resistor = math.sqrt(4 * constants.k * kelvin(temp_c) * sense_resistance(output, n))
     return output.c_replica / output.c_feedback * resistor * output.voltage_referral(frequency)
 
 
 def output_devices_term(output, frequency, drain_noise):
-    """The output devices' drain noise current S_n + S_p into the out pin."""
+    """The output devices' drain noise current S_n + S_p into the stage node."""
     check_density(drain_noise)
     return math.sqrt(drain_noise) * output.current_referral(frequency)
 
@@ -166,7 +212,8 @@ def replica_term(output, frequency, drain_noise, n):
 
 
 def feedback_devices_term(output, frequency, drain_noise, n):
-    """(Z || R_L)*sqrt((1+N)*(S_n+S_p)) at the EMF for 0 dB."""
+    """(Z || R_L)*sqrt((1+N)*(S_n+S_p)) at the EMF for 0 dB, with (Z - R_b) || (R_b + R_L)
+    and the load's share R_L/(R_b + R_L) where R_b > 0."""
     return math.hypot(output_devices_term(output, frequency, drain_noise),
                       replica_term(output, frequency, drain_noise, n))
 

@@ -164,3 +164,35 @@ def test_committed_tables_match_a_fresh_search():
     tables = budget.ROOT / "sizing" / "tables"
     text, _ = budget.study(tables / "devices.csv", tables / "leakage.csv", tables / "flicker.csv")
     assert text == (budget.ROOT / "doc" / "sizing_tables.rst").read_text()
+
+
+# Replica capacitance and the rest of the supply
+
+def test_node_takes_a_replica_capacitance():
+    assert node(replicas=True).c_replica == C_ANTENNA / 2
+    assert node(replicas=False).c_replica == 0.0
+    assert budget.make_node(C_ANTENNA, 0.5, NO_LEAKAGE, 1.2e-12).c_replica == 1.2e-12
+    with pytest.raises(ValueError, match="no replica capacitance"):
+        budget.make_node(C_ANTENNA, 0.5, NO_LEAKAGE, -1e-12)
+
+
+def test_supply_with_a_replica_and_output_current_by_hand():
+    assert budget.supply_at_ff_hot(1.55, True) == pytest.approx(1.48 * (1.55 + 0.5 + 0.3 + 0.35))
+    assert budget.supply_at_ff_hot(1.55, 0.2, 0.4) == pytest.approx(1.48 * (1.55 + 0.4 + 0.3 + 0.2))
+    assert budget.supply_at_ff_hot(1.55, 0.0, 0.5) == pytest.approx(budget.supply_at_ff_hot(1.55, False))
+    with pytest.raises(ValueError, match="no replica current"):
+        budget.supply_at_ff_hot(1.55, -0.1)
+    with pytest.raises(ValueError, match="no output-stage current"):
+        budget.supply_at_ff_hot(1.55, 0.1, 0.0)
+
+
+def test_input_current_just_past_the_candidates_ceiling_is_refused():
+    # With 0.6 mA of output stage and 0.3 mA of replicas the ceiling is 1.5027 mA
+    ceiling = budget.input_current_limit(4.0, 0.3, 0.6)
+    assert ceiling == pytest.approx(4 / 1.48 - 1.2)
+    over = table({1000: 1e-9}, id_ma=round(ceiling + 0.001, 4))
+    with pytest.raises(ValueError, match="no design of reuse fits the supply row"):
+        budget.search(over, node(), LIMITS, 0.3, schemes=("reuse",), output_ma=0.6)
+    under = table({1000: 1e-9}, id_ma=round(ceiling - 0.001, 4))
+    result = budget.search(under, node(), LIMITS, 0.3, schemes=("reuse",), output_ma=0.6)
+    assert result["reuse"]["supply_ff_hot_ma"] < 4.0

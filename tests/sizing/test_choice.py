@@ -1,10 +1,11 @@
 # Termination choice tests
 
 import math
+import random
 
 import pytest
 
-from sizing import budget, choice
+from sizing import budget, choice, mixed
 
 C_ANTENNA = 7.7157e-12
 RESISTOR = {"c_feedback": C_ANTENNA / 2, "resistor": 500.0}
@@ -108,8 +109,47 @@ def test_tie_fails():
 def test_committed_choice_tables_match_a_fresh_study():
     text, chosen, sums = choice.study()
     assert text == (budget.ROOT / "doc" / "choice_tables.rst").read_text()
-    assert chosen == "resistor"
-    assert sums["resistor"] < sums["feedback"]
+    assert set(sums) == {"resistor", "feedback"} | {mixed.candidate_name(series) for series in mixed.SERIES_OHMS}
+    assert all(sums[chosen] < total for name, total in sums.items() if name != chosen)
+
+
+def many_tables():
+    """Nine candidates with unequal sums, the least in the middle of the listing."""
+    return {f"candidate{number}": full_table(4e-9, 0.0, -abs(number - 4) - 0.5) for number in range(9)}
+
+
+def test_choice_over_many_candidates_in_every_order():
+    tables = many_tables()
+    names = list(tables)
+    orders = [names, names[::-1]] + [random.Random(seed).sample(names, len(names)) for seed in range(4)]
+    for order in orders:
+        chosen, sums = choice.choose({name: tables[name] for name in order}, ROWS)
+        assert chosen == "candidate4"
+        assert sums["candidate4"] == pytest.approx(1.5)
+
+
+def test_tie_for_the_least_among_many_fails():
+    tables = many_tables()
+    tables["candidate8"] = tables["candidate4"]
+    with pytest.raises(ValueError, match="tie"):
+        choice.choose(tables, ROWS)
+    tables = many_tables()
+    tables["candidate8"] = tables["candidate3"]
+    assert choice.choose(tables, ROWS)[0] == "candidate4"
+
+
+def test_zout_bounds_come_from_the_locked_limits(tmp_path):
+    assert choice.locked_rows()["zout_1meg"] == {"unit": "ratio", "minimum": 400, "maximum": 600}
+    path = tmp_path / "limits.toml"
+    path.write_text(budget.LIMITS_FILE.read_text().replace('name = "zout_1meg"', 'name = "zout_1meg_renamed"'))
+    with pytest.raises(ValueError, match="no row zout_1meg"):
+        choice.locked_rows(path)
+
+
+def test_missing_mixed_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(mixed, "TABLE", tmp_path / "mixed_missing.csv")
+    with pytest.raises(mixed.MixedError, match="mixed_missing.csv"):
+        choice.study()
 
 
 def test_compression_needs_every_corner_of_the_temperature():

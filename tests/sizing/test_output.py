@@ -455,3 +455,29 @@ def test_committed_drain_noise_agrees_with_output_noise_run(tmp_path):
     table = output.drain_noise_density(rows, "feedback", "nmos", 125, 1e6)
     print(f"feedback nmos at 125 C, 1 MHz: table {table:.4e} A^2/Hz, output noise {values['second_s_drain']:.4e} A^2/Hz")
     assert table == pytest.approx(values["second_s_drain"], rel=0.02)
+
+
+# Mixed termination
+
+def test_mixed_deck_regulates_the_load_behind_r_b():
+    termination = output.Termination("rb200", "R_b = 200 ohm", 0.1, 200.0, True, replicas=True)
+    corner = output.Corner("ss_hot", "ss", 3.0, 125)
+    lines = output.termination_lines(termination, corner, 0.8).splitlines()
+    assert lines[:3] == ["Rseries out series 200", "Cseries series load 1e-07", "Rload load 0 500"]
+    assert "Bsense sense 0 V = v(load) + v(servo)" in lines
+    assert "Vtarget target 0 dc 0 sin(0 0.8 1e+06)" in lines
+    assert termination.target_scale() == 1.0
+    assert RESISTOR.target_scale() == 2.0
+
+
+def test_termination_without_resistor_or_replicas_fails():
+    with pytest.raises(output.OutputError, match="neither R_b nor replicas"):
+        output.Termination("none", "nothing", 0.5, 0.0, True)
+
+
+def test_square_bound_lies_over_the_hard_clip_of_both_terminations():
+    for termination in (RESISTOR, FEEDBACK):
+        for vdd in (3.0, 3.3, 3.6):
+            assert output.hand_p1db(termination, vdd) < output.square_bound(termination.series_ohm, vdd)
+    with pytest.raises(output.OutputError, match="no clip level"):
+        output.square_bound(-1.0, 3.0)

@@ -362,3 +362,64 @@ def test_current_feedback_against_a_replica_path(tmp_path):
         assert figures[name] == pytest.approx(formula, rel=0.01)
     assert figures["zout_1meg"] == pytest.approx(values["z_out"], rel=0.005)
     assert figures["gain_1meg"] == pytest.approx(1, rel=0.01)
+
+
+# Mixed termination
+
+def test_mixed_output_at_r_b_0_is_current_feedback():
+    mixed = termination.make_mixed_output(0, 1.0)
+    plain = feedback()
+    for frequency in (1e5, 1e6):
+        assert mixed.current_referral(frequency) == plain.current_referral(frequency)
+        assert termination.sense_resistor_term(mixed, 125, frequency, 3) == \
+            termination.sense_resistor_term(plain, 125, frequency, 3)
+    assert termination.series_resistor_term(mixed, 125, 1e6) == 0.0
+
+
+def test_mixed_referral_by_hand():
+    # The unsensed current sees (Z - R_b) || (R_b + R_L), and the load takes R_L/(R_b + R_L) of it
+    output = termination.make_mixed_output(200, 0.6)
+    assert output.r_series == 200 and output.z_feedback == 300
+    for frequency in (1e5, 1e6):
+        assert output.current_referral(frequency) == pytest.approx(150, rel=1e-9)
+        assert abs(output.stage_impedance(frequency)) == pytest.approx(300 * 700 / 1000, rel=2e-3)
+        assert abs(output.stage_to_load(frequency)) == pytest.approx(500 / 700, rel=2e-3)
+    assert termination.sense_resistance(output, 2) == pytest.approx(2 * 300 / 0.6)
+    assert termination.series_resistor_term(output, 125, 1e6) == pytest.approx(
+        math.sqrt(BOLTZMANN * 398.15 * 200), rel=1e-4)
+    assert termination.sense_resistor_term(output, 125, 1e6, 2) == pytest.approx(
+        math.sqrt(BOLTZMANN * 398.15 * 300 * 2 * 0.6), rel=1e-4)
+
+
+def test_resistor_output_keeps_r_b_as_its_whole_impedance():
+    output = termination.make_mixed_output(500, 0.0)
+    assert output.r_series == 500 and output.z_feedback == 0
+    assert termination.series_resistor_term(output, 125, 1e6) == termination.series_resistor_term(resistor(), 125, 1e6)
+
+
+@pytest.mark.parametrize("series, ratio, message", [
+    (-1.0, 0.5, "outside"), (501.0, 0.5, "outside"), (500.0, 0.5, "leaves nothing"), (200.0, 0.0, "needs replicas"),
+])
+def test_mixed_output_past_its_ends_fails(series, ratio, message):
+    with pytest.raises(ValueError, match=message):
+        termination.make_mixed_output(series, ratio)
+
+
+def test_mixed_termination_against_a_replica_path(tmp_path):
+    names = ("gain_1meg", "zout_1meg", "en_total_1meg", "en_series_1meg", "en_sense_1meg", "en_output_1meg",
+             "en_replica_1meg")
+    values, figures = run_deck("termination_mixed.sp", tmp_path, names)
+    output = termination.Output(values["c_antenna"], values["c_feedback"], values["c_replica"], 0.5,
+                                z=values["z_out"], r_load=values["r_load"], c_series=values["c_series"],
+                                series=values["r_series"])
+    n = round(values["ratio"])
+    formulas = {"en_series_1meg": termination.series_resistor_term(output, values["celsius"], 1e6),
+                "en_sense_1meg": termination.sense_resistor_term(output, values["celsius"], 1e6, n),
+                "en_output_1meg": termination.output_devices_term(output, 1e6, values["s_output"]),
+                "en_replica_1meg": termination.replica_term(output, 1e6, values["s_output"], n)}
+    formulas["en_total_1meg"] = math.sqrt(sum(value ** 2 for value in formulas.values()))
+    for name, formula in formulas.items():
+        print(f"formula_{name.removeprefix('en_')} = {formula:.6g}")
+        assert figures[name] == pytest.approx(formula, rel=0.01)
+    assert figures["zout_1meg"] == pytest.approx(values["z_out"], rel=0.01)
+    assert figures["gain_1meg"] == pytest.approx(1, rel=0.01)
