@@ -425,9 +425,10 @@ The sizing study chose the brute-force resistor (12.99 dB of summed misses again
        whose gate a local loop sets so that it carries its own diode's
        leakage at the designed drop. The main gates sit on that bias from
        power-up.
-     - The start-up runs of the behavioural loop deck at ff_hot, which must
-       settle within 1 ms (sizing/tables/loop.csv). The start-up bench of the
-       block at every corner.
+     - The start-up runs of the behavioural loop deck (sizing/loop.py), which
+       settle at 259 µs at ss_cold, tt and ff_hot with the brute-force
+       resistor (sizing/tables/loop.csv). The start-up bench of the block at
+       every corner.
    * - 19
      - Released from hard-on gates, the pseudo-resistor has almost no drop
        across it and carries nothing, whatever its bias (25 %, 59 %, 79 % and
@@ -441,8 +442,8 @@ The sizing study chose the brute-force resistor (12.99 dB of summed misses again
        across the main pseudo-resistor when the switch opens. The drift rate
        of V(ant) at the end of the run is printed.
      - The start-up runs of the behavioural loop deck at ff_hot and ss_cold,
-       with the drift of V(ant) over the last 0.5 ms. The start-up bench of
-       the block at ff_hot and ss_cold.
+       where V(ant) drifts by at most 0.034 mV/ms over the last 0.5 ms. The
+       start-up bench of the block at ff_hot and ss_cold.
    * - 20
      - A pseudo-resistor at a fixed gate-to-source bias saturates, so moving
        its far end changes its current by about 3 %. With the replica leaking
@@ -456,8 +457,11 @@ The sizing study chose the brute-force resistor (12.99 dB of summed misses again
        the input current needs.
      - The behavioural loop deck's start-up runs at ff_hot and ss_cold with
        a bench current source that puts the replica's leakage 20 % low and
-       20 % high. The same two cases of the block's start-up bench, each kept
-       as a row.
+       20 % high. The correction at rest (-12.5 mV to +10.2 mV) lies inside
+       the loop's reach, and ss_cold settles, but at ff_hot neither sign
+       settles within 1 ms (input current -10.2 % and +8.9 % at 1.5 ms), so
+       both stay listed misses. The same two cases of the block's start-up
+       bench, each kept as a row.
    * - 21
      - The compression row was shown out of reach only for R_b = 500 Ω. With
        R_b = 200 Ω and current feedback for the other 300 Ω, a 1.5 V stage
@@ -473,8 +477,10 @@ The sizing study chose the brute-force resistor (12.99 dB of summed misses again
        transistor-level design with every binding row printed.
      - The mixed-termination sweep (sizing/mixed.py) and the new choice
        (sizing/choice.py), with the 4c/π bound checked by hand in
-       tests/sizing/test_mixed.py. The recorded attempts in the
-       preamplifier's document are not made yet.
+       tests/sizing/test_mixed.py. The brute-force resistor stays the choice
+       with 10.05 dB of summed misses, against 19.25 dB for the best mixed
+       candidate (R_b = 300 Ω). The recorded attempts in the preamplifier's
+       document are not made yet.
    * - 22
      - output_w_quartered aims at p1db, which the brute-force design misses
        at every corner, so the fault is caught with or without the patch,
@@ -503,8 +509,10 @@ The sizing study chose the brute-force resistor (12.99 dB of summed misses again
        charges ant, and the slow loop keeps its low bandwidth during
        start-up.
      - The slow loop's and the servo's own crossings in the behavioural loop
-       deck, in operation and with the precharge switch closed. The loop
-       bench of the block once in the start-up configuration.
+       deck: in operation 3.5 Hz to 142 Hz against 1.4 kHz to 2.4 kHz, and
+       with the precharge switch closed no crossing above 0.02 Hz against
+       45 kHz to 129 kHz. The loop bench of the block once in the start-up
+       configuration.
    * - 25
      - At -40 °C the dantenna leaks about 4.5 pA, so the pseudo-resistor's
        conductance and the slow loop's bandwidth fall by at least 120 times,
@@ -516,5 +524,7 @@ The sizing study chose the brute-force resistor (12.99 dB of summed misses again
        settling tolerance. The leakage table and the start-up runs record the
        gmin share.
      - The behavioural loop deck's start-up at ss_cold, with the input
-       current at 1 ms against the operating point and the gmin share at
-       -40 °C. The start-up bench of the block at ss_cold.
+       current within 0.29 % of the operating point at 1 ms, and the gmin
+       share at -40 °C: the default gmin adds 44.8 % to the dantenna and,
+       with the dpantenna's, cancels 98.8 % of the net leakage, so the decks
+       run at 10⁻¹⁴ S. The start-up bench of the block at ss_cold.

@@ -1,9 +1,9 @@
 Sizing study
 ============
 
-The sizing study decides, term by term, how low the antenna-referred noise of the preamplifier can go within the supply current row. The first part covers the antenna, Step 1a of the poster's method and every noise term that does not depend on the output termination: the input devices, the protection diodes and the pseudo-resistor. The second part sizes the output stage for both terminations, adds their noise, runs a behavioural model of the whole loop, and chooses the termination.
+The sizing study decides, term by term, how low the antenna-referred noise of the preamplifier can go within the supply current row. The first part covers the antenna, Step 1a of the poster's method and every noise term that does not depend on the output termination: the input devices, the protection diodes and the pseudo-resistor. The second part sizes the output stage for both pure terminations and adds their noise. The third part sweeps a mixed termination, a series resistor with current feedback for the rest of the 500 Ω, biases the pseudo-resistor from a leakage replica in a behavioural model of the whole loop, and chooses the termination again over every candidate. The brute-force resistor of 500 Ω stays the choice, with its output devices sized for 0.1 V of headroom.
 
-You run the whole study with ``make sizing``. It runs the commands below in order, each ngspice run with one thread in its own folder under build/sizing, and writes the tables in sizing/tables and the generated tables in doc/sizing_tables.rst. CI does not rerun the study. It runs the tests in tests/sizing on the committed tables, and one test fails when doc/sizing_tables.rst differs from a fresh search over them.
+You run the whole study with ``make sizing``. It runs the commands below in order, each ngspice run with one thread in its own folder under build/sizing, and writes the tables in sizing/tables and the generated tables in doc. CI does not rerun the study. It runs the tests in tests/sizing on the committed tables, and a test fails when a generated table in doc differs from a fresh rendering of them.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ You run the whole study with ``make sizing``. It runs the commands below in orde
      - 44 .dc runs and 120 .noise runs of the output devices
      - sizing/tables/termination.csv
    * - ``python3 -m sizing.loop``
-     - twelve .ac decks and six start-up transients of the behavioural loop
+     - eighteen .ac decks, twelve operating points, seven start-up transients of the behavioural loop and six diode decks
      - sizing/tables/loop.csv, doc/loop_tables.rst
    * - ``python3 -m sizing.mixed``
      - about 1600 runs on at most four workers: drive, quiescent and .noise runs of seven output stages, at most 8 .tran runs for each stage and corner, and 21 .ac decks of the behavioural loop
@@ -413,7 +413,7 @@ Output termination
 
 ``python3 -m sizing.termination`` adds the noise of the output termination to part 1's budget, for the brute-force resistor with part 1's C_i = 0 stage and for current feedback with its C_i = C_f stage. It runs the output devices under build/sizing/termination and writes sizing/tables/termination.csv, which gives every term at the EMF, part 1's terms, the field noise, the chosen N and the output-stage bias for each termination and temperature. You can pass the final output devices with ``--nmos W L`` and ``--pmos W L`` in micrometres.
 
-The out pin drives the load through the 100 nF series capacitor C_s. A noise voltage e that appears in series with the output impedance Z reaches the load as e·R_L/(Z + R_L + 1/(jωC_s)), and the EMF reaches the load with the gain A = (C_A/C_f)·R_L/(Z + R_L + 1/(jωC_s)), which is 0 dB at C_f = C_A/2. Such a source is therefore referred to the EMF by C_f/C_A = 1/2, whatever C_s. A noise current i into the out pin gives i·(Z ∥ (R_L + 1/(jωC_s))) at the pin, the load takes R_L/(R_L + 1/(jωC_s)) of it (0.9995 at 100 kHz, 0.999995 at 1 MHz), and the load is referred to the EMF by 1/|A| = 1. The net factor is Z·C_f/C_A = 250 Ω, which is Z ∥ R_L.
+The out pin drives the load through the 100 nF series capacitor C_s. A noise voltage e that appears in series with the output impedance Z reaches the load as e·R_L/(Z + R_L + 1/(jωC_s)), and the EMF reaches the load with the gain A = (C_A/C_f)·R_L/(Z + R_L + 1/(jωC_s)), which is 0 dB at C_f = C_A/2. Such a source is therefore referred to the EMF by C_f/C_A = 1/2, whatever C_s. A noise current i into the out pin gives i·(Z ∥ (R_L + 1/(jωC_s))) at the pin, the load takes R_L/(R_L + 1/(jωC_s)) of it (0.9995 at 100 kHz, 0.999995 at 1 MHz), and the load is referred to the EMF by 1/\|A\| = 1. The net factor is Z·C_f/C_A = 250 Ω, which is Z ∥ R_L.
 
 .. list-table::
    :header-rows: 1
@@ -442,9 +442,9 @@ With the brute-force resistor, a current i into the stage output gives i·Z_ol/(
 S_n and S_p come from a .noise run of each output device at its quiescent current, with S = (e_n·gm)² from sizing.devices.noise_deck. That deck holds the drain at 1.0 V, while the output devices rest at 1.65 V. A one-off run of the plan's devices at 1.65 V, 0.3 mA and 125 °C moved √S by less than 0.5 %.
 
 Output-stage search
-^^^^^^^^^^^^^^^^^^^
+~~~~~~~~~~~~~~~~~~~
 
-The current-feedback design is searched over N from 1 to 8, the quiescent current I_q from 0.30 mA to 0.50 mA in steps of 0.05 mA, and L. The lowest current stays 20 % above the 0.25 mA edge of the quiescent-current row, because a stage set on the edge would put about half of its mismatch samples under it. At every L from 0.6 µm to 1.5 µm two pairs are tried, one with the plan's widths (NMOS 60 µm, PMOS 240 µm) and one with the widths scaled with L, with fingers of at most 10 µm. A pair is kept only where each device stays in saturation at the peak, with the model's vdss at most 0.5 V at 2 mA and |V_DS| = 0.5 V, at ss and at both -40 °C and 125 °C. At the plan's widths every longer L fails (vdss 0.549 V at L = 0.6 µm, ss, 125 °C). With scaled widths L = 1.2 µm fails by 0.4 mV, so the search keeps L = 0.45 µm to 0.9 µm.
+The current-feedback design is searched over N from 1 to 8, the quiescent current I_q from 0.30 mA to 0.50 mA in steps of 0.05 mA, and L. The lowest current stays 20 % above the 0.25 mA edge of the quiescent-current row, because a stage set on the edge would put about half of its mismatch samples under it. At every L from 0.6 µm to 1.5 µm two pairs are tried, one with the plan's widths (NMOS 60 µm, PMOS 240 µm) and one with the widths scaled with L, with fingers of at most 10 µm. A pair is kept only where each device stays in saturation at the peak, with the model's vdss at most 0.5 V at 2 mA and \|V_DS\| = 0.5 V, at ss and at both -40 °C and 125 °C. At the plan's widths every longer L fails (vdss 0.549 V at L = 0.6 µm, ss, 125 °C). With scaled widths L = 1.2 µm fails by 0.4 mV, so the search keeps L = 0.45 µm to 0.9 µm.
 
 The replicas draw I_q/N, so the supply at ff_hot is 1.48·(1.55 mA + I_q + 0.3 mA + I_q/N), and it must stay within 4 mA. At the plan's 0.5 mA this refuses N = 1 (4.22 mA) and admits N = 2 (3.85 mA). The search keeps the candidate with the lowest worst ratio of field noise to limit over both noise rows and all three temperatures, with part 1's terms added in power. Ties go to the smaller N, current and L, so the choice does not depend on the order of the candidates.
 
@@ -529,7 +529,7 @@ The terms are at the EMF in nV/√Hz and the field noise is in nV/(m√Hz), agai
 With the brute-force resistor the output devices add at most 0.6 % of the noise power (at -40 °C and 100 kHz). Both rows still miss at 125 °C, and the 1 MHz row now misses at 27 °C as well, because √(kT·Z) adds 1.44 nV/√Hz to part 1's 2.33 nV/√Hz. With current feedback, the output and replica devices are the largest term at every temperature, and the best design misses both rows at every temperature, by up to a factor of 2.26 (1 MHz, 125 °C). At the plan's devices and 0.5 mA, with the smallest N that fits the supply row (N = 2), the search prints 19.50 nV/(m√Hz) at 1 MHz and 125 °C. No limit is eased, and both noise rows stay pending.
 
 Behavioural decks
-^^^^^^^^^^^^^^^^^
+~~~~~~~~~~~~~~~~~
 
 Three behavioural decks in tests/cases check the formulas at 1 MHz and 125 °C, each with the 100 nF series capacitor and the noiseless load, and tests/sizing/test_termination.py runs them and requires agreement within 1 %. termination_resistor.sp has an ideal controller (a gain of 10⁶) and a noisy R_b. termination_loop.sp has a flat first stage of gain 300 and a 1 mS output stage, whose loop gain, measured on an open copy of the loop, is 99.98, and injects S_n + S_p = 4.1·10⁻²² A²/Hz into the stage output. termination_feedback.sp has an ideal controller, N = 3, a noiseless copy of the output current over N into a noisy R_s, and the output and replica noise as noisy resistors whose currents are copied into out and into the sense node. It runs each source alone and measures Z_out with the load de-embedded.
 
@@ -663,9 +663,18 @@ With N = 1 the upper -3 dB edge of every candidate with replicas lies at 16.5 MH
 Behavioural loop
 ----------------
 
-Before any transistor of the controller is drawn, a behavioural deck of the whole loop checks the plan: the sign of the loop, the gain and band, Z_out, the margins at every crossing of the return ratio, and the start-up. ``python3 -m sizing.loop`` writes the deck for each termination at ss_cold, tt and ff_hot, runs it with at most three workers (eighteen runs, a few seconds), and writes sizing/tables/loop.csv and the table below. The deck is generated in Python (sizing/loop.py) rather than filled into a template, because the two terminations differ in their elements, not only in values, and the start-up run adds a supply ramp, an EMF tone and a latch that the AC runs must not contain.
+Before any transistor of the controller is drawn, a behavioural deck of the whole loop checks the plan: the sign of the loop, the gain and band, Z_out, the margins at every crossing of the return ratio, the bias of the pseudo-resistor and the start-up. ``python3 -m sizing.loop`` writes the decks for each termination at ss_cold, tt and ff_hot, runs them with at most three workers (37 ngspice runs and six diode runs, about 10 s), and writes sizing/tables/loop.csv and the table below. The deck is generated in Python (sizing/loop.py) rather than filled into a template, because the two terminations differ in their elements, not only in values, and the start-up run adds a supply ramp, an EMF tone and a precharge latch that the AC runs must not contain.
 
-The deck holds the EMF with C_A, the node ant with C_p and the diode leakage of sizing/tables/leakage.csv at the corner's temperature, and the gate node with C_in. A Middlebrook probe (Vprobe from ant to gate, Iprobe into ant) sits between them, where both the C_f loop and the replica loop pass. The input stage is a current I_in = I_0 + gm1·(V(gate) − V_0), held smoothly between zero and 3·I_0, which flows into the first stage's output node against the folding current I_0. A Miller capacitor with a nulling resistor of 1/gm2 joins that node to the output stage, an inverting transconductance whose reach falls to zero at either rail, so that the controller inverts from gate to out. The pseudo-resistor follows I = I_s·sinh(V/V_s), with its gates driven on to 1 MΩ during start-up. A servo integrates V(drive) − vdd/2 and injects into the first stage's output node, and a current loop integrates I_in − I_0 and drives pbias. With current feedback the output stage's current, divided by N, flows into R_s, and C_i returns the sense node to ant.
+The deck holds the EMF with C_A, the node ant with C_p and the kit's dantenna (to vss) and dpantenna (to vdd) at their drawn size, and the gate node with C_in. A Middlebrook probe (Vprobe from ant to gate, Iprobe into ant) sits between them, where both the C_f loop and the replica loop pass. The input stage is a current I_in = I_0 + gm1·(V(gate) − V_0), held smoothly between zero and 3·I_0, which flows into the first stage's output node against the folding current I_0. A Miller capacitor with a nulling resistor of 1/gm2 joins that node to the output stage, an inverting transconductance whose reach falls to zero at either rail, so that the controller inverts from gate to out. A servo integrates V(drive) − vdd/2 and injects into the first stage's output node. With current feedback the output stage's current, divided by N, flows into R_s, and C_i returns the sense node to ant.
+
+Pseudo-resistor and its leakage replica
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pseudo-resistor is the kit's sg13_hv_pmos in weak inversion, with its source and n-well at a far-end node and its drain at ant. The far end sits at V_0 + V_d, the level at which the input stage draws its design current plus a designed drop V_d, which a scaled replica of the input stage would give, and it rises with the reference. The leakage replica is a second dantenna and dpantenna of the same size at the node rep, fed from the same far end through a replica pseudo-resistor of the same size. A local loop sets the replica's gate so that rep sits V_d under the far end, so the replica carries its own diodes' leakage at the designed drop. The main pseudo-resistor's gate follows the replica's gate through a low-pass filter from power-up, never driven hard on, and the slow loop adds its correction to that gate.
+
+The slow loop regulates the input-stage current through the DC level of ant. Its correction is proportional and integral on the relative error of I_in, and it acts on the gate, because the pseudo-resistor saturates within about 0.1 V of drop and a moved far end would change its current by a few percent only. Its loop gain goes with the leakage, because both the pseudo-resistor's g_m and the conductance at ant go with the current, so its proportional part is placed at 125 °C and its crossing falls about fortyfold at -40 °C. The integral part has its zero at 1 Hz, because the node ant (about 28 pF) already integrates the error current, and a pure integrator would leave the pair almost undamped.
+
+During start-up ant is precharged through a switch from a buffered copy of V(rep), so the designed drop stands across the main pseudo-resistor when the switch opens. The switch opens once the reference is up, the input current is within 1 % of I_0 and out within 100 mV of vdd/2, all for 50 µs, and it never closes again. The servo injects ten times harder while the switch is closed. The slow loop keeps its normal gain throughout.
 
 .. list-table::
    :header-rows: 1
@@ -688,37 +697,70 @@ The deck holds the EMF with C_A, the node ant with C_p and the diode leakage of 
    * - Termination
      - R_b = 500 Ω, or N = 4, R_s = 2 kΩ and C_i = C_f
      - Z_out = 500 Ω either way
-   * - Pseudo-resistor
-     - I_s = 9 pA, V_s = 0.1 V
-     - 9.9 GΩ at 4.7 pA (-40 °C) and 0.22 GΩ at 0.54 nA (125 °C)
+   * - Pseudo-resistors
+     - sg13_hv_pmos, W = 0.5 µm, L = 2 µm, main and replica
+     - weak inversion at 4.7 pA to 0.51 nA with a source-gate voltage of 0.26 V to 0.51 V
+   * - Diodes
+     - dantenna and dpantenna, 0.48 µm by 0.48 µm, at ant and at rep
+     - the replica copies every current at ant, the gmin shunts of the deck included
+   * - Far end and drop
+     - V_0 + 0.2 V
+     - 0.1 V for saturation and 0.1 V for ant away from rep
+   * - Replica gate loop
+     - proportional gain 300 with an integral zero at 2 kHz, 1 pF at rep, source-gate voltage at most 1.2 V
+     - one dominant pole at rep at every temperature
+   * - Gate filter
+     - 1 kHz, bypassed while the switch is closed
+     - gate-bias noise under the pseudo-resistor's shot noise at 10 kHz
+   * - Slow loop
+     - proportional crossing 150 Hz at 125 °C by hand, integral zero 1 Hz, reach ±50 mV
+     - at least ten times under the servo
+   * - Precharge switch
+     - 1 MΩ from the buffered replica node
+     - charges ant within about 30 µs
    * - Servo
      - 100 µA/V into the first stage's output node, at most 200 µA, band edge 2 kHz at typical gm1
      - sets the lower band edge
-   * - Current loop
-     - crossing at 0.25 Hz at typical gm1
-     - below the pseudo-resistor's pole at -40 °C (0.9 Hz), so that the slow pair that the two form keeps 70° of margin
+   * - Integrators
+     - a DC gain of 10⁴ (leak of 10 MΩ)
+     - the operating point did not converge with a leak of 1 GΩ
    * - Passives
      - C_f, C_i and the Miller capacitor scaled with the cap corner, R_b and R_s with the res corner, by 1.1 (wcs) or 0.9 (bcs)
      - the corners' pairing in the locked limits
 
+The decks set gmin to 10⁻¹⁴ S. At -40 °C the default 10⁻¹² S across the dpantenna, with 2.3 V across it, pushes about 6.9 pA into ant, more than the dantenna's own 4.8 pA, so the net leakage that the pseudo-resistor must carry nearly vanishes. A gmin of 10⁻¹⁵ S did not converge. The start-up run also sets abstol to 1 fA, because the default of 1 pA stalled a run at the internal node of a diode.
+
+Runs
+~~~~
+
 Every AC run first gives the operating point. It then sweeps the EMF-to-load gain at the middle trim code and at the code whose ideal passband gain lies nearest 0 dB, which is chosen from the corner's passives by the closed-form gain, not by a run at 27 °C. Both -3 dB edges are searched from 1 MHz outwards, so a resonance of the slow loops below the lower edge cannot stop the search. Z_out is V(out) over the current into the out pin, with an AC current into out, the EMF shorted, the 100 nF capacitor and the load kept, and the load's current taken out through the zero-volt source in series with the pin. The return ratio comes from both injections of the probe, and the margin at each crossing is the angle between T and −1, so a crossing near the servo's edge, where T leads, is judged like the fast one. Each AC deck is run once more with a quarter of its Miller capacitor.
 
-The start-up run ramps the supply in 10 µs and runs for 1.5 ms with a largest step of 0.1 µs. At power-up pbias is preset to the typical gate voltage, and the pseudo-resistor's gates are held on while the servo injects ten times harder and the current loop runs at 2 kHz, a tenth of that faster servo. The gates are released once the input current has been within 3 % of I_0, out within 100 mV of vdd/2 and the reference up for 50 µs. A run counts as settled from the last time its supply current entered 5 % of the operating point's and out entered 0.5 V from each rail, provided it stays so to the end. A 1 mV tone at 100 kHz on the EMF is fitted over the last 0.2 ms and gives the gain a second time.
+The servo and the slow loop are each broken once more at their own outputs by an AC voltage in series, in operation and in a separate deck with the precharge switch closed. Each loop's bandwidth is its highest 0 dB crossing, or none where its return ratio stays under 1. Two operating points with a bench current source at rep, which puts the replica's leakage 20 % under and over its diodes', give the slow loop's correction at rest.
+
+The start-up run ramps the supply in 10 µs and runs for 1.5 ms with a largest step of 0.1 µs. A run counts as settled from the last time its supply current entered 5 % of the operating point's and out entered 0.5 V from each rail, provided it stays so to the end. The run also prints the input current at 1 ms and at 1.5 ms, and the drift of V(ant) over the last 0.5 ms. At ss_cold and ff_hot the start-up is run again with the replica's leakage 20 % low and 20 % high. A 1 mV tone at 100 kHz on the EMF is fitted over the last 0.2 ms and gives the gain a second time. The start-up runs are made for the brute-force resistor, the chosen termination, only. With current feedback ngspice stalled at ff_hot about 45 µs into the run, where the rise of the sense node couples into ant through C_i, and that case was not pursued.
+
+At ss_cold three diode decks at the operating level of ant give the share of ngspice's gmin in the leakage, with gmin at 10⁻³⁰ S (the model's own leakage), at the deck's 10⁻¹⁴ S and at the default 10⁻¹² S.
 
 Results
 ~~~~~~~
 
 .. include:: loop_tables.rst
 
-The loop is negative at every corner: the return ratio lags by 88° to 90° at 1 MHz, out rests at vdd/2 to within 1 µV, and no start-up run latches at a rail within its 1.5 ms. At the chosen trim code the gain lies within 0.12 dB of 0 dB, while the middle code gives -1.25 dB to -1.38 dB at ss_cold and +1.25 dB to +1.36 dB at ff_hot, so the gain row needs the trim. The lower edge lies between 1.7 kHz and 3.1 kHz, and the upper edge between 42 MHz and 148 MHz. The tone in the start-up run agrees with the AC gain at 100 kHz within 0.005 dB.
+The loop is negative at every corner: the return ratio lags by 88° to 90° at 1 MHz, and out rests at vdd/2. At the chosen trim code the gain lies within 0.12 dB of 0 dB, while the middle code gives -1.25 dB to -1.38 dB at ss_cold and +1.25 dB to +1.36 dB at ff_hot, so the gain row needs the trim. The lower edge lies between 1.7 kHz and 3.0 kHz, and the upper edge between 42 MHz and 148 MHz. The tone in the start-up run agrees with the AC gain at 100 kHz within 0.005 dB.
 
-The return ratio crosses 0 dB three times: at 0.2 Hz to 0.3 Hz, where the current loop meets the pseudo-resistor's pole, near the servo's edge, and at 95 MHz to 173 MHz. The least margin is 71.0°. With a quarter of its Miller capacitor the resistor termination reads 49° to 50° and fails the margin row as it should, but the current-feedback termination keeps 61.2° to 61.9°, so that case is a listed miss in tests/misses.
+The return ratio crosses 0 dB three times: at 3.5 Hz to 135 Hz, where the slow loop acts, near the servo's edge, and at 95 MHz to 173 MHz. The least margin is 71.6°. With a quarter of its Miller capacitor the resistor termination reads 49° to 50° and fails the margin row as it should, but the current-feedback termination keeps 61.2° to 61.9°, so that case is a listed miss in tests/misses.
 
-With the resistor, Z_out follows R_b (550 Ω at ss_cold, 450 Ω at ff_hot) up to 30 MHz. With current feedback it is 429 Ω to 530 Ω at 10 kHz and 1 MHz but 112 Ω to 113 Ω at 30 MHz at every corner. The replicas copy the whole current of the output devices, which includes the currents into the Miller capacitor, C_f and the output node's own capacitance (23 pF to 27 pF in all), and these divide Z_out from 11 MHz to 15 MHz up. A one-off run that sensed the current through the out pin instead, not kept, still gave 257 Ω at 30 MHz at ss_cold, where the return ratio is no longer large.
+With the resistor, Z_out follows R_b (550 Ω at ss_cold, 450 Ω at ff_hot) up to 30 MHz. With current feedback it is 430 Ω to 530 Ω at 10 kHz and 1 MHz but 112 Ω to 113 Ω at 30 MHz at every corner. The replicas copy the whole current of the output devices, which includes the currents into the Miller capacitor, C_f and the output node's own capacitance (23 pF to 27 pF in all), and these divide Z_out from 11 MHz to 15 MHz up.
 
-The start-up settles at ss_cold (237 µs with the resistor, 451 µs with current feedback) and at tt with current feedback (433 µs), but not at ff_hot with either termination, nor at tt with the resistor, where V(ant) ends 3.7 mV below its rest. At 125 °C the pseudo-resistor carries the 0.54 nA of leakage only with 0.51 V across it, and at the release it carries almost nothing, so the leakage drains the node at about 31 mV/ms. The servo holds out until its 200 µA are used up, about 0.3 ms after the release, and the input current then stays 12.4 % low while out drifts up by 130 mV/ms. At 1.5 ms the supply current is 7.4 % (resistor) and 6.5 % (current feedback) low. To stay within its band for the rest of the run, the pseudo-resistor would have to take over about 89 % of the leakage at the instant of the release. A current loop that held the gate within the 3.1 mV that this band allows would need a crossing of the order of 60 kHz, thirty times above the servo's edge, where the slow loops oscillate (design review of the plan, finding 16). The start-up row therefore fails at ff_hot in this deck, and the release needs a change of plan, for example stepping pbias at the release by the drop that the pseudo-resistor will need.
+At rest the pseudo-resistor carries the diodes' net leakage (4.7 pA at ss_cold, 59 pA at tt, 511 pA at ff_hot) with a source-gate voltage of 507 mV, 405 mV and 256 mV, and the replica's drop is 200.0 mV. Its g_m from the operating point lies within 30 % of I/(n·kT/q) with n = 1.65, and its 1/g_ds is 37 GΩ at ff_hot and 8 TΩ at ss_cold. With the replica's leakage 20 % low the slow loop corrects the gate by -7.0 mV at ss_cold to -12.5 mV at ff_hot at rest, and with it 20 % high by +5.7 mV to +10.2 mV, well inside its reach of ±50 mV.
 
-tests/sizing/test_loop.py checks the measurement code without the study's runs: the crossing finder on synthetic return ratios with one crossing, two crossings with the worse one first and last, a margin 0.4° on each side of the row and no crossing at all, the probe on two known two-pole loops run through ngspice (tests/cases/loop_probe_direct.spice and loop_probe_loaded.spice), the band search on a response with a resonance at 100 Hz above its -3 dB level, the Z_out bench on ideal 500 Ω and 2 kΩ sources, which must read 500 Ω and 2 kΩ and not 250 Ω and 400 Ω, the under-compensated copies, the settling, drift and tone fits, and garbled logs and tables. It also holds the committed table to hand formulas: the gain to C_A·R_L/(C_f·(R_L + R_b) + C_i·R_s/N) within 0.3 dB, Z_out at 1 MHz to R_b or (C_i/C_f)·R_s/N within 10 %, and the fast crossing with the resistor to β·gm1/(2π·C_c) within 30 %.
+In operation the slow loop crosses at 3.5 Hz (ss_cold), 28 Hz (tt) and 142 Hz (ff_hot) with at least 74.7° of margin, 12.9 times or more under the servo's crossing of 1.4 kHz to 2.4 kHz. With the switch closed its return ratio stays under 1 except at 0.02 Hz at ff_hot, while the servo, ten times harder, crosses at 45 kHz to 129 kHz.
+
+The start-up of the brute-force resistor settles at 259 µs at all three corners. The switch opens 161 µs to 218 µs after the ramp, the input current is within 0.29 % of its operating point at 1 ms and at 1.5 ms, and V(ant) drifts by at most 0.034 mV/ms at the end. At ss_cold the runs with the replica 20 % low and high settle at 259 µs as well, with the input current within 0.46 %, because at 4.7 pA an error of 20 % lets ant drift by at most 0.06 mV/ms. At ff_hot they do not settle. With the replica 20 % low the input current is 7.5 % low at 1 ms and 10.2 % low at 1.5 ms, and V(ant) drifts by -2.6 mV/ms. With it 20 % high the input current is 6.7 % and 8.9 % high, and V(ant) drifts by +2.1 mV/ms. At 1.5 ms the slow loop has applied -8.1 mV and +7.1 mV of the -12.5 mV and +10.2 mV that it needs. The error current of 0.1 nA moves ant by about 3.7 mV/ms, and a loop that stays ten times under the servo's edge takes milliseconds to take it over. Both cases are listed misses in tests/misses. A one-off variant, not kept, that let the slow loop learn the switch current while the switch was closed corrected these two cases, but its second path through the pseudo-resistor's gate capacitance crossed at 22 kHz to 72 kHz with 3° to 6° of margin and wound the correction to -11 mV to -37 mV in the nominal runs. The replica's match to the ant diode at 125 °C therefore decides the start-up row, and the block's start-up bench must show it with the layout's own replica.
+
+At -40 °C the model's net leakage at ant is 4.78 pA. The default gmin adds 44.8 % to the dantenna's own current, about the three elements of 1 pS each at 0.71 V, and with the dpantenna's gmin the net leakage falls by 98.8 %. At the deck's gmin the net leakage is 1.0 % under the model's. The block's benches must therefore set gmin far under the default at -40 °C.
+
+tests/sizing/test_loop.py checks the measurement code without the study's runs: the crossing finder on synthetic return ratios with one crossing, two crossings with the worse one first and last, a margin 0.4° on each side of the row and no crossing at all, the probe on two known two-pole loops run through ngspice (tests/cases/loop_probe_direct.spice and loop_probe_loaded.spice), the band search on a response with a resonance at 100 Hz above its -3 dB level, the Z_out bench on ideal 500 Ω and 2 kΩ sources, which must read 500 Ω and 2 kΩ and not 250 Ω and 400 Ω, the under-compensated copies, the settling, drift and tone fits, the bandwidth of a loop with one crossing, three crossings and none, the ten-times rule 1 % on each side and with the loops swapped, the slow loop's correction just inside and at the edge of its reach, the gmin shares from hand-made logs, and garbled logs and tables. It also holds the committed table to hand formulas: the gain to C_A·R_L/(C_f·(R_L + R_b) + C_i·R_s/N) within 0.3 dB, Z_out at 1 MHz to R_b or (C_i/C_f)·R_s/N within 10 %, the fast crossing with the resistor to β·gm1/(2π·C_c) within 30 %, the pseudo-resistor's g_m to I/(n·kT/q) within 30 %, the dantenna's gmin share to 3·gmin·V(ant) over its leakage within 5 %, the pseudo-resistor's current to the diodes' within 1 %, the slow loop's separation from the servo, and every start-up run to the 1 ms row.
 
 Choice of the termination
 -------------------------

@@ -11,6 +11,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy import constants
 
 from . import antenna, budget, devices, leakage, spice
 
@@ -25,6 +26,7 @@ LEAKAGE = ROOT / "sizing" / "tables" / "leakage.csv"
 CORNERS = ("ss_cold", "tt", "ff_hot")
 TERMINATIONS = ("resistor", "feedback")
 WORKERS = 3
+HOT = 125
 
 # Passive spread of the kit's resistor and capacitor corners
 PASSIVE_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
@@ -43,10 +45,11 @@ MAX_STEP = 0.1e-6
 PRINT_STEP = 0.5e-6
 TIME_POINTS = round(STOP / PRINT_STEP) + 1
 
-# Settling band of the start-up row and the window of the drift fit
+# Settling band of the start-up row, the window of the drift fit and the moment of the input-current check
 SUPPLY_BAND = 0.05
 RAIL_MARGIN = 0.5
 DRIFT_WINDOW = 0.5e-3
+CHECK_TIME = 1e-3
 
 # EMF tone of the start-up run, read back as a second measurement of the gain
 TONE_FREQUENCY = 1e5
@@ -89,37 +92,94 @@ REPLICAS = 4
 R_SENSE = 2000.0
 C_EXTERNAL = 100e-9
 
-# Pseudo-resistor: I = I_s sinh(V/V_s), 9.9 GOhm at 4.7 pA and 0.22 GOhm at
-# 0.54 nA; the argument is bounded at 12 to keep the current finite far from rest
-PSEUDO_VOLTAGE = 0.1
-PSEUDO_CURRENT = 9e-12
-PSEUDO_BOUND = 12
-PSEUDO_ON = 1e6
+# Pseudo-resistors: the kit's hv PMOS, source and n-well at far, drain at ant
+# or rep; the diodes at the kit's minimum size, as in sizing/leakage.py
+PSEUDO_W = 0.5
+PSEUDO_L = 2.0
+DIODE = leakage.DRAWN
 
-# Slow loops: servo band edge and current-loop crossing at typical gm1
+# Drop from far to ant and rep: 0.1 V for saturation and 0.1 V for ant off rep
+DROP = 0.2
+
+# Subthreshold slope factor of the pseudo-resistor at 125 C, from a one-off
+# gate sweep of the kit model, for the hand placement of the slow loop
+PSEUDO_SLOPE = 1.65
+
+# Replica: its node's capacitance, and a PI gate loop whose proportional gain
+# sets a crossing near 25 kHz at -40 C; the source-gate voltage stays under 1.2 V
+C_REP = 1e-12
+REPLICA_GAIN = 300.0
+REPLICA_ZERO = 2e3
+REPLICA_VSG = 1.2
+
+# Gate filter of the main pseudo-resistor, bypassed while ant is precharged
+F_FILTER = 1e3
+C_FILTER = 1e-12
+FILTER_BYPASS = 1e5
+
+# Precharge switch from the buffered replica node into ant
+R_PRECHARGE = 1e6
+
+# Slow loop: proportional part crossing at 125 C, integral zero, reach of the correction
+F_SLOW = 150.0
+SLOW_ZERO = 1.0
+SLOW_REACH = 0.05
+
+# The slow integrator holds 100 times its share of the correction, so that the
+# 10 mV knee of its clamp stays far outside the reach
+SLOW_SCALE = 100.0
+
+# Slow loops: servo band edge at typical gm1
 F_SERVO = 2e3
-F_CURRENT = 0.25
 
 # The servo injects at most 200 uA into the first stage's output node
 SERVO_GM = 100e-6
 SERVO_LIMIT = 200e-6
 
-# During start-up the servo injects 10 times harder (transconductance and
-# limit, as 10 times its bias would give) and the current loop runs at a tenth
-# of that faster servo, because at its normal rate it would need seconds.
+# While ant is precharged the servo injects 10 times harder (transconductance
+# and limit, as 10 times its bias would give)
 SERVO_BOOST = 10.0
-F_CURRENT_HOLD = F_SERVO
 
 # Integrator output current per unit of error, which scales the integrating capacitors
 INTEGRATOR_GAIN = 1e-3
 
-# Release of the pseudo-resistor's gates: input current within 3 %, out within
-# 100 mV of vdd/2 and the reference up, all for 50 us; the gates then switch in about 1 us
-RELEASE_CURRENT = 0.03
+# Leak of every integrator, a DC gain of 1e4. With leaks of 1e9 ohm the operating
+# point of the kit's pseudo-resistors at picoamperes did not converge at tt and
+# ff_hot. The slow loop then leaves about 0.01 % of input-current error for
+# every 10 mV of its correction.
+INTEGRATOR_LEAK = 1e7
+
+# Precharge release: input current within 1 %, out within 100 mV of vdd/2 and
+# the reference up, all for 50 us; the switch then opens in about 1 us and stays open
+RELEASE_CURRENT = 0.01
 RELEASE_OUT = 0.1
 RELEASE_REFERENCE = 0.98
 DEBOUNCE = 50e-6
 RELEASE_TIME = 1e-6
+
+# Bench mismatch of the replica's leakage, in both signs
+MISMATCH = 0.2
+MISMATCH_CORNERS = ("ss_cold", "ff_hot")
+
+# Run the start-up transients of the chosen termination only. With current
+# feedback ngspice stalled at ff_hot about 45 us into the run, where the sense
+# node's rise couples into ant through C_i.
+STARTUP_TERMINATIONS = ("resistor",)
+
+# Corners whose runs record the share of ngspice's gmin in the leakage
+COLD_CORNERS = ("ss_cold",)
+
+# Hint of the replica's source-gate voltage at the operating point, linear in
+# temperature between 0.508 V at ss_cold and 0.255 V at ff_hot (one-off runs)
+REPLICA_BIAS_GUESS = (0.447, -0.00153)
+
+# Leakage check of the deck's diodes against the leakage table
+DIODE_CHECK_CORNER = "ff_hot"
+DIODE_CHECK_TOLERANCE = 0.01
+
+# ngspice's default gmin, whose share of the leakage the cold corners record
+DEFAULT_GMIN = 1e-12
+DECK_GMIN = 1e-14
 
 # Supply at which the stages start to conduct, and the reference's time constant
 SUPPLY_UP = 2.4
@@ -133,6 +193,7 @@ class Corner:
     vdd: float
     res_scale: float
     cap_scale: float
+    process: str = "tt"
 
 
 @dataclass(frozen=True)
@@ -161,9 +222,7 @@ class Loop:
     r_sense: float
     r_load: float
     servo_rate: float
-    current_rate: float
-    current_boost: float
-    v_preset: float
+    slow_gain: float
     trim_code: int = TRIM_MIDDLE
     replicas: int = REPLICAS
 
@@ -183,7 +242,8 @@ def read_limits(path=budget.LIMITS_FILE):
     for entry in data.get("corner", []):
         try:
             corners[entry["name"]] = Corner(entry["name"], float(entry["temp"]), float(entry["vdd"]),
-                                            PASSIVE_SCALE[entry["res"]], PASSIVE_SCALE[entry["cap"]])
+                                            PASSIVE_SCALE[entry["res"]], PASSIVE_SCALE[entry["cap"]],
+                                            str(entry["process"]))
         except (KeyError, TypeError, ValueError) as error:
             raise LoopError(f"{path}: corner {entry.get('name')} is incomplete: {error}") from error
     loads = {entry.get("params", {}).get("r_load") for entry in data.get("corner", [])}
@@ -226,16 +286,22 @@ def design(termination, corner, stage, currents, r_load):
     other_ma = sum(budget.OTHER_PARTS_MA.values()) + (budget.REPLICA_MA if replicas else 0.0)
     dantenna, dpantenna = currents[temp]
 
-    # Place the slow loops at typical gm1 and nominal passives
+    # Place the servo at typical gm1 and nominal passives
     gm_typical = sum(row["gm_s"] for row in typical)
     c_total = (c_antenna + c_feedback * (2 if replicas else 1) + budget.C_PARASITIC
                + sum(row["cin_f"] for row in typical))
     servo_rate = 2 * math.pi * F_SERVO * gm_typical * c_feedback / c_total / SERVO_GM
-    current_rate = 2 * math.pi * F_CURRENT * stage.current / gm_typical
 
-    # Bias the stage at the NMOS gate voltage, and preset pbias to the typical one
+    # Place the slow loop's proportional crossing at 125 C, where the
+    # pseudo-resistor's transconductance is largest
+    if HOT not in stage.rows or HOT not in currents:
+        raise LoopError(f"the tables have no rows at {HOT} C")
+    gm_hot = sum(row["gm_s"] for row in stage.rows[HOT])
+    slow_gain = 2 * math.pi * F_SLOW * c_total / (pseudo_transconductance(currents[HOT][0], HOT)
+                                                 * gm_hot / stage.current)
+
+    # Bias the stage at the NMOS gate voltage
     nmos = next(row for row in rows if row["device"] == "nmos")
-    nmos_typical = next(row for row in typical if row["device"] == "nmos")
     return Loop(
         termination=termination, corner=corner,
         c_antenna=c_antenna,
@@ -253,9 +319,7 @@ def design(termination, corner, stage, currents, r_load):
         r_sense=R_SENSE * corner.res_scale if replicas else 0.0,
         r_load=r_load,
         servo_rate=servo_rate,
-        current_rate=current_rate,
-        current_boost=F_CURRENT_HOLD / F_CURRENT,
-        v_preset=nmos_typical["vgs_v"],
+        slow_gain=slow_gain,
     )
 
 
@@ -276,26 +340,15 @@ def trim_code(loop):
     return min(range(TRIM_CODES), key=lambda code: abs(math.log(passband_gain(loop, trim_factor(code)))))
 
 
-def pseudo_current(voltage):
-    """Current of the released pseudo-resistor at a voltage across it."""
-    bounded = PSEUDO_BOUND * math.tanh(voltage / (PSEUDO_BOUND * PSEUDO_VOLTAGE))
-    return PSEUDO_CURRENT * math.sinh(bounded)
+def thermal_voltage(temp_c):
+    return constants.k * (temp_c + constants.zero_Celsius) / constants.e
 
 
-def pseudo_voltage(current):
-    """Voltage across the released pseudo-resistor at a current through it."""
-    bounded = math.asinh(current / PSEUDO_CURRENT)
-    if abs(bounded) >= PSEUDO_BOUND:
-        raise LoopError(f"the pseudo-resistor cannot carry {current:g} A")
-    return PSEUDO_BOUND * PSEUDO_VOLTAGE * math.atanh(bounded / PSEUDO_BOUND)
-
-
-def pseudo_resistance(voltage):
-    """Small-signal resistance of the released pseudo-resistor at a voltage across it."""
-    scaled = voltage / (PSEUDO_BOUND * PSEUDO_VOLTAGE)
-    slope = (PSEUDO_CURRENT * math.cosh(PSEUDO_BOUND * math.tanh(scaled))
-             / math.cosh(scaled) ** 2 / PSEUDO_VOLTAGE)
-    return 1 / slope
+def pseudo_transconductance(current, temp_c):
+    """Gate transconductance of the pseudo-resistor in weak inversion at a current."""
+    if not (current > 0 and temp_c > -constants.zero_Celsius):
+        raise LoopError(f"no transconductance at {current:g} A and {temp_c:g} C")
+    return current / (PSEUDO_SLOPE * thermal_voltage(temp_c))
 
 
 # Decks
@@ -312,18 +365,48 @@ def load_lines(r_load, injected):
     ]
 
 
-def netlist(loop, startup):
-    """Circuit of the controller, the termination and the load.
+def diode_lines(node, supply, sense):
+    """The kit's dantenna from a node to vss and, where supply is given, its
+    dpantenna to that supply, each behind a zero-volt source named after sense."""
+    size = f"w={DIODE[0]:g}u l={DIODE[1]:g}u"
+    lines = [f"V{sense}_n {node} {sense}_n dc 0", f"X{sense}_dantenna 0 {sense}_n dantenna {size}"]
+    if supply:
+        lines += [f"V{sense}_p {node} {sense}_p dc 0", f"X{sense}_dpantenna {sense}_p {supply} dpantenna {size}"]
+    return lines
 
-    With startup, the supply ramps and a latch holds the pseudo-resistor's
-    gates on until the release condition holds; otherwise the supply is at
-    its level and the gates are released.
+
+def pseudo_line(name, drain, gate, source):
+    return f"X{name} {drain} {gate} {source} {source} sg13_hv_pmos w={PSEUDO_W:g}u l={PSEUDO_L:g}u ng=1"
+
+
+def model_lines(loop):
+    corner = loop.corner
+    return [
+        f".lib {spice.MODELS}/cornerMOShv.lib mos_{corner.process}",
+        "* The kit's diode corners change only the Schottky diode",
+        f".lib {spice.MODELS}/cornerDIO.lib dio_tt",
+        f".temp {corner.temp_c:g}",
+        "* Keep gmin near a hundredth of the leakage at -40 C, because the default 1e-12 S",
+        "* across the dpantenna would cancel the whole leakage at ant there; 1e-15 S does not converge",
+        f".option gmin={DECK_GMIN:g}",
+    ]
+
+
+def netlist(loop, startup, mismatch=0.0):
+    """Circuit of the controller, the pseudo-resistor with its replica bias,
+    the termination and the load.
+
+    With startup, the supply ramps and ant is precharged from the replica node
+    until the release condition holds; otherwise the supply is at its level and
+    the switch is open.
     """
     feedback = loop.r_sense > 0
     trim = loop.trim
     vdd = loop.corner.vdd
+    far = loop.v_gate + DROP
+    boost = "(1 + {0:g}*v(closed))"
     lines = [
-        f".temp {loop.corner.temp_c:g}",
+        *model_lines(loop),
         ".func softplus(x) {uramp(x) + ln(1 + exp(-abs(x)))}",
         ".func limit(x, high) {high*(softplus(40*x/high) - softplus(40*(x/high - 1)))/40}",
         ".func onstep(x) {0.5*(1 + tanh(x))}",
@@ -344,14 +427,46 @@ def netlist(loop, startup):
          else "Vemf emf 0 dc 0 ac 1"),
         f"Cantenna emf ant {loop.c_antenna:.7g}",
         f"Cparasitic ant 0 {loop.c_parasitic:.7g}",
-        f"Ileakage ant 0 dc {loop.leakage:.6g}",
-        (f"Bpseudo pbias ant I = (1 - v(hold))*{PSEUDO_CURRENT:g}"
-         f"*sinh({PSEUDO_BOUND:g}*tanh((v(pbias) - v(ant))/{PSEUDO_BOUND * PSEUDO_VOLTAGE:g}))"
-         f" + v(hold)*(v(pbias) - v(ant))/{PSEUDO_ON:g}"),
+        *diode_lines("ant", "vdd", "diode"),
         "Vprobe ant gate dc 0 ac 0",
         "Iprobe 0 ant dc 0 ac 0",
         f"Cinput gate 0 {loop.c_input:.7g}",
         f"Cfeedback drive ant {loop.c_feedback * trim:.7g}",
+        "",
+        "* Far end at the input stage's design level plus the drop, ramped with the reference",
+        f"Bfar far 0 V = v(ref)*{far:.6g}",
+        "",
+        "* Leakage replica: the replica pseudo-resistor into a dantenna at rep",
+        pseudo_line("replica", "rep", "replica_gate", "far"),
+        "* Give the replica the dpantenna too, so that it also copies ngspice's gmin shunts at ant",
+        *diode_lines("rep", "vdd", "replica"),
+        f"Crep rep 0 {C_REP:g}",
+        "* Bench source that puts the replica's leakage off by a share of its dantenna's",
+        f"Fmismatch rep 0 Vreplica_n {mismatch:g}",
+        "",
+        "* Replica gate loop: proportional and integral on rep less its level",
+        f"Breplica_error replica_error 0 V = v(rep) - v(far) + {DROP:g}",
+        (f"Breplica_integrator 0 replica_integral I = {-INTEGRATOR_GAIN:g}*v(replica_error)"
+         f" - clamp(v(replica_integral), 0, {REPLICA_VSG:g}) - v(por)*v(replica_integral)"),
+        f"Creplica_integral replica_integral 0 {INTEGRATOR_GAIN / (REPLICA_GAIN * 2 * math.pi * REPLICA_ZERO):.6g}",
+        f"Rreplica_integral replica_integral 0 {INTEGRATOR_LEAK:g}",
+        (f"Breplica_bias replica_bias 0 V = limit(v(replica_integral)"
+         f" - {REPLICA_GAIN:g}*v(replica_error), {REPLICA_VSG:g})"),
+        "Breplica_gate replica_gate 0 V = v(far) - v(replica_bias)",
+        "",
+        "* Gate filter, bypassed while ant is precharged",
+        (f"Bfilter replica_bias filtered I = (v(replica_bias) - v(filtered))"
+         f"*({2 * math.pi * F_FILTER * C_FILTER:.6g} + v(closed)/{FILTER_BYPASS:g})"),
+        f"Cfilter filtered 0 {C_FILTER:g}",
+        "",
+        "* Main pseudo-resistor on the filtered replica bias and the slow loop's correction",
+        "Bgate pseudo_gate 0 V = v(far) - v(filtered) + v(correction_in)",
+        "Vpseudo far pseudo_source dc 0",
+        pseudo_line("pseudo", "ant", "pseudo_gate", "pseudo_source"),
+        "",
+        "* Precharge of ant from the buffered replica node",
+        "Bbuffer buffer 0 V = v(rep)",
+        f"Bprecharge buffer ant I = v(closed)*(v(buffer) - v(ant))/{R_PRECHARGE:g}",
         "",
         "* Input stage into the first stage's output node",
         (f"Binput input_ma 0 V = 1000*v(up)*limit({loop.i_design:g}"
@@ -393,45 +508,49 @@ def netlist(loop, startup):
     # that the operating point needs, 1e5 to 1e6
     servo_capacitor = INTEGRATOR_GAIN / loop.servo_rate
     servo_range = 2 * SERVO_LIMIT / SERVO_GM
-    current_capacitor = INTEGRATOR_GAIN / loop.current_rate
-    boost = "(1 + {0:g}*v(hold))"
+    slow_capacitor = INTEGRATOR_GAIN / (SLOW_SCALE * loop.slow_gain * 2 * math.pi * SLOW_ZERO)
     lines += [
         "* Servo on the output stage's node, injected into the first stage's output node",
         (f"Bservo 0 servo I = {INTEGRATOR_GAIN:g}*(v(drive) - v(vmid))"
          f" - clamp(v(servo), {-servo_range:g}, {servo_range:g}) - v(por)*v(servo)"),
         f"Cservo servo 0 {servo_capacitor:.6g}",
-        "Rservo servo 0 1e9",
+        f"Rservo servo 0 {INTEGRATOR_LEAK:g}",
+        "Vservo_probe servo_in servo dc 0 ac 0",
         (f"Binject 0 first I = v(ref)*{SERVO_LIMIT:g}*{boost.format(SERVO_BOOST - 1)}"
-         f"*tanh({SERVO_GM:g}*v(servo)/{SERVO_LIMIT:g})"),
+         f"*tanh({SERVO_GM:g}*v(servo_in)/{SERVO_LIMIT:g})"),
         "",
-        "* Current loop on the input stage, driving pbias",
-        (f"Bcurrent 0 pbias I = {INTEGRATOR_GAIN:g}*{boost.format(loop.current_boost - 1)}"
-         f"*({loop.i_design:g}*v(ref) - v(input_ma)/1000)/{loop.i_design:g}"
-         f" - clamp(v(pbias), 0, v(vdd))/1e-3 - v(por)*(v(pbias) - {loop.v_preset:.6g})/1e-5"),
-        f"Cpbias pbias 0 {current_capacitor:.6g}",
-        "Rpbias pbias 0 1e8",
+        "* Slow loop: proportional and integral on the input-stage current, onto the main gate",
+        f"Bslow_error slow_error 0 V = v(input_ma)/{1000 * loop.i_design:g} - v(ref)",
+        (f"Bslow_integrator 0 slow_integral I = {INTEGRATOR_GAIN:g}*v(slow_error)"
+         f" - clamp(v(slow_integral), {-SLOW_SCALE * SLOW_REACH:g}, {SLOW_SCALE * SLOW_REACH:g})"
+         f" - v(por)*v(slow_integral)"),
+        f"Cslow_integral slow_integral 0 {slow_capacitor:.6g}",
+        f"Rslow_integral slow_integral 0 {INTEGRATOR_LEAK:g}",
+        (f"Bcorrection correction 0 V = {SLOW_REACH:g}"
+         f"*tanh(({loop.slow_gain:.6g}*v(slow_error) + v(slow_integral)/{SLOW_SCALE:g})/{SLOW_REACH:g})"),
+        "Vslow_probe correction_in correction dc 0 ac 0",
         "",
     ]
 
-    # Start-up latch
+    # Precharge latch
     if startup:
         condition = (f"onstep((v(ref) - {RELEASE_REFERENCE:g})/0.005)"
-                     f"*onstep(({RELEASE_CURRENT:g} - abs(v(input_ma)/{1000 * loop.i_design:g} - 1))/0.003)"
+                     f"*onstep(({RELEASE_CURRENT:g} - abs(v(input_ma)/{1000 * loop.i_design:g} - 1))/0.001)"
                      f"*onstep(({RELEASE_OUT:g} - abs(v(drive) - v(vmid)))/0.01)")
-        held = "onstep((v(hold) - 0.5)/0.05)"
+        held = "onstep((v(closed) - 0.5)/0.05)"
         due = "onstep((v(timer) - 1)/0.02)"
         lines += [
-            "* Start-up latch: set at power-up, cleared once the condition has held for the debounce time",
+            "* Precharge latch: set at power-up, cleared once the condition has held for the debounce time",
             f"Bcondition condition 0 V = {condition}",
             (f"Btimer 0 timer I = 1n*(v(condition)/{DEBOUNCE:g}"
              f" - (1 - v(condition) + v(por))*v(timer)/{RELEASE_TIME:g})"),
             "Ctimer timer 0 1n",
-            (f"Bhold 0 hold I = 1n*((v(por) + {held}*(1 - {due}))*(1 - v(hold))"
-             f" - ({due} + 1 - {held})*v(hold))/{RELEASE_TIME:g}"),
-            "Chold hold 0 1n",
+            (f"Bclosed 0 closed I = 1n*((v(por) + {held}*(1 - {due}))*(1 - v(closed))"
+             f" - ({due} + 1 - {held})*v(closed))/{RELEASE_TIME:g}"),
+            "Cclosed closed 0 1n",
         ]
     else:
-        lines += ["* Gates released", "Vhold hold 0 dc 0"]
+        lines += ["* Precharge switch open", "Vclosed closed 0 dc 0"]
     return "\n".join(lines) + "\n"
 
 
@@ -442,11 +561,31 @@ OPERATING_POINT = {
     "out_error_mv": "1000*(v(out) - v(vdd)/2)",
     "drive_v": "v(drive)",
     "ant_v": "v(ant)",
-    "pbias_v": "v(pbias)",
     "input_ma": "v(input_ma)",
     "supply_ma": "-1000*i(vdd)",
     "reference": "v(ref)",
+    "far_v": "v(far)",
+    "rep_v": "v(rep)",
+    "replica_drop_mv": "1000*(v(far) - v(rep))",
+    "replica_bias_mv": "1000*v(replica_bias)",
+    "gate_bias_mv": "1000*(v(far) - v(pseudo_gate))",
+    "correction_mv": "1000*v(correction)",
+    "diode_current_pa": "1e12*(i(vdiode_n) + i(vdiode_p))",
+    "pseudo_current_pa": "1e12*i(vpseudo)",
+    "pseudo_gm_ns": "1e9*@n.xpseudo.nsg13_hv_pmos[gm]",
+    "pseudo_gds_ns": "1e9*@n.xpseudo.nsg13_hv_pmos[gds]",
 }
+
+# Vector prefix of the injections with the switch closed, short because ngspice
+# prints only 15 characters of a column name
+CLOSED_VECTORS = "c_"
+
+# Figures of the operating point with the precharge switch closed
+CLOSED_POINT = {"ant_v": "v(ant)", "input_ma": "v(input_ma)", "out_v": "v(out)"}
+
+# Figures of the operating point with the replica's leakage off in either sign
+MISMATCH_POINT = {"correction_mv": "1000*v(correction)", "ant_v": "v(ant)", "input_ma": "v(input_ma)"}
+MISMATCH_SIGNS = {"low": -1, "high": +1}
 
 
 def complex_print(name, expression):
@@ -471,27 +610,52 @@ def probe_analysis():
     ])
 
 
+def echo_lines(figures, prefix=""):
+    return "\n".join(f"let {prefix}{name} = {expression}\necho \"{prefix}{name} = $&{prefix}{name}\""
+                     for name, expression in figures.items())
+
+
+def injection_analysis(prefix):
+    """Control lines of the voltage injections that break the servo and the slow
+    loop at their corrections, one after the other."""
+    lines = []
+    for loop_name, source, output, injected in (("servo", "vservo_probe", "v(servo)", "v(servo_in)"),
+                                                ("slow", "vslow_probe", "v(correction)", "v(correction_in)")):
+        name = f"{prefix}{loop_name}"
+        lines += [f"alter {source} acmag = 1", SWEEP, complex_print(f"{name}_out", output),
+                  complex_print(f"{name}_in", injected), f"print {name}_out_re {name}_out_im {name}_in_re {name}_in_im",
+                  f"alter {source} acmag = 0"]
+    return "\n".join(lines)
+
+
+def nodeset_line(loop, correction=0.0):
+    """Hints for the operating point near rest, where every integrator is at balance."""
+    vdd = loop.corner.vdd
+    bias = REPLICA_BIAS_GUESS[0] + REPLICA_BIAS_GUESS[1] * loop.corner.temp_c
+    integral = SLOW_SCALE * SLOW_REACH * math.atanh(correction / SLOW_REACH)
+    return (f".nodeset v(ant)={loop.v_gate:.6g} v(gate)={loop.v_gate:.6g} v(rep)={loop.v_gate:.6g}"
+            f" v(buffer)={loop.v_gate:.6g} v(far)={loop.v_gate + DROP:.6g} v(replica_integral)={bias:.4g}"
+            f" v(replica_bias)={bias:.4g} v(filtered)={bias:.4g}"
+            f" v(pseudo_gate)={loop.v_gate + DROP - bias + correction:.4g}"
+            f" v(slow_integral)={integral:.4g} v(correction)={correction:.4g}"
+            f" v(first)={vdd / 2:g} v(drive)={vdd / 2:g} v(input_ma)={loop.i_design * 1e3:g}")
+
+
 def ac_deck(loop):
     """Deck of the operating point, the gain at the middle and the chosen trim code,
-    Z_out, and both injections of the loop probe."""
+    Z_out, both injections of the loop probe, and the injections that break the
+    servo and the slow loop."""
     middle = replace(loop, trim_code=TRIM_MIDDLE)
-    echoes = "\n".join(f"let {name} = {expression}\necho \"{name} = $&{name}\""
-                       for name, expression in OPERATING_POINT.items())
     trim_lines = [f"alter cfeedback = {loop.c_feedback * loop.trim:.7g}"]
     if loop.c_replica > 0:
         trim_lines.append(f"alter creplica = {loop.c_replica * loop.trim:.7g}")
-    rest = loop.v_gate + pseudo_voltage(loop.leakage)
-    nodeset = (f".nodeset v(ant)={loop.v_gate:.6g} v(gate)={loop.v_gate:.6g} v(pbias)={rest:.6g}"
-               f" v(first)={loop.corner.vdd / 2:g} v(drive)={loop.corner.vdd / 2:g}"
-               f" v(input_ma)={loop.i_design * 1e3:g}")
     return f"""* Behavioural loop of the preamplifier, {loop.termination} termination at {loop.corner.name}
 {netlist(middle, startup=False)}
-* Start the operating point near rest, where every integrator is at balance
-{nodeset}
+{nodeset_line(loop)}
 .control
 {PRINT_SETUP}
 op
-{echoes}
+{echo_lines(OPERATING_POINT)}
 {SWEEP}
 {complex_print("middle", "v(load)")}
 print middle_re middle_im
@@ -504,6 +668,43 @@ alter izout acmag = 1
 {zout_analysis()}
 alter izout acmag = 0
 {probe_analysis()}
+alter iprobe acmag = 0
+{injection_analysis("")}
+.endc
+.end
+"""
+
+
+def closed_deck(loop):
+    """Deck of the servo and slow-loop injections with the precharge switch closed.
+
+    The closed switch gets its own deck, because an alter of the switch followed
+    by a second operating point did not converge.
+    """
+    text = netlist(loop, startup=False).replace("Vclosed closed 0 dc 0", "Vclosed closed 0 dc 1")
+    return f"""* Behavioural loop of the preamplifier with the precharge switch closed, {loop.termination} termination at {loop.corner.name}
+{text}
+{nodeset_line(loop)}
+.control
+{PRINT_SETUP}
+op
+{echo_lines(CLOSED_POINT, "closed_")}
+{injection_analysis(CLOSED_VECTORS)}
+.endc
+.end
+"""
+
+
+def mismatch_deck(loop, sign_name, correction=0.0):
+    """Deck of the operating point with the replica's leakage off by the bench share."""
+    share = MISMATCH_SIGNS[sign_name] * MISMATCH
+    return f"""* Behavioural loop of the preamplifier with the replica's leakage {sign_name}, {loop.termination} termination at {loop.corner.name}
+{netlist(loop, startup=False, mismatch=share)}
+{nodeset_line(loop, correction)}
+.control
+{PRINT_SETUP}
+op
+{echo_lines(MISMATCH_POINT, f"mismatch_{sign_name}_")}
 .endc
 .end
 """
@@ -514,18 +715,23 @@ TRACES = {
     "out_v": "v(out)",
     "ant_v": "v(ant)",
     "input_ma": "v(input_ma)",
-    "hold_v": "v(hold)",
+    "closed_v": "v(closed)",
     "load_v": "v(load)",
-    "pbias_v": "v(pbias)",
+    "rep_v": "v(rep)",
+    "correction_mv": "1000*v(correction)",
 }
 
 
-def startup_deck(loop):
-    """Deck of the start-up transient, printed on a uniform time grid."""
+def startup_deck(loop, mismatch=0.0):
+    """Deck of the start-up transient, printed on a uniform time grid, with the
+    replica's leakage off by a share of its dantenna's."""
     lets = "\n".join(f"let {name} = {expression}" for name, expression in TRACES.items())
-    return f"""* Start-up of the behavioural loop, {loop.termination} termination at {loop.corner.name}
-{netlist(loop, startup=True)}
-.options method=gear
+    title = f", replica leakage {mismatch:+.0%}" if mismatch else ""
+    return f"""* Start-up of the behavioural loop, {loop.termination} termination at {loop.corner.name}{title}
+{netlist(loop, startup=True, mismatch=mismatch)}
+* Hold the current tolerance far under the leakage, because the default of 1 pA
+* stalled the run at a diode's internal node
+.options method=gear abstol=1e-15
 .control
 {PRINT_SETUP}
 tran {PRINT_STEP:g} {STOP:g} 0 {MAX_STEP:g}
@@ -567,7 +773,7 @@ def probe_deck(circuit, title):
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
-def read_table(text, columns, points):
+def read_table(text, columns, points, axis=None):
     """One printed table of a log, by its column names, as arrays keyed by name.
 
     The table must appear exactly once, have exactly the given number of rows in
@@ -575,7 +781,8 @@ def read_table(text, columns, points):
     truncated or garbled log fails.
     """
     lines = text.splitlines()
-    header = re.compile(r"^Index\s+(frequency|time)\s+" + r"\s+".join(map(re.escape, columns)) + r"\s*$")
+    axes = re.escape(axis) if axis else "frequency|time"
+    header = re.compile(rf"^Index\s+({axes})\s+" + r"\s+".join(map(re.escape, columns)) + r"\s*$")
     starts = [number for number, line in enumerate(lines) if header.match(line)]
     if len(starts) != 1:
         raise LoopError(f"the log has {len(starts)} tables of {', '.join(columns)}, not one")
@@ -762,9 +969,11 @@ def ac_figures(text):
     operating = spice.figures(text, required=tuple(OPERATING_POINT))
     if operating["reference"] < 0.9:
         raise LoopError(f"the reference is at {operating['reference']:g} of its level at the operating point")
+    if not (operating["pseudo_current_pa"] > 0 and operating["pseudo_gds_ns"] > 0):
+        raise LoopError(f"the pseudo-resistor carries {operating['pseudo_current_pa']:g} pA "
+                        f"with an output conductance of {operating['pseudo_gds_ns']:g} nS at rest")
     figures = dict(operating)
-    figures["pseudo_current_pa"] = pseudo_current(operating["pbias_v"] - operating["ant_v"]) * 1e12
-    figures["pseudo_resistance_gohm"] = pseudo_resistance(operating["pbias_v"] - operating["ant_v"]) * 1e-9
+    figures["pseudo_resistance_gohm"] = 1 / operating["pseudo_gds_ns"]
 
     # Gain and band at the chosen code, gain at the middle code
     frequency, values = sweep_tables(text, [["middle"], ["gain"]])
@@ -778,7 +987,70 @@ def ac_figures(text):
     })
     figures.update(zout_figures(text))
     figures.update(margin_figures(text))
+    figures.update(injection_figures(text))
     return figures
+
+
+# Bandwidths of the servo and the slow loop
+
+INJECTED_LOOPS = ("servo", "slow")
+
+# The slow loop must lie ten times under the servo in operation, and under it with the switch closed
+SLOW_SEPARATION = 10.0
+
+
+def bandwidth(frequency, ratio):
+    """Highest 0 dB crossing of a return ratio, the least margin over its
+    crossings and its largest magnitude in dB. Where the magnitude stays under
+    1 the loop has no bandwidth, which gives 0 Hz and a margin of 180 degrees."""
+    magnitude = np.abs(np.asarray(ratio))
+    if len(magnitude) < 2 or not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise LoopError("the return ratio is empty, zero or not finite")
+    peak_db = 20 * math.log10(float(np.max(magnitude)))
+    if np.max(magnitude) < 1:
+        return 0.0, 180.0, peak_db
+    found = crossings(frequency, ratio)
+    return max(crossing.frequency for crossing in found), worst_margin(found).margin, peak_db
+
+
+def injection_figures(text, vectors="", prefix=""):
+    """Bandwidth, margin and peak of the servo and the slow loop, each broken at its own output."""
+    figures = {}
+    for name in INJECTED_LOOPS:
+        vector, label = f"{vectors}{name}", f"{prefix}{name}"
+        frequency, values = sweep_tables(text, [[f"{vector}_out", f"{vector}_in"]])
+        ratio = -values[f"{vector}_out"] / values[f"{vector}_in"]
+        crossing, margin, peak = bandwidth(frequency, ratio)
+        figures.update({f"{label}_crossing_hz": crossing, f"{label}_margin_deg": margin,
+                        f"{label}_peak_db": peak})
+    return figures
+
+
+def separated(slow_hz, servo_hz, factor):
+    """True where the slow loop's bandwidth lies at least factor times under the servo's."""
+    if not (math.isfinite(slow_hz) and slow_hz >= 0 and math.isfinite(servo_hz) and servo_hz > 0 and factor >= 1):
+        raise LoopError(f"cannot compare a slow loop at {slow_hz} Hz with a servo at {servo_hz} Hz")
+    return slow_hz * factor < servo_hz
+
+
+def closed_figures(text):
+    """Operating point and bandwidths with the precharge switch closed."""
+    figures = spice.figures(text, required=tuple(f"closed_{name}" for name in CLOSED_POINT))
+    figures.update(injection_figures(text, CLOSED_VECTORS, "closed_"))
+    return figures
+
+
+def mismatch_figures(text, sign_name, operating):
+    """Slow-loop correction at rest with the replica's leakage off by the bench
+    share, and the input current's error against the nominal operating point."""
+    prefix = f"mismatch_{sign_name}_"
+    values = spice.figures(text, required=tuple(f"{prefix}{name}" for name in MISMATCH_POINT))
+    correction = values[f"{prefix}correction_mv"]
+    if abs(correction) >= 0.95e3 * SLOW_REACH:
+        raise LoopError(f"the slow loop's correction of {correction:.2f} mV with the replica {sign_name} "
+                        f"lies at the edge of its {1e3 * SLOW_REACH:g} mV reach")
+    return {f"correction_{sign_name}_mv": correction,
+            f"input_{sign_name}_error_pct": (values[f"{prefix}input_ma"] / operating["input_ma"] - 1) * 100}
 
 
 # Figures of the start-up deck
@@ -850,16 +1122,24 @@ def tone_amplitude(time, values, frequency=TONE_FREQUENCY, window=TONE_WINDOW):
     return float(math.hypot(coefficients[0], coefficients[1]))
 
 
-def startup_figures(text, operating, vdd):
+def value_at(time, values, moment):
+    """Value of a trace at a moment inside it, interpolated linearly."""
+    time = check_trace(time, values)
+    if not time[0] <= moment <= time[-1]:
+        raise LoopError(f"{moment * 1e3:g} ms lies outside the trace")
+    return float(np.interp(moment, time, values))
+
+
+def startup_figures(text, operating, vdd, prefix=""):
     """Figures of one start-up log against the operating point of the same corner."""
     table = read_table(text, list(TRACES), TIME_POINTS)
     time = table["time"]
     settled = settling(time, table["supply_ma"], table["out_v"], vdd, operating["supply_ma"])
-    released = release_time(time, table["hold_v"])
+    released = release_time(time, table["closed_v"])
     figures = {"settle_us": settled.final * 1e6, "first_settle_us": settled.first * 1e6,
                "release_us": released * 1e6}
 
-    # Compare with the operating point at the release and at the end
+    # Compare with the operating point at the release, at 1 ms and at the end
     ant_error = (table["ant_v"] - operating["ant_v"]) * 1e3
     input_error = (table["input_ma"] / operating["input_ma"] - 1) * 100
     if math.isfinite(released):
@@ -867,15 +1147,67 @@ def startup_figures(text, operating, vdd):
         figures["ant_release_error_mv"] = float(ant_error[index])
         figures["input_release_error_pct"] = float(input_error[index])
     figures.update({
+        "input_1ms_error_pct": value_at(time, input_error, CHECK_TIME),
         "ant_end_error_mv": float(ant_error[-1]),
         "input_end_error_pct": float(input_error[-1]),
         "supply_end_error_pct": float((table["supply_ma"][-1] / operating["supply_ma"] - 1) * 100),
+        "correction_end_mv": float(table["correction_mv"][-1]),
         "out_end_v": float(table["out_v"][-1]),
         "ant_drift_mv_per_ms": drift(time, ant_error),
         "input_drift_pct_per_ms": drift(time, input_error),
         "out_drift_mv_per_ms": drift(time, table["out_v"] * 1e3),
         "gain_100k_tran_db": 20 * math.log10(tone_amplitude(time, table["load_v"]) / TONE_AMPLITUDE),
     })
+    return {f"{prefix}{name}": value for name, value in figures.items()}
+
+
+# Share of ngspice's gmin in the leakage
+
+GMIN_STEPS = {"model": 1e-30, "deck": DECK_GMIN, "default": DEFAULT_GMIN}
+
+
+def gmin_deck(loop, v_ant, gmin):
+    """Deck of the diodes at ant, at the operating level of ant, with one gmin."""
+    return f"""* Diode leakage at ant with gmin = {gmin:g}, {loop.corner.name}
+.lib {spice.MODELS}/cornerDIO.lib dio_tt
+.temp {loop.corner.temp_c:g}
+.option gmin={gmin:g}
+Vdd vdd 0 dc {loop.corner.vdd:g}
+Vant ant 0 dc {v_ant:.6g}
+{chr(10).join(diode_lines("ant", "vdd", "diode"))}
+.control
+op
+let dantenna_pa = 1e12*i(vdiode_n)
+let dpantenna_pa = -1e12*i(vdiode_p)
+echo "dantenna_pa = $&dantenna_pa"
+echo "dpantenna_pa = $&dpantenna_pa"
+.endc
+.end
+"""
+
+
+def gmin_figures(texts):
+    """Leakage at ant by gmin, and gmin's share in it, from the logs of GMIN_STEPS.
+
+    The net leakage is the dantenna's less the dpantenna's, which flow in
+    opposite directions at ant. Each share is the change from the model's own
+    leakage over the model's net leakage, in percent.
+    """
+    if set(texts) != set(GMIN_STEPS):
+        raise LoopError(f"the gmin runs are {sorted(texts)}, not {sorted(GMIN_STEPS)}")
+    currents = {}
+    for step, text in texts.items():
+        values = spice.figures(text, required=("dantenna_pa", "dpantenna_pa"))
+        currents[step] = (values["dantenna_pa"], values["dpantenna_pa"])
+    model_net = currents["model"][0] - currents["model"][1]
+    if not model_net > 0:
+        raise LoopError(f"the diodes' model leakage at ant is {model_net:g} pA, not a current out of ant")
+    figures = {"leakage_model_pa": model_net,
+               "dantenna_default_gmin_share_pct": (currents["default"][0] / currents["model"][0] - 1) * 100}
+    for step in ("deck", "default"):
+        net = currents[step][0] - currents[step][1]
+        figures[f"leakage_{step}_gmin_pa"] = net
+        figures[f"{step}_gmin_share_pct"] = (net / model_net - 1) * 100
     return figures
 
 
@@ -896,6 +1228,8 @@ def parameter_figures(loop):
         "c_comp_pf": loop.c_comp * 1e12,
         "leakage_pa": loop.leakage * 1e12,
         "design_current_ma": loop.i_design * 1e3,
+        "drop_v": DROP,
+        "slow_gain": loop.slow_gain,
     }
 
 
@@ -923,26 +1257,63 @@ def designs(corner_names=CORNERS, terminations=TERMINATIONS):
 
 
 def measure(loops, root=RUNS, workers=WORKERS, report=print):
-    """Run the AC, under-compensated and start-up decks of every loop; figures by
-    (termination, corner)."""
+    """Run every deck of every loop; figures by (termination, corner).
+
+    Each loop gets its AC deck, an under-compensated copy, the deck with the
+    precharge switch closed, the operating point with the replica's leakage off
+    in each sign and a start-up run. The mismatch corners also get a start-up
+    run in each sign, and the cold corners the diode decks of the gmin share.
+    """
     if not 1 <= workers <= WORKERS:
         raise LoopError(f"{workers} workers asked for, at most {WORKERS} allowed")
     jobs = []
     for loop in loops:
         jobs += [(run_name(loop, "ac"), ac_deck(loop)),
                  (run_name(loop, "undercompensated"), ac_deck(undercompensated(loop))),
-                 (run_name(loop, "startup"), startup_deck(loop))]
+                 (run_name(loop, "closed"), closed_deck(loop))]
+        starts = loop.termination in STARTUP_TERMINATIONS
+        if starts:
+            jobs.append((run_name(loop, "startup"), startup_deck(loop)))
+        for sign_name, sign in MISMATCH_SIGNS.items():
+            jobs.append((run_name(loop, f"mismatch_{sign_name}"), mismatch_deck(loop, sign_name)))
+            if starts and loop.corner.name in MISMATCH_CORNERS:
+                jobs.append((run_name(loop, f"startup_{sign_name}"), startup_deck(loop, sign * MISMATCH)))
     report(f"loop: {len(jobs)} runs on {workers} workers in {root}")
     outputs = spice.run_many(jobs, root, workers)
 
+    # Run the diode decks at the operating level of ant of every cold corner
     results = {}
     for loop in loops:
+        results[(loop.termination, loop.corner.name)] = ac_figures(outputs[run_name(loop, "ac")])
+    cold = [loop for loop in loops if loop.corner.name in COLD_CORNERS]
+    jobs = [(run_name(loop, f"gmin_{step}"),
+             gmin_deck(loop, results[(loop.termination, loop.corner.name)]["ant_v"], gmin))
+            for loop in cold for step, gmin in GMIN_STEPS.items()]
+    gmin_outputs = spice.run_many(jobs, root, workers) if jobs else {}
+
+    for loop in loops:
+        key = (loop.termination, loop.corner.name)
+        operating = results[key]
         figures = parameter_figures(loop)
-        figures.update(ac_figures(outputs[run_name(loop, "ac")]))
+        figures.update(operating)
         under = margin_figures(outputs[run_name(loop, "undercompensated")])
         figures["undercompensated_margin_deg"] = under["phase_margin_deg"]
-        figures.update(startup_figures(outputs[run_name(loop, "startup")], figures, loop.corner.vdd))
-        results[(loop.termination, loop.corner.name)] = figures
+        figures.update(closed_figures(outputs[run_name(loop, "closed")]))
+        starts = loop.termination in STARTUP_TERMINATIONS
+        if starts:
+            figures.update(startup_figures(outputs[run_name(loop, "startup")], operating, loop.corner.vdd))
+        for sign_name in MISMATCH_SIGNS:
+            figures.update(mismatch_figures(outputs[run_name(loop, f"mismatch_{sign_name}")], sign_name, operating))
+            if starts and loop.corner.name in MISMATCH_CORNERS:
+                figures.update(startup_figures(outputs[run_name(loop, f"startup_{sign_name}")], operating,
+                                               loop.corner.vdd, prefix=f"{sign_name}_"))
+        if loop in cold:
+            figures.update(gmin_figures({step: gmin_outputs[run_name(loop, f"gmin_{step}")] for step in GMIN_STEPS}))
+        figures["slow_under_servo"] = float(separated(figures["slow_crossing_hz"], figures["servo_crossing_hz"],
+                                                      SLOW_SEPARATION))
+        figures["closed_slow_under_servo"] = float(separated(figures["closed_slow_crossing_hz"],
+                                                             figures["closed_servo_crossing_hz"], 1.0))
+        results[key] = figures
         report(f"loop: {loop.termination} termination at {loop.corner.name}")
         for name, value in figures.items():
             report(f"{name} = {value:.6g}")
@@ -953,11 +1324,33 @@ def measure(loops, root=RUNS, workers=WORKERS, report=print):
 
 COLUMNS = ("termination", "corner", "figure", "value")
 FIGURE_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
-TIME_FIGURES = ("settle_us", "first_settle_us", "release_us")
+STARTUP_TIMES = ("settle_us", "first_settle_us", "release_us")
+TIME_FIGURES = STARTUP_TIMES + tuple(f"{sign}_{name}" for sign in MISMATCH_SIGNS for name in STARTUP_TIMES)
 REQUIRED = ("gain_1meg_db", "gain_1meg_middle_db", "f_low_khz", "f_high_mhz", *ZOUT_FREQUENCIES,
             "phase_margin_deg", "crossings", "undercompensated_margin_deg", "out_v", "out_error_mv",
-            *TIME_FIGURES, "ant_end_error_mv", "input_end_error_pct", "ant_drift_mv_per_ms",
-            "input_drift_pct_per_ms")
+            "pseudo_current_pa", "pseudo_resistance_gohm", "replica_drop_mv", "gate_bias_mv",
+            "servo_crossing_hz", "slow_crossing_hz", "slow_margin_deg", "closed_servo_crossing_hz",
+            "closed_slow_crossing_hz", "slow_under_servo", "closed_slow_under_servo",
+            *(f"correction_{sign}_mv" for sign in MISMATCH_SIGNS))
+REQUIRED_STARTUP = (*STARTUP_TIMES, "ant_end_error_mv", "input_end_error_pct", "input_1ms_error_pct",
+                    "ant_drift_mv_per_ms", "input_drift_pct_per_ms")
+REQUIRED_MISMATCH = tuple(f"{sign}_{name}" for sign in MISMATCH_SIGNS
+                          for name in (*STARTUP_TIMES, "ant_drift_mv_per_ms", "input_end_error_pct",
+                                       "input_1ms_error_pct"))
+REQUIRED_COLD = ("leakage_model_pa", "dantenna_default_gmin_share_pct", "deck_gmin_share_pct",
+                 "default_gmin_share_pct")
+
+
+def required(termination, corner):
+    """Figures that the table must give for a termination at a corner."""
+    names = REQUIRED
+    if termination in STARTUP_TERMINATIONS:
+        names += REQUIRED_STARTUP
+        if corner in MISMATCH_CORNERS:
+            names += REQUIRED_MISMATCH
+    if corner in COLD_CORNERS:
+        names += REQUIRED_COLD
+    return names
 
 
 def write_table(results, path, generator):
@@ -1003,7 +1396,7 @@ def read_table_file(path):
         figures[name] = value
     for termination in TERMINATIONS:
         for corner in CORNERS:
-            missing = [name for name in REQUIRED if name not in results.get((termination, corner), {})]
+            missing = [name for name in required(termination, corner) if name not in results.get((termination, corner), {})]
             if missing:
                 raise LoopError(f"{path}: {termination} at {corner} has no {', '.join(missing)}")
     return results
@@ -1024,16 +1417,41 @@ DOC_ROWS = (
     ("phase_margin_deg", "Least phase margin (deg)", "{:.1f}"),
     ("undercompensated_margin_deg", f"Least margin with C_c/{UNDERCOMPENSATION} (deg)", "{:.1f}"),
     ("out_error_mv", "out less vdd/2 at rest (mV)", "{:.3f}"),
-    ("pseudo_resistance_gohm", "Pseudo-resistor at rest (GOhm)", "{:.2f}"),
+    ("pseudo_current_pa", "Pseudo-resistor current at rest (pA)", "{:.1f}"),
+    ("pseudo_resistance_gohm", "Pseudo-resistor 1/g_ds at rest (GOhm)", "{:.0f}"),
+    ("gate_bias_mv", "Pseudo-resistor source-gate voltage (mV)", "{:.1f}"),
+    ("replica_drop_mv", "Replica drop far to rep (mV)", "{:.1f}"),
+    ("correction_low_mv", "Slow-loop correction at rest, replica 20 % low (mV)", "{:.2f}"),
+    ("correction_high_mv", "Slow-loop correction at rest, replica 20 % high (mV)", "{:.2f}"),
+    ("servo_crossing_hz", "Servo crossing (Hz)", "{:.0f}"),
+    ("slow_crossing_hz", "Slow-loop crossing (Hz)", "{:.3g}"),
+    ("slow_margin_deg", "Slow-loop least margin (deg)", "{:.1f}"),
+    ("closed_servo_crossing_hz", "Servo crossing, switch closed (Hz)", "{:.0f}"),
+    ("closed_slow_crossing_hz", "Slow-loop crossing, switch closed (Hz)", "{:.3g}"),
+    ("release_us", "Switch opened after the ramp (us)", "{:.0f}"),
     ("first_settle_us", "First settled after the ramp (us)", "{:.0f}"),
-    ("release_us", "Gates released after the ramp (us)", "{:.0f}"),
     ("settle_us", "Settled to the end of the run (us)", "{:.0f}"),
-    ("ant_end_error_mv", "V(ant) less rest at 1.5 ms (mV)", "{:.2f}"),
-    ("input_end_error_pct", "Input current off rest at 1.5 ms (%)", "{:.2f}"),
-    ("supply_end_error_pct", "Supply current off rest at 1.5 ms (%)", "{:.2f}"),
-    ("ant_drift_mv_per_ms", "V(ant) drift, last 0.5 ms (mV/ms)", "{:.3f}"),
-    ("input_drift_pct_per_ms", "Input current drift, last 0.5 ms (%/ms)", "{:.3f}"),
-    ("out_drift_mv_per_ms", "out drift, last 0.5 ms (mV/ms)", "{:.2f}"),
+    ("input_1ms_error_pct", "Input current off rest at 1 ms (%)", "{:.3f}"),
+    ("ant_end_error_mv", "V(ant) less rest at 1.5 ms (mV)", "{:.3f}"),
+    ("input_end_error_pct", "Input current off rest at 1.5 ms (%)", "{:.3f}"),
+    ("supply_end_error_pct", "Supply current off rest at 1.5 ms (%)", "{:.3f}"),
+    ("ant_drift_mv_per_ms", "V(ant) drift, last 0.5 ms (mV/ms)", "{:.4f}"),
+    ("input_drift_pct_per_ms", "Input current drift, last 0.5 ms (%/ms)", "{:.4f}"),
+    ("out_drift_mv_per_ms", "out drift, last 0.5 ms (mV/ms)", "{:.3f}"),
+    ("low_release_us", "Replica 20 % low: switch opened (us)", "{:.0f}"),
+    ("low_settle_us", "Replica 20 % low: settled (us)", "{:.0f}"),
+    ("low_input_1ms_error_pct", "Replica 20 % low: input current off at 1 ms (%)", "{:.3f}"),
+    ("low_input_end_error_pct", "Replica 20 % low: input current off at 1.5 ms (%)", "{:.3f}"),
+    ("low_ant_drift_mv_per_ms", "Replica 20 % low: V(ant) drift (mV/ms)", "{:.4f}"),
+    ("high_release_us", "Replica 20 % high: switch opened (us)", "{:.0f}"),
+    ("high_settle_us", "Replica 20 % high: settled (us)", "{:.0f}"),
+    ("high_input_1ms_error_pct", "Replica 20 % high: input current off at 1 ms (%)", "{:.3f}"),
+    ("high_input_end_error_pct", "Replica 20 % high: input current off at 1.5 ms (%)", "{:.3f}"),
+    ("high_ant_drift_mv_per_ms", "Replica 20 % high: V(ant) drift (mV/ms)", "{:.4f}"),
+    ("leakage_model_pa", "Diode leakage at ant, model (pA)", "{:.2f}"),
+    ("dantenna_default_gmin_share_pct", "dantenna's own share of default gmin (%)", "{:.0f}"),
+    ("deck_gmin_share_pct", "Net gmin share at the deck's 1e-14 S (%)", "{:.1f}"),
+    ("default_gmin_share_pct", "Net gmin share at the default 1e-12 S (%)", "{:.0f}"),
     ("gain_100k_db", "Gain at 100 kHz, AC (dB)", "{:.3f}"),
     ("gain_100k_tran_db", "Gain at 100 kHz, start-up tone (dB)", "{:.3f}"),
 )
@@ -1058,7 +1476,8 @@ def doc_tables(results, source):
     lines += [f"     - {termination}, {corner}" for termination, corner in keys]
     for name, label, template in DOC_ROWS:
         lines.append(f"   * - {label}")
-        lines += [f"     - {format_value(template, results[key][name])}" for key in keys]
+        lines += [f"     - {format_value(template, results[key][name])}" if name in results[key] else "     - not run"
+                  for key in keys]
     lines.append("   * - Crossings (frequency: margin in deg)")
     lines += [f"     - {crossing_text(results[key])}" for key in keys]
     return "\n".join(lines) + "\n"

@@ -334,14 +334,138 @@ def test_trim_code_moves_against_the_passives(designs, scale, direction):
     assert gains[code] == min(gains)
 
 
-def test_pseudo_resistor_spans_its_range_at_the_leakage(designs):
-    for corner in loop.CORNERS:
-        design = designs[("resistor", corner)]
-        voltage = loop.pseudo_voltage(design.leakage)
-        assert loop.pseudo_current(voltage) == pytest.approx(design.leakage, rel=1e-9)
-        resistance = loop.pseudo_resistance(voltage)
-        print(f"{corner}: {resistance * 1e-9:.3f} GOhm at {design.leakage * 1e12:.3g} pA")
-        assert 0.2e9 <= resistance <= 10e9
+def test_pseudo_resistor_is_the_kit_device_on_its_replica_bias(designs):
+    deck = loop.startup_deck(designs[("resistor", "ff_hot")])
+    pseudo = [line for line in deck.splitlines() if line.startswith("Xpseudo ")]
+    assert len(pseudo) == 1 and " sg13_hv_pmos " in pseudo[0]
+    gate = [line for line in deck.splitlines() if line.startswith("Bgate ")]
+    assert gate == ["Bgate pseudo_gate 0 V = v(far) - v(filtered) + v(correction_in)"]
+
+    # No path drives the gates hard on during start-up
+    assert "hold" not in deck and "1e+06" not in gate[0]
+
+
+def test_pseudo_transconductance_by_hand():
+    thermal = 1.380649e-23 * 398.15 / 1.602176634e-19
+    assert loop.pseudo_transconductance(0.54e-9, 125) == pytest.approx(0.54e-9 / (loop.PSEUDO_SLOPE * thermal))
+    with pytest.raises(loop.LoopError):
+        loop.pseudo_transconductance(0.0, 125)
+
+
+# Bandwidths of the servo and the slow loop
+
+def test_bandwidth_of_an_integrator():
+    ratio = 100 / (1j * FREQUENCY)
+    crossing, margin, peak = loop.bandwidth(FREQUENCY, ratio)
+    assert crossing == pytest.approx(100, rel=1e-3)
+    assert margin == pytest.approx(90, abs=0.1)
+    assert peak == pytest.approx(20 * math.log10(100 / FREQUENCY[0]))
+
+
+def test_bandwidth_takes_the_highest_crossing():
+    ratio = 10 / (1 + 1j * FREQUENCY / 1e3) + 3 * (1j * FREQUENCY / 1e6) / (1 + 1j * FREQUENCY / 1e6) ** 2
+    crossing, _, _ = loop.bandwidth(FREQUENCY, ratio)
+    assert len(loop.crossings(FREQUENCY, ratio)) == 3
+    assert crossing > 1e6
+
+
+def test_loop_under_unity_has_no_bandwidth():
+    crossing, margin, peak = loop.bandwidth(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY))
+    assert (crossing, margin) == (0.0, 180.0)
+    assert peak == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+
+
+@pytest.mark.parametrize("values", [np.zeros(loop.SWEEP_POINTS), np.full(loop.SWEEP_POINTS, np.nan), np.ones(1)])
+def test_garbled_return_ratio_fails(values):
+    with pytest.raises(loop.LoopError):
+        loop.bandwidth(FREQUENCY[:len(values)], values)
+
+
+@pytest.mark.parametrize("slow, servo, factor, separate", [
+    (199.0, 2000.0, 10.0, True), (201.0, 2000.0, 10.0, False),
+    (2000.0, 199.0, 10.0, False), (0.0, 2000.0, 1.0, True),
+    (1999.0, 2000.0, 1.0, True), (2001.0, 2000.0, 1.0, False)])
+def test_slow_loop_just_inside_and_outside_its_separation(slow, servo, factor, separate):
+    assert loop.separated(slow, servo, factor) == separate
+
+
+@pytest.mark.parametrize("slow, servo", [(-1.0, 2000.0), (10.0, 0.0), (math.nan, 2000.0), (10.0, math.inf)])
+def test_separation_of_impossible_bandwidths_fails(slow, servo):
+    with pytest.raises(loop.LoopError):
+        loop.separated(slow, servo, 10.0)
+
+
+# Operating points with the replica off and the share of gmin
+
+def mismatch_log(sign, correction, input_ma=1.55):
+    return (f"mismatch_{sign}_correction_mv = {correction}\nmismatch_{sign}_ant_v = 0.6\n"
+            f"mismatch_{sign}_input_ma = {input_ma}\n")
+
+
+@pytest.mark.parametrize("correction, inside", [(47.4, True), (47.6, False), (-47.4, True), (-47.6, False)])
+def test_correction_just_inside_and_at_the_edge_of_its_reach(correction, inside):
+    operating = {"input_ma": 1.55}
+    if inside:
+        figures = loop.mismatch_figures(mismatch_log("low", correction, 1.5531), "low", operating)
+        assert figures["correction_low_mv"] == correction
+        assert figures["input_low_error_pct"] == pytest.approx(0.2)
+    else:
+        with pytest.raises(loop.LoopError):
+            loop.mismatch_figures(mismatch_log("low", correction), "low", operating)
+
+
+def test_mismatch_log_without_its_correction_fails():
+    with pytest.raises(spice.SimulationError):
+        loop.mismatch_figures("mismatch_low_ant_v = 0.6\n", "low", {"input_ma": 1.55})
+
+
+def gmin_logs(model=(4.77747, 0.0), deck=(4.79888, 0.0685946), default=(6.918, 6.85946)):
+    return {step: f"dantenna_pa = {values[0]}\ndpantenna_pa = {values[1]}\n"
+            for step, values in (("model", model), ("deck", deck), ("default", default))}
+
+
+def test_gmin_shares_by_hand():
+    figures = loop.gmin_figures(gmin_logs())
+    assert figures["leakage_model_pa"] == pytest.approx(4.77747)
+    assert figures["dantenna_default_gmin_share_pct"] == pytest.approx((6.918 / 4.77747 - 1) * 100)
+    assert figures["deck_gmin_share_pct"] == pytest.approx(((4.79888 - 0.0685946) / 4.77747 - 1) * 100)
+    assert figures["default_gmin_share_pct"] == pytest.approx(((6.918 - 6.85946) / 4.77747 - 1) * 100)
+
+    # The default gmin across the dpantenna cancels nearly the whole leakage at -40 C
+    assert -100 < figures["default_gmin_share_pct"] < -95
+
+
+@pytest.mark.parametrize("logs", [
+    {step: text for step, text in gmin_logs().items() if step != "deck"},
+    dict(gmin_logs(), deck="dantenna_pa = 4.8\n"),
+    dict(gmin_logs(), model="dantenna_pa = 4.8x\ndpantenna_pa = 0\n"),
+    gmin_logs(model=(1.0, 1.5)),
+])
+def test_missing_or_garbled_gmin_runs_fail(logs):
+    with pytest.raises((loop.LoopError, spice.SimulationError)):
+        loop.gmin_figures(logs)
+
+
+def test_value_at_interpolates_and_stays_inside_the_trace():
+    trace = TIME * 1e3
+    assert loop.value_at(TIME, trace, 1e-3) == pytest.approx(1.0)
+    assert loop.value_at(TIME, trace, 0.25e-6) == pytest.approx(0.25e-3)
+    with pytest.raises(loop.LoopError):
+        loop.value_at(TIME, trace, 2e-3)
+
+
+def test_required_figures_follow_the_runs_of_each_case():
+    assert "settle_us" not in loop.required("feedback", "ff_hot")
+    assert "low_settle_us" in loop.required("resistor", "ff_hot")
+    assert "low_settle_us" not in loop.required("resistor", "tt")
+    assert "default_gmin_share_pct" in loop.required("feedback", "ss_cold")
+    assert "default_gmin_share_pct" not in loop.required("resistor", "ff_hot")
+
+
+def test_closed_deck_holds_the_switch_closed(designs):
+    deck = loop.closed_deck(designs[("resistor", "tt")])
+    assert "Vclosed closed 0 dc 1" in deck
+    assert loop.ac_deck(designs[("resistor", "tt")]).count("Vclosed closed 0 dc 0") == 1
 
 
 # Committed table
@@ -379,8 +503,59 @@ def test_fast_crossing_agrees_with_the_hand_estimate(table, designs):
 
 
 def test_startup_tone_agrees_with_the_ac_gain(table):
-    for key, figures in table.items():
+    runs = [figures for figures in table.values() if "gain_100k_tran_db" in figures]
+    assert len(runs) == len(loop.CORNERS) * len(loop.STARTUP_TERMINATIONS)
+    for figures in runs:
         assert figures["gain_100k_tran_db"] == pytest.approx(figures["gain_100k_db"], abs=0.05)
+
+
+def test_pseudo_resistor_carries_the_diode_leakage_at_rest(table):
+    for key, figures in table.items():
+        assert figures["pseudo_current_pa"] == pytest.approx(figures["diode_current_pa"], rel=0.01), key
+        assert figures["pseudo_resistance_gohm"] > 10, key
+
+
+def test_pseudo_transconductance_agrees_with_the_operating_point(table):
+    # Weak inversion: gm = I/(n*kT/q) with the slope factor of the one-off gate sweep
+    for corner in ("ff_hot", "ss_cold"):
+        figures = table[("resistor", corner)]
+        hand = loop.pseudo_transconductance(figures["pseudo_current_pa"] * 1e-12, figures["temp_c"]) * 1e9
+        print(f"{corner}: gm {figures['pseudo_gm_ns']:.4g} nS from .op, {hand:.4g} nS by hand")
+        assert figures["pseudo_gm_ns"] == pytest.approx(hand, rel=0.3)
+
+
+def startup_case(corner, sign):
+    name = f"loop:startup_resistor_{corner}" + (f"_replica_{sign}" if sign else "")
+    return case(name, corner, sign)
+
+
+@pytest.mark.parametrize("corner, sign", [startup_case(corner, None) for corner in loop.CORNERS]
+                         + [startup_case(corner, sign) for corner in loop.MISMATCH_CORNERS
+                            for sign in loop.MISMATCH_SIGNS])
+def test_startup_settles_within_the_row(table, corner, sign):
+    prefix = f"{sign}_" if sign else ""
+    figures = table[("resistor", corner)]
+    settle = figures[f"{prefix}settle_us"]
+    print(f"{corner} {sign or 'nominal'}: settled at {settle:g} us, input current "
+          f"{figures[prefix + 'input_end_error_pct']:+.2f} % at 1.5 ms, "
+          f"V(ant) drift {figures[prefix + 'ant_drift_mv_per_ms']:+.3f} mV/ms")
+    assert settle <= 1000
+
+
+def test_slow_loop_lies_under_the_servo(table):
+    for key, figures in table.items():
+        assert loop.separated(figures["slow_crossing_hz"], figures["servo_crossing_hz"], loop.SLOW_SEPARATION), key
+        assert loop.separated(figures["closed_slow_crossing_hz"], figures["closed_servo_crossing_hz"], 1.0), key
+        assert figures["slow_under_servo"] == 1 and figures["closed_slow_under_servo"] == 1
+
+
+def test_gmin_share_of_the_dantenna_by_hand(table):
+    # The default gmin sits across each of the dantenna model's three elements
+    figures = table[("resistor", "ss_cold")]
+    hand = 3 * loop.DEFAULT_GMIN * figures["ant_v"] / (figures["leakage_model_pa"] * 1e-12) * 100
+    assert figures["dantenna_default_gmin_share_pct"] == pytest.approx(hand, rel=0.05)
+
+
 
 
 def test_doc_table_matches_the_committed_table(table):
