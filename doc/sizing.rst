@@ -756,11 +756,11 @@ At rest the pseudo-resistor carries the diodes' net leakage (4.7 pA at ss_cold, 
 
 In operation the slow loop crosses at 3.5 Hz (ss_cold), 28 Hz (tt) and 142 Hz (ff_hot) with at least 74.7° of margin, 12.9 times or more under the servo's crossing of 1.4 kHz to 2.4 kHz. With the switch closed its return ratio stays under 1 except at 0.02 Hz at ff_hot, while the servo, ten times harder, crosses at 45 kHz to 129 kHz.
 
-The start-up of the brute-force resistor settles at 259 µs at all three corners. The switch opens 161 µs to 218 µs after the ramp, the input current is within 0.29 % of its operating point at 1 ms and at 1.5 ms, and V(ant) drifts by at most 0.034 mV/ms at the end. At ss_cold the runs with the replica 20 % low and high settle at 259 µs as well, with the input current within 0.46 %, because at 4.7 pA an error of 20 % lets ant drift by at most 0.06 mV/ms. At ff_hot they do not settle. With the replica 20 % low the input current is 7.5 % low at 1 ms and 10.2 % low at 1.5 ms, and V(ant) drifts by -2.6 mV/ms. With it 20 % high the input current is 6.7 % and 8.9 % high, and V(ant) drifts by +2.1 mV/ms. At 1.5 ms the slow loop has applied -8.1 mV and +7.1 mV of the -12.5 mV and +10.2 mV that it needs. The error current of 0.1 nA moves ant by about 3.7 mV/ms, and a loop that stays ten times under the servo's edge takes milliseconds to take it over. Both cases are listed misses in tests/misses. A one-off variant, not kept, that let the slow loop learn the switch current while the switch was closed corrected these two cases, but its second path through the pseudo-resistor's gate capacitance crossed at 22 kHz to 72 kHz with 3° to 6° of margin and wound the correction to -11 mV to -37 mV in the nominal runs. The replica's match to the ant diode at 125 °C therefore decides the start-up row, and the block's start-up bench must show it with the layout's own replica.
+The start-up of the brute-force resistor settles at 259 µs at all three corners. The switch opens 161 µs to 218 µs after the ramp, the input current is within 0.29 % of its operating point at 1 ms and at 1.5 ms, and V(ant) drifts by at most 0.034 mV/ms at the end. At ss_cold the runs with the replica 20 % low and high settle at 259 µs as well, with the input current within 0.46 %, because at 4.7 pA an error of 20 % lets ant drift by at most 0.06 mV/ms. At ff_hot they do not settle. With the replica 20 % low the input current is 7.5 % low at 1 ms and 10.2 % low at 1.5 ms, and V(ant) drifts by -2.6 mV/ms. With it 20 % high the input current is 6.7 % and 8.9 % high, and V(ant) drifts by +2.1 mV/ms. At 1.5 ms the slow loop has applied -8.1 mV and +7.1 mV of the -12.5 mV and +10.2 mV that it needs. The error current of 0.1 nA moves ant by about 3.6 mV/ms. Whatever its structure, a loop that crosses at f_c holds ant only to about ΔI/(2π·f_c·C), which is 4 mV or 10 % of the input current for 0.1 nA, 28 pF and 142 Hz, and the ten-times rule keeps f_c under about 200 Hz. Both cases are listed misses in tests/misses. A one-off variant, not kept, that let the slow loop learn the switch current while the switch was closed corrected these two cases, but its second path through the pseudo-resistor's gate capacitance crossed at 22 kHz to 72 kHz with 3° to 6° of margin and wound the correction to -11 mV to -37 mV in the nominal runs. The replica's match to the ant diode at 125 °C therefore decides the start-up row, and the block's start-up bench must show it with the layout's own replica.
 
 At -40 °C the model's net leakage at ant is 4.78 pA. The default gmin adds 44.8 % to the dantenna's own current, about the three elements of 1 pS each at 0.71 V, and with the dpantenna's gmin the net leakage falls by 98.8 %. At the deck's gmin the net leakage is 1.0 % under the model's. The block's benches must therefore set gmin far under the default at -40 °C.
 
-tests/sizing/test_loop.py checks the measurement code without the study's runs: the crossing finder on synthetic return ratios with one crossing, two crossings with the worse one first and last, a margin 0.4° on each side of the row and no crossing at all, the probe on two known two-pole loops run through ngspice (tests/cases/loop_probe_direct.spice and loop_probe_loaded.spice), the band search on a response with a resonance at 100 Hz above its -3 dB level, the Z_out bench on ideal 500 Ω and 2 kΩ sources, which must read 500 Ω and 2 kΩ and not 250 Ω and 400 Ω, the under-compensated copies, the settling, drift and tone fits, the bandwidth of a loop with one crossing, three crossings and none, the ten-times rule 1 % on each side and with the loops swapped, the slow loop's correction just inside and at the edge of its reach, the gmin shares from hand-made logs, and garbled logs and tables. It also holds the committed table to hand formulas: the gain to C_A·R_L/(C_f·(R_L + R_b) + C_i·R_s/N) within 0.3 dB, Z_out at 1 MHz to R_b or (C_i/C_f)·R_s/N within 10 %, the fast crossing with the resistor to β·gm1/(2π·C_c) within 30 %, the pseudo-resistor's g_m to I/(n·kT/q) within 30 %, the dantenna's gmin share to 3·gmin·V(ant) over its leakage within 5 %, the pseudo-resistor's current to the diodes' within 1 %, the slow loop's separation from the servo, and every start-up run to the 1 ms row.
+tests/sizing/test_loop.py checks the measurement code without the study's runs: the crossing finder on synthetic return ratios with one crossing, two crossings with the worse one first and last, a margin 0.4° on each side of the row and no crossing at all, the probe on two known two-pole loops run through ngspice (tests/cases/loop_probe_direct.spice and loop_probe_loaded.spice), the band search on a response with a resonance at 100 Hz above its -3 dB level, the Z_out bench on ideal 500 Ω and 2 kΩ sources, which must read 500 Ω and 2 kΩ and not 250 Ω and 400 Ω, the under-compensated copies, the settling, drift and tone fits, the bandwidth of a loop with one crossing, three crossings and none, the ten-times rule 1 % on each side and with the loops swapped, the slow loop's correction just inside and at the edge of its reach, the gmin shares from hand-made logs, and garbled logs and tables. It also holds the committed table to hand formulas: the gain to C_A·R_L/(C_f·(R_L + R_b) + C_i·R_s/N) within 0.3 dB, Z_out at 1 MHz to R_b or (C_i/C_f)·R_s/N within 10 %, the fast crossing with the resistor to β·gm1/(2π·C_c) within 30 %, the pseudo-resistor's g_m to I/(n·kT/q) within 30 %, the dantenna's gmin share to 3·gmin·V(ant) over its leakage within 5 %, the pseudo-resistor's current to the diodes' within 1 %, the diodes' current in the deck to the leakage table, moved to the deck's level of ant, within 3 %, the slow loop's separation from the servo, and every start-up run to the 1 ms row.
 
 Choice of the termination
 -------------------------
@@ -777,7 +777,7 @@ The output stage's quiescent-current row is held by the sizing itself, where a c
 
 .. include:: choice_tables.rst
 
-R_b = 500 Ω alone, with its output stage sized for the 0.1 V floor of the sweep, is chosen with 10.05 dB of misses. Part 2's brute-force resistor, sized for 0.3 V, follows with 12.99 dB, and the best mixed candidate, R_b = 300 Ω, has 19.25 dB. The floor's wider output devices raise the compression point by 0.8 dB to 1.3 dB over part 2's resistor at a supply of 3.55 mA at ff_hot, and the noise is the same within 0.01 nV/(m√Hz), because the output devices sit inside the C_f loop. Every mixed candidate misses the upper band edge with N = 1, but without those misses R_b = 300 Ω would still sum to 11.55 dB, because it misses the 1 MHz noise row at every temperature and the 100 kHz row at 27 °C and 125 °C. Pure current feedback meets the compression row everywhere (1.03 dBm at worst) and misses both noise rows at every temperature.
+R_b = 500 Ω alone, with its output stage sized for the 0.1 V floor of the sweep, is chosen with 10.05 dB of misses. Part 2's brute-force resistor, sized for 0.3 V, follows with 12.99 dB, and the best mixed candidate, R_b = 300 Ω, has 19.25 dB. The floor's wider output devices raise the compression point by 0.8 dB to 1.3 dB over part 2's resistor at a supply of 3.55 mA at ff_hot, and the noise is the same within 0.01 nV/(m√Hz), because the output devices sit inside the C_f loop. Every mixed candidate misses the upper band edge with N = 1, but without those misses R_b = 300 Ω would still sum to 11.55 dB, because it misses the 1 MHz noise row at every temperature and the 100 kHz row at 27 °C and 125 °C. Pure current feedback meets the compression row everywhere (1.03 dBm at worst) and misses both noise rows at every temperature. No candidate meets the compression row at every temperature without losing more on the noise rows than the brute-force resistor loses on compression. R_b = 250 Ω, the largest series resistor that meets it, misses the noise rows by 14.46 dB in all, against 4.93 dB of compression misses for R_b = 500 Ω.
 
 The chosen design leaves three binding rows unmet. Each stays pending with the figure below, and no limit is eased.
 

@@ -173,10 +173,6 @@ COLD_CORNERS = ("ss_cold",)
 # temperature between 0.508 V at ss_cold and 0.255 V at ff_hot (one-off runs)
 REPLICA_BIAS_GUESS = (0.447, -0.00153)
 
-# Leakage check of the deck's diodes against the leakage table
-DIODE_CHECK_CORNER = "ff_hot"
-DIODE_CHECK_TOLERANCE = 0.01
-
 # ngspice's default gmin, whose share of the leakage the cold corners record
 DEFAULT_GMIN = 1e-12
 DECK_GMIN = 1e-14

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from sizing import loop, spice
+from sizing import leakage, loop, spice
 
 CASES = loop.ROOT / "tests" / "cases"
 FREQUENCY = np.logspace(-2, 10, loop.SWEEP_POINTS)
@@ -547,6 +547,18 @@ def test_slow_loop_lies_under_the_servo(table):
         assert loop.separated(figures["slow_crossing_hz"], figures["servo_crossing_hz"], loop.SLOW_SEPARATION), key
         assert loop.separated(figures["closed_slow_crossing_hz"], figures["closed_servo_crossing_hz"], 1.0), key
         assert figures["slow_under_servo"] == 1 and figures["closed_slow_under_servo"] == 1
+
+
+@pytest.mark.parametrize("corner, per_tenth", [("ss_cold", 1.11), ("ff_hot", 1.06)])
+def test_diodes_of_the_deck_agree_with_the_leakage_table(table, corner, per_tenth):
+    # The table is at 0.7 V; the leakage rises by the given factor for every 0.1 V of ant
+    rows = leakage.read_table(loop.LEAKAGE)
+    figures = table[("resistor", corner)]
+    dantenna, dpantenna = leakage.currents_at(rows, int(figures["temp_c"]))
+    expected = (dantenna - dpantenna) * per_tenth ** ((figures["ant_v"] - 0.7) / 0.1) * 1e12
+    measured = figures.get("leakage_model_pa", figures["diode_current_pa"])
+    print(f"{corner}: {measured:.4g} pA in the deck, {expected:.4g} pA from the leakage table")
+    assert measured == pytest.approx(expected, rel=0.03)
 
 
 def test_gmin_share_of_the_dantenna_by_hand(table):
