@@ -348,6 +348,14 @@ def test_loop_divided_term_against_a_finite_loop_gain(tmp_path):
     assert figures["en_devices_1meg"] == pytest.approx(formula, rel=0.01)
 
 
+def check_terms(figures, formulas):
+    """Hold every deck figure and their total to the formulas within 1 %."""
+    formulas["en_total_1meg"] = math.sqrt(sum(value ** 2 for value in formulas.values()))
+    for name, formula in formulas.items():
+        print(f"formula_{name.removeprefix('en_')} = {formula:.6g}")
+        assert figures[name] == pytest.approx(formula, rel=0.01)
+
+
 def test_current_feedback_against_a_replica_path(tmp_path):
     names = ("gain_1meg", "zout_1meg", "en_total_1meg", "en_sense_1meg", "en_output_1meg", "en_replica_1meg")
     values, figures = run_deck("termination_feedback.sp", tmp_path, names)
@@ -356,10 +364,7 @@ def test_current_feedback_against_a_replica_path(tmp_path):
     formulas = {"en_sense_1meg": termination.sense_resistor_term(output, values["celsius"], 1e6, n),
                 "en_output_1meg": termination.output_devices_term(output, 1e6, values["s_output"]),
                 "en_replica_1meg": termination.replica_term(output, 1e6, values["s_output"], n)}
-    formulas["en_total_1meg"] = math.sqrt(sum(value ** 2 for value in formulas.values()))
-    for name, formula in formulas.items():
-        print(f"formula_{name.removeprefix('en_')} = {formula:.6g}")
-        assert figures[name] == pytest.approx(formula, rel=0.01)
+    check_terms(figures, formulas)
     assert figures["zout_1meg"] == pytest.approx(values["z_out"], rel=0.005)
     assert figures["gain_1meg"] == pytest.approx(1, rel=0.01)
 
@@ -417,9 +422,6 @@ def test_mixed_termination_against_a_replica_path(tmp_path):
                 "en_sense_1meg": termination.sense_resistor_term(output, values["celsius"], 1e6, n),
                 "en_output_1meg": termination.output_devices_term(output, 1e6, values["s_output"]),
                 "en_replica_1meg": termination.replica_term(output, 1e6, values["s_output"], n)}
-    formulas["en_total_1meg"] = math.sqrt(sum(value ** 2 for value in formulas.values()))
-    for name, formula in formulas.items():
-        print(f"formula_{name.removeprefix('en_')} = {formula:.6g}")
-        assert figures[name] == pytest.approx(formula, rel=0.01)
+    check_terms(figures, formulas)
     assert figures["zout_1meg"] == pytest.approx(values["z_out"], rel=0.01)
     assert figures["gain_1meg"] == pytest.approx(1, rel=0.01)
