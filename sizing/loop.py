@@ -1088,10 +1088,10 @@ def settling(time, supply, out, vdd, supply_target, ramp=RAMP):
     return Settling(first, final)
 
 
-def release_time(time, hold, ramp=RAMP):
-    """Time after the ramp at which the gates are released, infinite if never."""
-    time = check_trace(time, hold)
-    released = np.flatnonzero((np.asarray(hold) < 0.5) & (time >= ramp))
+def release_time(time, closed, ramp=RAMP):
+    """Time after the ramp at which the precharge switch opens, infinite if never."""
+    time = check_trace(time, closed)
+    released = np.flatnonzero((np.asarray(closed) < 0.5) & (time >= ramp))
     return time[released[0]] - ramp if len(released) else math.inf
 
 
