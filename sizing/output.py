@@ -691,8 +691,6 @@ def compare_with_hand(simulated_dbm, hand_dbm, tolerance_db=HAND_TOLERANCE_DB):
 
 def _compression_chain(job):
     termination, corner, sizes, bias_v, folder = job
-    if isinstance(termination, str):
-        termination = TERMINATIONS[termination]
     runs = []
 
     # Run one deck per amplitude in its own folder
@@ -920,7 +918,7 @@ def study(root=RUNS, workers=WORKERS, limits=LIMITS_FILE):
                          "gates": gates, "corners": corners, "compression": {}, "noise": {}}
 
     # Step the amplitude at every corner
-    jobs = [(name, corners[corner], results[name]["sizes"], results[name]["bias_v"],
+    jobs = [(TERMINATIONS[name], corners[corner], results[name]["sizes"], results[name]["bias_v"],
              Path(root) / name / "compression" / corner)
             for name in TERMINATIONS for corner in compressed]
     print(f"output: {len(jobs)} compression searches of at most {MAX_RUNS} runs on {workers} workers")

@@ -116,14 +116,6 @@ class Output:
         """EMF-to-load gain, 0 dB at C_f = C_A/2 and Z = R_L."""
         return self.c_antenna / self.c_feedback * self.load_fraction(frequency)
 
-    def pin_impedance(self, frequency):
-        """Impedance at the out pin, Z beside the load branch."""
-        branch = self.load_branch(frequency)
-        return self.z * branch / (self.z + branch)
-
-    def pin_to_load(self, frequency):
-        return self.r_load / self.load_branch(frequency)
-
     def stage_impedance(self, frequency):
         """Impedance at the stage node, Z - R_b beside R_b and the load branch."""
         feedback = self.z_feedback

@@ -54,14 +54,14 @@ def test_feedback_devices_term_by_hand():
 def test_referral_factors_by_hand():
     output = feedback()
     for frequency in (1e5, 1e6):
-        assert abs(output.pin_impedance(frequency)) == pytest.approx(250, rel=1e-3)
-        assert abs(output.pin_to_load(frequency)) == pytest.approx(1, rel=2e-3)
+        assert abs(output.stage_impedance(frequency)) == pytest.approx(250, rel=1e-3)
+        assert abs(output.stage_to_load(frequency)) == pytest.approx(1, rel=2e-3)
         assert abs(output.gain(frequency)) == pytest.approx(1, rel=2e-3)
         assert output.current_referral(frequency) == pytest.approx(250, rel=1e-6)
         assert output.voltage_referral(frequency) == pytest.approx(0.5, rel=1e-9)
 
     # Check the series capacitor's share at 100 kHz
-    assert abs(output.pin_to_load(1e5)) == pytest.approx(1 / math.hypot(1, 1 / (2 * math.pi * 1e5 * 100e-9 * 500)))
+    assert abs(output.stage_to_load(1e5)) == pytest.approx(1 / math.hypot(1, 1 / (2 * math.pi * 1e5 * 100e-9 * 500)))
 
 
 def test_loop_divided_term_by_hand():
