@@ -7,6 +7,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT_RC)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 BUILD := build
+# Every Python step runs in this environment, made from the pinned requirements
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python3
+VENV_STAMP := $(VENV)/installed
 
 PRIMITIVES := pair_cc_nmos pair_id_pmos mirror_1to4_nmos protection_diodes res_array_8 cap_array_4x4
 RINGED := $(PRIMITIVES)
@@ -21,27 +25,39 @@ LVS_CONFIGS := primitives
 
 LEAF := $(wildcard cells/*.tcl cells/leaf/*.tcl cells/tilers/*.tcl)
 
-.PHONY: all layout spec sizing check test check-layout check-rings check-symmetry lvs-klayout signoff pending clean
+.PHONY: all venv layout spec sizing check test check-layout check-rings check-symmetry lvs-klayout signoff pending clean
 
-all: layout spec
+all: venv layout spec
+
+# Make the Python environment where it is missing or older than requirements.txt
+venv: $(VENV_STAMP)
+
+# Remove a half-made environment on failure, so that the next make starts it again
+$(VENV_STAMP): requirements.txt
+	@echo "venv: making $(VENV) from requirements.txt"
+	rm -rf $(VENV)
+	@python3 -m venv $(VENV) || { rm -rf $(VENV); echo "venv: python3 -m venv failed, so the packages of requirements.txt are not installed"; exit 1; }
+	@$(PYTHON) -m pip install -q -r requirements.txt || { rm -rf $(VENV); \
+	    echo "venv: cannot install the packages of requirements.txt; the package registry may be out of reach"; exit 1; }
+	@touch $@
 
 # Write the antenna model that every preamplifier testbench includes
 spec: spec/antenna.spice
 
-spec/antenna.spice: signoff/preamp.limits.toml sizing/antenna.py
-	python3 -m sizing.antenna
+spec/antenna.spice: signoff/preamp.limits.toml sizing/antenna.py | $(VENV_STAMP)
+	$(PYTHON) -m sizing.antenna
 
 # Run the whole sizing study, which takes several minutes and is not part of CI
-sizing: spec
-	python3 -m sizing.step1a
-	python3 -m sizing.leakage
-	python3 -m sizing.devices
-	python3 -m sizing.budget
-	python3 -m sizing.output
-	python3 -m sizing.termination
-	python3 -m sizing.loop
-	python3 -m sizing.mixed
-	python3 -m sizing.choice
+sizing: spec $(VENV_STAMP)
+	$(PYTHON) -m sizing.step1a
+	$(PYTHON) -m sizing.leakage
+	$(PYTHON) -m sizing.devices
+	$(PYTHON) -m sizing.budget
+	$(PYTHON) -m sizing.output
+	$(PYTHON) -m sizing.termination
+	$(PYTHON) -m sizing.loop
+	$(PYTHON) -m sizing.mixed
+	$(PYTHON) -m sizing.choice
 
 # Draw every primitive test instance
 layout: $(BUILD)/layout.stamp
@@ -78,9 +94,9 @@ lvs-klayout: $(BUILD)/layout.stamp
 	BUILD=$(BUILD) tclsh checks/klayout_lvs.tcl $(LVS_CONFIGS:%=signoff/%.toml)
 
 # Tests of the project's own code
-test:
+test: $(VENV_STAMP)
 	tclsh tests/run_tests.tcl
-	python3 -m pytest -q -p no:cacheprovider tests/sizing
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/sizing
 
 # Sign-off of every configuration; the last line of each run is its verdict
 signoff: layout

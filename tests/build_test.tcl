@@ -21,23 +21,10 @@ proc buildPatch {folder patch} {
 }
 
 # Run make in a copy and return the exit status and output
-# MAKEFLAGS is cleared first, because a -i or -k of a make that runs the tests
-# would reach this make and hide the failures under test.
 proc buildMake {folder args} {
     puts "build_test: make $args in [file tail $folder]"
     flush stdout
-    set saved {}
-    foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-            unset ::env($name)
-        }
-    }
-    set result [testing::run [concat [list make -C $folder] $args]]
-    dict for {name value} $saved {
-        set ::env($name) $value
-    }
-    return $result
+    testing::make $folder {} {*}$args
 }
 
 # List the layouts and the stamp left in a copy's build folder

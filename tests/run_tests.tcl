@@ -58,6 +58,30 @@ proc testing::run {command} {
     list $status $output
 }
 
+# Run make in a folder with some variables of the environment set
+# MAKEFLAGS is cleared first, because a -i or -k of a make that runs the tests
+# would reach this make and hide the failures under test.
+proc testing::make {folder environment args} {
+    set saved {}
+    foreach name [concat {MAKEFLAGS MFLAGS MAKELEVEL} [dict keys $environment]] {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    dict for {name value} $environment {
+        set ::env($name) $value
+    }
+    set result [run [concat [list make -C $folder] $args]]
+    dict for {name value} $environment {
+        unset ::env($name)
+    }
+    dict for {name value} $saved {
+        set ::env($name) $value
+    }
+    return $result
+}
+
 # Run a check on one case and compare status, last line and output
 # Leading arguments go before the case file, and an empty file is left out.
 proc testing::expectCheck {name script file status lastPattern {outputPattern ""} {leading {}}} {
@@ -154,7 +178,24 @@ proc testing::case {name} {
 set files [lsort [concat \
     [glob -nocomplain -directory [file join $testing::root tests] checks_*.tcl] \
     [glob -nocomplain -directory [file join $testing::root tests] *_test.tcl]]]
-foreach file [lsort -unique $files] {
+set files [lsort -unique $files]
+
+# Keep the files that the arguments name, where there are any
+if {$argc > 0} {
+    set chosen {}
+    foreach pattern $argv {
+        set matched [lmap file $files {
+            if {![string match $pattern [file tail $file]]} continue
+            set file
+        }]
+        if {![llength $matched]} {
+            testing::record $pattern "no test file matches"
+        }
+        lappend chosen {*}$matched
+    }
+    set files [lsort -unique $chosen]
+}
+foreach file $files {
     puts "run: [file tail $file]"
     flush stdout
     if {[catch {namespace eval :: [list source $file]} message]} {
