@@ -1,10 +1,9 @@
 # Choice of the output termination
 
 import math
-import tomllib
 from pathlib import Path
 
-from . import budget, loop, mixed, output
+from . import budget, loop, misses, mixed, output
 from . import termination as terms
 
 # Trim of C_f (and C_i with current feedback) and the passives' corners, as the loop deck has them
@@ -16,9 +15,6 @@ trim_factor = loop.trim_factor
 # Body temperature coefficients of rppd in the kit's model card (tc1, tc2)
 RPPD_TC1 = 170e-6
 RPPD_TC2 = 0.4e-6
-
-# Corners of the choice table: the temperature and the passives that go with it
-TEMPERATURES = (-40, 27, 125)
 
 
 def rppd_factor(res, temp_c):
@@ -69,88 +65,10 @@ def trimmed_gain(termination, c_antenna, nominal, cap, res, temp_c):
     return gain_db(code, temp_c), code, gain_db(TRIM_MIDDLE, temp_c)
 
 
-def row_miss_db(value, minimum=None, maximum=None, unit="ratio"):
-    """How far a figure lies outside its row, in dB; zero where it is met.
-
-    unit "ratio" compares values on a log scale (20*log10 of the ratio), unit
-    "db" compares figures already in dB by their difference.
-    """
-    if value is None or (isinstance(value, float) and math.isnan(value)):
-        raise ValueError("a row has no figure")
-    misses = []
-    for bound, outside in ((minimum, lambda limit: value < limit), (maximum, lambda limit: value > limit)):
-        if bound is not None and outside(bound):
-            if unit == "db":
-                misses.append(abs(value - bound))
-            else:
-                if value <= 0 or bound <= 0:
-                    raise ValueError(f"a ratio row needs positive figures, not {value} against {bound}")
-                misses.append(abs(20 * math.log10(value / bound)))
-    return max(misses, default=0.0)
-
-
-def total_miss(table, rows):
-    """Sum of the misses in dB of one termination over rows and temperatures.
-
-    table maps (row, temperature) to a figure; rows maps each row to its
-    bounds. A missing figure fails.
-    """
-    total = 0.0
-    for (name, temp_c), value in sorted(table.items(), key=lambda item: (item[0][0], item[0][1])):
-        if name not in rows:
-            raise ValueError(f"no bounds for the row {name}")
-        total += row_miss_db(value, **rows[name])
-    expected = {(name, temp_c) for name in rows for temp_c in TEMPERATURES}
-    missing = expected - set(table)
-    if missing:
-        raise ValueError(f"no figure for {sorted(missing)[0]}")
-    return total
-
-
-def choose(tables, rows):
-    """The termination with the smaller summed miss, with every sum.
-
-    A tie fails, because the choice must not depend on the order in which the
-    candidates are listed.
-    """
-    sums = {name: total_miss(table, rows) for name, table in tables.items()}
-    ranked = sorted(sums.items(), key=lambda item: item[1])
-    if len(ranked) > 1 and math.isclose(ranked[0][1], ranked[1][1], rel_tol=1e-9, abs_tol=1e-9):
-        raise ValueError(f"the terminations tie at {ranked[0][1]:.3f} dB of misses")
-    return ranked[0][0], sums
-
-
-# Rows of the choice, with the locked bounds
-UNITS = {"noise_100k": "nV/(m sqrt(Hz))", "noise_1meg": "nV/(m sqrt(Hz))", "gain_1meg": "dB",
-         "band_low": "kHz", "band_high": "MHz", "p1db": "dBm", "supply_current": "mA", "zout_1meg": "ohm"}
-
 # Corners that stand for each temperature: the loop deck's, and every locked corner for compression
 LOOP_CORNERS = mixed.LOOP_CORNERS
 COMPRESSION_CORNERS = mixed.COMPRESSION_CORNERS
 NOISE_FREQUENCIES = {"100k": 1e5, "1meg": 1e6}
-
-
-def locked_rows(path=None):
-    """Bounds of every row of the choice, from the locked limits."""
-    with Path(path or budget.LIMITS_FILE).open("rb") as stream:
-        data = tomllib.load(stream)
-    specs = {row.get("name"): row for row in data.get("spec", [])}
-
-    def bounds(name, unit="ratio", scale=1.0):
-        if name not in specs:
-            raise ValueError(f"the limits have no row {name}")
-        row = {"unit": unit}
-        for key, target in (("min", "minimum"), ("max", "maximum")):
-            if key in specs[name]:
-                if not isinstance(specs[name][key], (int, float)):
-                    raise ValueError(f"the row {name} has no numeric {key}")
-                row[target] = specs[name][key] * scale
-        return row
-
-    return {"noise_100k": bounds("noise_100k", scale=1e-9), "noise_1meg": bounds("noise_1meg", scale=1e-9),
-            "gain_1meg": bounds("gain_1meg", unit="db"), "band_low": bounds("band_low"),
-            "band_high": bounds("band_high"), "p1db": bounds("p1db", unit="db"),
-            "supply_current": bounds("supply_current"), "zout_1meg": bounds("zout_1meg")}
 
 
 def output_design(rows, termination):
@@ -200,7 +118,7 @@ def choice_tables(output_rows, loop_figures):
         outcomes[name] = outcome
         typical = outcome["supply_ma"] / budget.FF_HOT_FACTOR
         table = {}
-        for temp_c in TEMPERATURES:
+        for temp_c in misses.TEMPERATURES:
             figures = loop_figures[(name, LOOP_CORNERS[temp_c])]
             table[("noise_100k", temp_c)] = outcome["field"][temp_c]["100k"]
             table[("noise_1meg", temp_c)] = outcome["field"][temp_c]["1meg"]
@@ -225,30 +143,29 @@ def titles(outcomes, figures):
 
 def report(tables, headings, rows):
     """The generated tables of the choice, as reStructuredText."""
-    chosen, sums = choose(tables, rows)
+    chosen, sums = misses.choose(tables, rows)
     out = [".. Generated by python3 -m sizing.choice from sizing/tables; do not edit.", ""]
     for name in tables:
         lines = []
         for row in rows:
-            cells = [row, UNITS[row]]
-            for temp_c in TEMPERATURES:
+            cells = [row, misses.UNITS[row]]
+            for temp_c in misses.TEMPERATURES:
                 value = tables[name][(row, temp_c)]
                 shown = value * 1e9 if row.startswith("noise") else value
-                miss = row_miss_db(value, **rows[row])
+                miss = misses.row_miss_db(value, **rows[row])
                 cells.append(f"{shown:.2f}" + (f" (misses by {miss:.2f} dB)" if miss > 0 else ""))
             lines.append(cells)
-        table = budget.table_rst(["Row", "Unit", "-40 C", "27 C", "125 C"], lines)
-        out.append(table.replace(".. list-table::", f".. list-table:: {headings[name]}", 1))
+        out.append(misses.titled_table(headings[name], ["Row", "Unit", "-40 C", "27 C", "125 C"], lines))
         out.append(f"Summed misses: {sums[name]:.2f} dB.\n")
 
     # Sums of every candidate, least first
     lines = []
     for name, total in sorted(sums.items(), key=lambda item: item[1]):
-        missed = sorted({row for (row, temp_c), value in tables[name].items() if row_miss_db(value, **rows[row]) > 0},
-                        key=list(rows).index)
+        missed = sorted({row for (row, temp_c), value in tables[name].items()
+                         if misses.row_miss_db(value, **rows[row]) > 0}, key=list(rows).index)
         lines.append([headings[name], f"{total:.2f}", ", ".join(missed) or "none"])
-    table = budget.table_rst(["Candidate", "Summed misses (dB)", "Rows missed"], lines)
-    out.append(table.replace(".. list-table::", ".. list-table:: Summed misses, least first", 1))
+    out.append(misses.titled_table("Summed misses, least first", ["Candidate", "Summed misses (dB)", "Rows missed"],
+                                   lines))
     heading = headings[chosen] if headings[chosen].startswith("R_b") else headings[chosen][0].lower() + headings[chosen][1:]
     out.append(f"The chosen termination is {heading}.\n")
     return "\n".join(out), chosen, sums
@@ -258,7 +175,7 @@ def study():
     output_rows = output.read_table()
     loop_figures = loop.read_table_file(loop.TABLE)
     figures = mixed.read_table(mixed.TABLE)
-    rows = locked_rows()
+    rows = misses.locked_rows()
     tables, outcomes = choice_tables(output_rows, loop_figures)
     for name in figures:
         tables[name] = mixed.choice_table(figures, name)

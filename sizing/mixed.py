@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from . import antenna, budget, devices, leakage, loop, output, spice, tables
+from . import antenna, budget, devices, leakage, loop, misses, output, spice, tables
 from . import termination as terms
 
 ROOT = budget.ROOT
@@ -674,18 +674,9 @@ def device_text(figures, candidate, kind):
             f" {value(figures, candidate, 'nf', device=kind):.0f}")
 
 
-def titled_table(title, header, rows):
-    """A list table with a title, so that an included file adds no section."""
-    text = budget.table_rst(header, rows)
-    return text.replace(".. list-table::", f".. list-table:: {title}", 1)
-
-
 def doc_tables(figures, source):
     """The generated tables of the mixed termination, as reStructuredText."""
-    # Import the choice here, because it reads this module's table
-    from . import choice
-
-    bounds = choice.locked_rows()
+    bounds = misses.locked_rows()
     corners = output.all_corners(output.read_limits()[0])
     compressed = output.compression_corners(corners)
     supplies = {corner: corners[corner].vdd for corner in compressed}
@@ -710,12 +701,13 @@ def doc_tables(figures, source):
                      f"{value(figures, name, 'p1db_bound_dbm', corner=corner):.2f}",
                      f"{value(figures, name, 'field_noise', temp_c=125, frequency=1e5) * 1e9:.2f}",
                      f"{value(figures, name, 'field_noise', temp_c=125, frequency=1e6) * 1e9:.2f}",
-                     f"{choice.total_miss(choice_table(figures, name), bounds):.2f}"])
-    out.append(titled_table("Sweep of R_b", ["R_b (ohm)", f"Headroom at {lowest:g} V (V)", "Peak (mA)", "NMOS W / L (um), fingers",
-                                 "PMOS W / L (um), fingers", "N", "C_i/C_f", "I_q least, at tt (mA)",
-                                 "Input stage (mA)", "Supply at ff_hot (mA)", f"Worst p1db at {lowest:g} V (dBm)",
-                                 "Hard clip (dBm)", "4c/pi bound (dBm)", "Noise 100 kHz, 125 C",
-                                 "Noise 1 MHz, 125 C", "Summed misses (dB)"], rows))
+                     f"{misses.total_miss(choice_table(figures, name), bounds):.2f}"])
+    out.append(misses.titled_table("Sweep of R_b", ["R_b (ohm)", f"Headroom at {lowest:g} V (V)", "Peak (mA)",
+                                                    "NMOS W / L (um), fingers", "PMOS W / L (um), fingers", "N",
+                                                    "C_i/C_f", "I_q least, at tt (mA)", "Input stage (mA)",
+                                                    "Supply at ff_hot (mA)", f"Worst p1db at {lowest:g} V (dBm)",
+                                                    "Hard clip (dBm)", "4c/pi bound (dBm)", "Noise 100 kHz, 125 C",
+                                                    "Noise 1 MHz, 125 C", "Summed misses (dB)"], rows))
     out.append("Noise in nV/(m sqrt(Hz)). The hard clip is at the sized headroom and the bound 4c/pi at none. "
                "The summed misses are those of python3 -m sizing.choice.\n")
 
@@ -730,8 +722,8 @@ def doc_tables(figures, source):
             corner = next(corner for corner in compressed if math.isclose(supplies[corner], vdd))
             rows.append([label, f"{vdd:g}"] + [f"{value(figures, name, quantity, corner=corner):.2f}"
                                                for name in names])
-    out.append(titled_table("Compression point at every corner", ["Corner", "vdd (V)"]
-                            + [f"R_b = {name[2:]} ohm (dBm)" for name in names], rows))
+    out.append(misses.titled_table("Compression point at every corner", ["Corner", "vdd (V)"]
+                                   + [f"R_b = {name[2:]} ohm (dBm)" for name in names], rows))
 
     # Noise terms
     rows = []
@@ -745,7 +737,7 @@ def doc_tables(figures, source):
     header = ["R_b (ohm)", "Temperature (C)"]
     for label in FREQUENCIES:
         header += [f"R_b, {label}", f"Sense, {label}", f"Devices, {label}", f"Part 1, {label}", f"Field, {label}"]
-    out.append(titled_table("Noise terms of the chosen points", header, rows))
+    out.append(misses.titled_table("Noise terms of the chosen points", header, rows))
     out.append("Terms at the EMF in nV/sqrt(Hz), field noise in nV/(m sqrt(Hz)). The devices column holds the "
                "output devices and replicas, divided by the loop gain for R_b = 500 ohm.\n")
 
@@ -764,10 +756,10 @@ def doc_tables(figures, source):
                          f"{value(figures, name, 'f_high_mhz', corner=corner):.1f} MHz, "
                          f"{value(figures, name, 'zout_1meg_ohm', corner=corner):.0f} ohm")
         rows.append(cells)
-    out.append(titled_table("Quiescent current and behavioural loop",
-                            ["R_b (ohm)", "V_gs(n) + V_sg(p) (V)", "Quiescent current over the corners (mA)"]
-                                + [f"Loop at {corner}: trim, gain, band, Z_out at 1 MHz"
-                                   for corner in LOOP_CORNERS.values()], rows))
+    out.append(misses.titled_table("Quiescent current and behavioural loop",
+                                   ["R_b (ohm)", "V_gs(n) + V_sg(p) (V)", "Quiescent current over the corners (mA)"]
+                                       + [f"Loop at {corner}: trim, gain, band, Z_out at 1 MHz"
+                                          for corner in LOOP_CORNERS.values()], rows))
     return "\n".join(out)
 
 

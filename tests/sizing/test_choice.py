@@ -1,11 +1,12 @@
 # Termination choice tests
 
+import ast
 import math
 import random
 
 import pytest
 
-from sizing import budget, choice, mixed
+from sizing import budget, choice, misses, mixed
 
 C_ANTENNA = 7.7157e-12
 RESISTOR = {"c_feedback": C_ANTENNA / 2, "resistor": 500.0}
@@ -55,21 +56,21 @@ def test_rppd_drift_by_hand():
 
 @pytest.mark.parametrize("value, miss", [(4.99e-9, 0.0), (5.01e-9, 20 * math.log10(5.01 / 5))])
 def test_ratio_row_just_inside_and_past(value, miss):
-    assert choice.row_miss_db(value, maximum=5e-9) == pytest.approx(miss)
+    assert misses.row_miss_db(value, maximum=5e-9) == pytest.approx(miss)
 
 
 @pytest.mark.parametrize("value, miss", [(0.99, 0.0), (1.01, 0.01), (-1.01, 0.01), (-0.99, 0.0)])
 def test_db_row_just_inside_and_past_both_bounds(value, miss):
-    assert choice.row_miss_db(value, minimum=-1.0, maximum=1.0, unit="db") == pytest.approx(miss)
+    assert misses.row_miss_db(value, minimum=-1.0, maximum=1.0, unit="db") == pytest.approx(miss)
 
 
 def test_missing_figure_fails():
     with pytest.raises(ValueError, match="no figure"):
-        choice.row_miss_db(float("nan"), maximum=5e-9)
+        misses.row_miss_db(float("nan"), maximum=5e-9)
 
 
 def full_table(noise, gain, p1db):
-    return {(name, temp): value for temp in choice.TEMPERATURES
+    return {(name, temp): value for temp in misses.TEMPERATURES
             for name, value in (("noise_1meg", noise), ("gain_1meg", gain), ("p1db", p1db))}
 
 
@@ -77,14 +78,14 @@ def test_table_without_a_temperature_fails():
     table = full_table(4e-9, 0.0, 1.0)
     del table[("p1db", 125)]
     with pytest.raises(ValueError, match="no figure"):
-        choice.total_miss(table, ROWS)
+        misses.total_miss(table, ROWS)
 
 
 def test_table_with_an_unknown_row_fails():
     table = full_table(4e-9, 0.0, 1.0)
     table[("nokit", 27)] = 1.0
     with pytest.raises(ValueError, match="no bounds"):
-        choice.total_miss(table, ROWS)
+        misses.total_miss(table, ROWS)
 
 
 # Choice in both orders
@@ -92,7 +93,7 @@ def test_table_with_an_unknown_row_fails():
 @pytest.mark.parametrize("order", [("resistor", "feedback"), ("feedback", "resistor")])
 def test_choice_does_not_depend_on_order(order):
     tables = {"resistor": full_table(4e-9, 0.0, -4.4), "feedback": full_table(10e-9, 0.0, 1.0)}
-    chosen, sums = choice.choose({name: tables[name] for name in order}, ROWS)
+    chosen, sums = misses.choose({name: tables[name] for name in order}, ROWS)
     assert chosen == "resistor"
     assert sums["resistor"] == pytest.approx(3 * 4.4)
     assert sums["feedback"] == pytest.approx(3 * 20 * math.log10(2))
@@ -101,7 +102,7 @@ def test_choice_does_not_depend_on_order(order):
 def test_tie_fails():
     tables = {"resistor": full_table(4e-9, 0.0, -1.0), "feedback": full_table(4e-9, 0.0, -1.0)}
     with pytest.raises(ValueError, match="tie"):
-        choice.choose(tables, ROWS)
+        misses.choose(tables, ROWS)
 
 
 # Study on the committed tables
@@ -123,7 +124,7 @@ def test_choice_over_many_candidates_in_every_order():
     names = list(tables)
     orders = [names, names[::-1]] + [random.Random(seed).sample(names, len(names)) for seed in range(4)]
     for order in orders:
-        chosen, sums = choice.choose({name: tables[name] for name in order}, ROWS)
+        chosen, sums = misses.choose({name: tables[name] for name in order}, ROWS)
         assert chosen == "candidate4"
         assert sums["candidate4"] == pytest.approx(1.5)
 
@@ -132,18 +133,18 @@ def test_tie_for_the_least_among_many_fails():
     tables = many_tables()
     tables["candidate8"] = tables["candidate4"]
     with pytest.raises(ValueError, match="tie"):
-        choice.choose(tables, ROWS)
+        misses.choose(tables, ROWS)
     tables = many_tables()
     tables["candidate8"] = tables["candidate3"]
-    assert choice.choose(tables, ROWS)[0] == "candidate4"
+    assert misses.choose(tables, ROWS)[0] == "candidate4"
 
 
 def test_zout_bounds_come_from_the_locked_limits(tmp_path):
-    assert choice.locked_rows()["zout_1meg"] == {"unit": "ratio", "minimum": 400, "maximum": 600}
+    assert misses.locked_rows()["zout_1meg"] == {"unit": "ratio", "minimum": 400, "maximum": 600}
     path = tmp_path / "limits.toml"
     path.write_text(budget.LIMITS_FILE.read_text().replace('name = "zout_1meg"', 'name = "zout_1meg_renamed"'))
     with pytest.raises(ValueError, match="no row zout_1meg"):
-        choice.locked_rows(path)
+        misses.locked_rows(path)
 
 
 def test_missing_mixed_table_fails(tmp_path, monkeypatch):
@@ -166,4 +167,32 @@ def test_locked_rows_without_a_row_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text(budget.LIMITS_FILE.read_text().replace('name = "p1db"', 'name = "p1db_renamed"'))
     with pytest.raises(ValueError, match="no row p1db"):
-        choice.locked_rows(path)
+        misses.locked_rows(path)
+
+
+# Import direction
+
+def package_imports(tree):
+    """Modules of sizing/ that one module imports, relatively or by the package's name."""
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            found |= {alias.name.split(".")[1] for alias in node.names if alias.name.startswith("sizing.")}
+        elif isinstance(node, ast.ImportFrom):
+            source = ".".join(part for part in ("sizing" if node.level == 1 else "", node.module or "") if part)
+            if source == "sizing":
+                found |= {alias.name for alias in node.names}
+            elif source.startswith("sizing."):
+                found.add(source.split(".")[1])
+    return found
+
+
+def test_imports_run_from_the_choice_down_to_the_misses():
+    trees = {path.stem: ast.parse(path.read_text()) for path in (budget.ROOT / "sizing").glob("*.py")}
+    assert {"misses", "mixed"} <= package_imports(trees["choice"])
+    assert "misses" in package_imports(trees["mixed"]) and "choice" not in package_imports(trees["mixed"])
+    assert not package_imports(trees["misses"]) & {"choice", "mixed"}
+    for name, tree in trees.items():
+        nested = [node.lineno for node in ast.walk(tree)
+                  if isinstance(node, (ast.Import, ast.ImportFrom)) and node not in tree.body]
+        assert not nested, f"sizing/{name}.py imports inside a block at line {nested[0]}"
