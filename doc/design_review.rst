@@ -6,7 +6,8 @@ devices. A cascoded common-source input stage and a class-AB push-pull output
 stage integrate the antenna current on C_f, and a series resistor, feedback of
 the output current or both set a 500 Ω output impedance. Its plan (Architecture of the antenna
 preamplifier and its layout primitives) went through two design reviews before
-any design work and a third after the second part of the sizing study. Each
+any design work, a third after the second part of the sizing study and a
+fourth on the step from the sizing study to the schematic. Each
 row below is a case that fails as the plan stood, with its severity, the rule
 that the plan or the part follows from now on, and the test or run that shows
 the rule holding. The sizing study covers some rows with its own runs. The
@@ -528,3 +529,105 @@ The sizing study chose the brute-force resistor (12.99 dB of summed misses again
        share at -40 °C: the default gmin adds 44.8 % to the dantenna and,
        with the dpantenna's, cancels 98.8 % of the net leakage, so the decks
        run at 10⁻¹⁴ S. The start-up bench of the block at ss_cold.
+
+Fourth review
+-------------
+
+The sizing study's third part kept the brute-force resistor (10.05 dB of summed misses, with its output devices sized for 0.1 V of headroom, against 19.25 dB for the best mixed termination and 21.23 dB for pure current feedback). Its behavioural start-up settled at every corner with a matched replica, but not at ff_hot with the replica's leakage 20 % off. One reviewer who had only the requirements and the changed plan then looked at the step from the sizing study to the transistor-level schematic and its benches, with three short ngspice runs of the kit's hv devices and hand calculations for the rest. The plan was changed as given below, and no limit was eased. None of the benches in the last column is built yet, and each row names the bench that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 26
+     - The current-reuse input pair has both gates on ant and its sources on
+       vdd_in and vss, so V_gs(n) + V_sg(p) must equal vdd_in, 3.0 V to
+       3.6 V. At 1.55 mA the two devices need only 1.35 V to 1.58 V together
+       from -40 °C to 125 °C. With joined gates the pair settles at its trip
+       point and draws 38 mA at ss_hot and 3.0 V, and up to 119 mA at ff_cold
+       and 3.6 V. With ant held at the NMOS level instead, the PMOS sits in
+       deep triode and its share of the transconductance is lost.
+     - serious
+     - The NMOS gate stays on ant, which keeps ant at the level of the
+       leakage table. The PMOS gate is coupled from ant through a MIM
+       capacitor of at least ten times its input capacitance (top plate to
+       ant, bottom plate to the gate), is precharged with ant, and a slow
+       loop through its own pseudo-resistor holds the PMOS current equal to
+       the NMOS current. The noise budget counts the coupling divider and the
+       bottom plate's parasitic. An NMOS-only input stage with the budget
+       redone is the fallback where the coupling costs more than the PMOS
+       gives.
+     - The supply bench's operating point at ss_hot and 3.0 V and at ff_cold
+       and 3.6 V, printing the vdd_in current and the gm of both input
+       devices, then the supply bench at every corner.
+   * - 27
+     - The precharge level is a buffered copy of the replica node, and
+       nothing corrects the input stage's current while the switch is closed.
+       The replica and the buffer give about 1.7 mV of offset (σ, from the
+       kit's matching coefficients), which is 5 % of the input current at
+       -40 °C, where gm/I is 29 V⁻¹. With an opening condition of 1 % about
+       84 % of dice never open the switch, and with a time-out about 10 %
+       miss the 1 ms row at ss_cold, because the slow loop moves ant only
+       about 0.6 mV/ms there. A start-up bench without mismatch passes.
+     - serious
+     - While the switch is closed, a fast loop moves the precharge level
+       until the input-stage current equals its reference (a time constant
+       near 28 µs with 1 MΩ and 28 pF). The switch opens once that loop has
+       settled, or at a stated time-out.
+     - The start-up bench on fixed-seed mismatch samples at ss_cold and
+       ff_hot, printing the time at which the switch opens and settle_us
+       (ten samples each in `make mc`, three in CI).
+   * - 28
+     - The start-up latch never closes the switch again, so it is bistable,
+       and the operating point of the ac, noise, loop, zout and supply benches
+       can land with the switch closed. A closed 1 MΩ switch moves the lower
+       band edge to about 26 kHz to 30 kHz and puts 0.13 pA/√Hz into ant,
+       27 nV/√Hz at the EMF at 100 kHz, so a good design fails band_low and
+       the noise rows, depending on the solver's path. A design whose switch
+       never opens passes the start-up bench, because the buffer holds ant
+       and the input current at their rest values.
+     - serious
+     - The latch node is labelled in the top cell. Every small-signal bench
+       forces its open state by .nodeset and prints it. The start-up bench
+       fails where the switch has not opened by a stated time.
+     - The latch state printed by the supply, ac, zout, loop and noise
+       benches, and the start-up bench with the fault startup_latch_held, a
+       patch that holds the opening condition false and must fail the
+       start-up row.
+   * - 29
+     - The supply table has no line for the fold mirror or the class-AB
+       driver. Each fold branch must carry at least the Miller capacitor's
+       peak current at 1 MHz and full swing, about 0.11 mA with 13 pF and
+       1.4 V, and with about 50 µA of class-AB control the estimate at
+       ff_hot reaches 3.96 mA against the 4 mA limit. A fold that copies the
+       input current would reach about 5.8 mA.
+     - moderate
+     - The supply table gets a line for the two fold branches and one for
+       the class-AB driver, held at ff_hot.
+     - The supply bench at ff_hot and at the fast hot crossing, printing the
+       current of every supply pin.
+   * - 30
+     - The pin table asks for a series capacitor of at least 100 nF on the
+       load but gives no upper bound. The capacitor charges to vdd/2 through
+       R_b + R_L, so the supply current is within 5 % only after about
+       2.6·1 kΩ·C_s, which is 262 µs at 100 nF. Any C_s above about 0.38 µF
+       misses the 1 ms row, and a common 1 µF takes about 2.6 ms.
+     - moderate
+     - The pin table and the datasheet give 100 nF to 330 nF.
+     - The start-up bench run once at 330 nF, and the datasheet's pin table.
+   * - 31
+     - Only the ac bench searches the trim code, and the plan does not say
+       which code the other benches use. At ff_hot the middle code has C_f
+       14 % under the chosen code, which lowers the noise gain by 3.4 %, so
+       the noise bench reads about 0.3 dB low there and high at ss_hot, and a
+       tight goal can pass a worse design.
+     - moderate
+     - Every bench uses the code that the search at 27 °C picks for its
+       corner, and prints it.
+     - The ac bench, which writes the chosen code of each corner, and the
+       noise bench at ff_hot at the middle code and at the chosen code.
