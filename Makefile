@@ -79,7 +79,7 @@ $(BUILD)/flat/%_flat.mag: $(BUILD)/layout.stamp checks/flatten.tcl
 	@grep -q "^flatten: done$$" $(BUILD)/flat/$*.log || { tail -20 $(BUILD)/flat/$*.log; echo "flatten: $* stopped before flatten: done"; exit 1; }
 
 check-rings: $(foreach cell,$(RINGED),$(BUILD)/flat/$(cell)_flat.mag)
-	@for cell in $(RINGED); do echo "check-rings: $$cell"; tclsh checks/ring_closure.tcl $(BUILD)/flat/$${cell}_flat.mag || exit 1; done
+	tclsh checks/ring_closure.tcl $^
 
 check-symmetry: $(foreach cell,$(CENTROID),$(BUILD)/flat/$(cell)_flat.mag)
 	@status=0; for entry in $(MATCHED); do cell=$${entry%%:*}; arrangement=$${entry#*:}; \

@@ -12,9 +12,9 @@ namespace eval ring {
     variable reachUm 6.0
 }
 
+# Stop the check of one file
 proc ring::fail {reason} {
-    puts "ring_closure FAIL: $reason"
-    exit 1
+    throw {RING FAIL} $reason
 }
 
 # Parse a flat .mag file
@@ -211,10 +211,9 @@ proc ring::um {value unitUm} {
 
 # Test closure on the compressed grid
 
-# Returns {} when the piece encloses area, else its openings as
-# {side axis from to} runs of outside cells along the bounding box, or
-# {none} when no run meets the box.
-proc ring::openings {rects} {
+# Paint the piece on the grid of its rectangle edges, framed by one unit of
+# free space so that the outside is one region.
+proc ring::paintGrid {rects} {
     # Collect grid edges
     set xEdges {}
     set yEdges {}
@@ -225,9 +224,11 @@ proc ring::openings {rects} {
     }
     set xEdges [lsort -integer -unique $xEdges]
     set yEdges [lsort -integer -unique $yEdges]
+    set xEdges [list [expr {[lindex $xEdges 0] - 1}] {*}$xEdges [expr {[lindex $xEdges end] + 1}]]
+    set yEdges [list [expr {[lindex $yEdges 0] - 1}] {*}$yEdges [expr {[lindex $yEdges end] + 1}]]
     set columns [expr {[llength $xEdges] - 1}]
     set rows [expr {[llength $yEdges] - 1}]
-    set grid [lrepeat [expr {$columns * $rows}] 0]
+    set cells [lrepeat [expr {$columns * $rows}] 0]
 
     # Paint piece cells
     foreach rect $rects {
@@ -238,69 +239,278 @@ proc ring::openings {rects} {
         set top [lsearch -sorted -integer $yEdges $y2]
         for {set row $bottom} {$row < $top} {incr row} {
             for {set column $left} {$column < $right} {incr column} {
-                lset grid [expr {$row * $columns + $column}] 1
+                lset cells [expr {$row * $columns + $column}] 1
             }
         }
     }
+    dict create xEdges $xEdges yEdges $yEdges columns $columns rows $rows cells $cells
+}
 
-    # Flood outside from border cells
-    # Free space moves diagonally too, so a ring pinched to a single
-    # corner point counts as open, as Magic does not connect corners.
-    set queue {}
-    for {set column 0} {$column < $columns} {incr column} {
-        lappend queue $column [expr {($rows - 1) * $columns + $column}]
+# Block free space in and around boxes of grid lines {column1 row1 column2 row2}
+# Returns the blocked moves across vertical lines, across horizontal lines and
+# through grid points.
+proc ring::walls {grid boxes} {
+    set columns [dict get $grid columns]
+    set rows [dict get $grid rows]
+    set across [lrepeat [expr {($columns + 1) * $rows}] 0]
+    set up [lrepeat [expr {$columns * ($rows + 1)}] 0]
+    set points [lrepeat [expr {($columns + 1) * ($rows + 1)}] 0]
+    foreach box $boxes {
+        lassign $box column1 row1 column2 row2
+        for {set line $column1} {$line <= $column2} {incr line} {
+            for {set row $row1} {$row < $row2} {incr row} {
+                lset across [expr {$line * $rows + $row}] 1
+            }
+        }
+        for {set line $row1} {$line <= $row2} {incr line} {
+            for {set column $column1} {$column < $column2} {incr column} {
+                lset up [expr {$line * $columns + $column}] 1
+            }
+            for {set column $column1} {$column <= $column2} {incr column} {
+                lset points [expr {$line * ($columns + 1) + $column}] 1
+            }
+        }
     }
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend queue [expr {$row * $columns}] [expr {$row * $columns + $columns - 1}]
-    }
+    list $across $up $points
+}
+
+# Flood free space from the frame corner; reached cells become 2
+# Free space moves diagonally too, so a ring pinched to a single corner
+# point counts as open, as Magic does not connect corners.
+proc ring::flood {grid walls} {
+    set columns [dict get $grid columns]
+    set rows [dict get $grid rows]
+    set cells [dict get $grid cells]
+    lassign $walls across up points
+    set queue {0}
     for {set head 0} {$head < [llength $queue]} {incr head} {
         set cell [lindex $queue $head]
-        if {[lindex $grid $cell] != 0} {
+        if {[lindex $cells $cell] != 0} {
             continue
         }
-        lset grid $cell 2
+        lset cells $cell 2
         set column [expr {$cell % $columns}]
         set row [expr {$cell / $columns}]
         foreach {stepColumn stepRow} {1 0 -1 0 0 1 0 -1 1 1 1 -1 -1 1 -1 -1} {
             set nextColumn [expr {$column + $stepColumn}]
             set nextRow [expr {$row + $stepRow}]
-            if {$nextColumn >= 0 && $nextColumn < $columns && $nextRow >= 0 && $nextRow < $rows} {
-                set next [expr {$nextRow * $columns + $nextColumn}]
-                if {[lindex $grid $next] == 0} {
-                    lappend queue $next
-                }
+            if {$nextColumn < 0 || $nextColumn >= $columns || $nextRow < 0 || $nextRow >= $rows} {
+                continue
+            }
+            set next [expr {$nextRow * $columns + $nextColumn}]
+            if {[lindex $cells $next] != 0} {
+                continue
+            }
+            set line [expr {max($column, $nextColumn)}]
+            set level [expr {max($row, $nextRow)}]
+            if {$stepRow == 0} {
+                set blocked [lindex $across [expr {$line * $rows + $row}]]
+            } elseif {$stepColumn == 0} {
+                set blocked [lindex $up [expr {$level * $columns + $column}]]
+            } else {
+                set blocked [lindex $points [expr {$level * ($columns + 1) + $line}]]
+            }
+            if {!$blocked} {
+                lappend queue $next
             }
         }
     }
-    if {[lsearch -exact $grid 0] >= 0} {
-        return {}
-    }
+    return $cells
+}
 
-    # Collect free runs along each side
-    set runs {}
-    set sides [list bottom 0 x top [expr {$rows - 1}] x left 0 y right [expr {$columns - 1}] y]
-    foreach {side fixed axis} $sides {
+# Sum the area of the free cells left unreached
+proc ring::enclosedArea {grid cells} {
+    set xEdges [dict get $grid xEdges]
+    set yEdges [dict get $grid yEdges]
+    set columns [dict get $grid columns]
+    set area 0
+    set cell 0
+    foreach state $cells {
+        if {$state == 0} {
+            set column [expr {$cell % $columns}]
+            set row [expr {$cell / $columns}]
+            incr area [expr {([lindex $xEdges $column+1] - [lindex $xEdges $column]) *
+                ([lindex $yEdges $row+1] - [lindex $yEdges $row])}]
+        }
+        incr cell
+    }
+    return $area
+}
+
+# Finds the boxes of free space that would join two parts of the piece, as
+# {kind column1 row1 column2 row2 length} in grid lines and database units:
+# kind y or x for runs along grid lines with free cells on both sides and the
+# piece at both ends (runs with the same ends on neighbouring lines make one
+# box, reaching across the facing ends), point for a corner where the piece
+# meets itself only diagonally, and corner for a free box between two
+# outward corners of the piece.
+proc ring::gapBoxes {grid} {
+    set xEdges [dict get $grid xEdges]
+    set yEdges [dict get $grid yEdges]
+    set columns [dict get $grid columns]
+    set rows [dict get $grid rows]
+    set cells [dict get $grid cells]
+    set gaps {}
+
+    # Collect runs along vertical and horizontal lines
+    set runs [dict create]
+    for {set line 1} {$line < $columns} {incr line} {
         set start ""
-        set length [expr {$axis eq "x" ? $columns : $rows}]
-        set edges [expr {$axis eq "x" ? $xEdges : $yEdges}]
-        for {set k 0} {$k <= $length} {incr k} {
-            set free 0
-            if {$k < $length} {
-                set cell [expr {$axis eq "x" ? $fixed * $columns + $k : $k * $columns + $fixed}]
-                set free [expr {[lindex $grid $cell] == 2}]
-            }
+        for {set row 0} {$row <= $rows} {incr row} {
+            set free [expr {$row < $rows && [lindex $cells [expr {$row * $columns + $line - 1}]] != 1 &&
+                [lindex $cells [expr {$row * $columns + $line}]] != 1}]
             if {$free && $start eq ""} {
-                set start $k
+                set start $row
             } elseif {!$free && $start ne ""} {
-                lappend runs [list $side $axis [lindex $edges $start] [lindex $edges $k]]
+                if {$start > 0 && $row < $rows} {
+                    dict lappend runs [list y $start $row] $line
+                }
                 set start ""
             }
         }
     }
-    if {![llength $runs]} {
-        lappend runs {none}
+    for {set line 1} {$line < $rows} {incr line} {
+        set start ""
+        for {set column 0} {$column <= $columns} {incr column} {
+            set free [expr {$column < $columns && [lindex $cells [expr {($line - 1) * $columns + $column}]] != 1 &&
+                [lindex $cells [expr {$line * $columns + $column}]] != 1}]
+            if {$free && $start eq ""} {
+                set start $column
+            } elseif {!$free && $start ne ""} {
+                if {$start > 0 && $column < $columns} {
+                    dict lappend runs [list x $start $column] $line
+                }
+                set start ""
+            }
+        }
     }
-    return $runs
+
+    # Join runs with the same ends on neighbouring lines
+    dict for {key lines} $runs {
+        lassign $key kind from to
+        set first [lindex $lines 0]
+        set last $first
+        foreach line [concat [lrange $lines 1 end] {{}}] {
+            if {$line ne "" && $line == $last + 1} {
+                set last $line
+                continue
+            }
+            if {$kind eq "y"} {
+                lappend gaps [list y $first $from $last $to [expr {[lindex $yEdges $to] - [lindex $yEdges $from]}]]
+            } else {
+                lappend gaps [list x $from $first $to $last [expr {[lindex $xEdges $to] - [lindex $xEdges $from]}]]
+            }
+            set first $line
+            set last $line
+        }
+    }
+
+    # Find diagonal meetings and outward corners
+    set corners {}
+    for {set row 1} {$row < $rows} {incr row} {
+        for {set column 1} {$column < $columns} {incr column} {
+            set below [expr {($row - 1) * $columns + $column}]
+            set above [expr {$row * $columns + $column}]
+            set sw [expr {[lindex $cells $below-1] == 1}]
+            set se [expr {[lindex $cells $below] == 1}]
+            set nw [expr {[lindex $cells $above-1] == 1}]
+            set ne [expr {[lindex $cells $above] == 1}]
+            set count [expr {$sw + $se + $nw + $ne}]
+            if {$count == 2 && (($sw && $ne) || ($se && $nw))} {
+                lappend gaps [list point $column $row $column $row 0]
+            } elseif {$count == 1} {
+                lappend corners [list $column $row [lindex {sw se nw ne} [lsearch [list $sw $se $nw $ne] 1]]]
+            }
+        }
+    }
+
+    # Count painted cells below and left of each grid point
+    set sums [lrepeat [expr {($columns + 1) * ($rows + 1)}] 0]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set point [expr {($row + 1) * ($columns + 1) + $column + 1}]
+            set left [expr {$point - 1}]
+            set down [expr {$point - $columns - 1}]
+            lset sums $point [expr {[lindex $sums $left] + [lindex $sums $down] - [lindex $sums $down-1] +
+                ([lindex $cells [expr {$row * $columns + $column}]] == 1)}]
+        }
+    }
+
+    # Pair outward corners across free boxes
+    set width [expr {$columns + 1}]
+    foreach first $corners {
+        lassign $first column1 row1 side1
+        foreach second $corners {
+            lassign $second column2 row2 side2
+            if {$column2 <= $column1 || $row2 == $row1} {
+                continue
+            }
+            if {!(($row2 > $row1 && $side1 eq "sw" && $side2 eq "ne") ||
+                  ($row2 < $row1 && $side1 eq "nw" && $side2 eq "se"))} {
+                continue
+            }
+            set low [expr {min($row1, $row2)}]
+            set high [expr {max($row1, $row2)}]
+            set painted [expr {[lindex $sums [expr {$high * $width + $column2}]] - [lindex $sums [expr {$low * $width + $column2}]] -
+                [lindex $sums [expr {$high * $width + $column1}]] + [lindex $sums [expr {$low * $width + $column1}]]}]
+            if {$painted == 0} {
+                set length [expr {hypot([lindex $xEdges $column2] - [lindex $xEdges $column1],
+                    [lindex $yEdges $high] - [lindex $yEdges $low])}]
+                lappend gaps [list corner $column1 $low $column2 $high $length]
+            }
+        }
+    }
+    return $gaps
+}
+
+# Tells whether a cell around the box of grid lines was reached
+proc ring::outsideAround {grid reached box} {
+    set columns [dict get $grid columns]
+    lassign $box column1 row1 column2 row2
+    for {set row [expr {$row1 - 1}]} {$row <= $row2} {incr row} {
+        set step [expr {$row == $row1 - 1 || $row == $row2 ? 1 : $column2 - $column1 + 1}]
+        for {set column [expr {$column1 - 1}]} {$column <= $column2} {incr column $step} {
+            if {[lindex $reached [expr {$row * $columns + $column}]] == 2} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Returns {} when the piece encloses area, else its opening as
+# {kind x1 y1 x2 y2 length} in database units, or {none} when no gap
+# closes it. The opening is the gap open to the outside that encloses the
+# most area when closed alone; runs across the inside of the ring are shut
+# off from the outside by the gap itself and are not candidates.
+proc ring::openings {rects} {
+    set grid [paintGrid $rects]
+    set xEdges [dict get $grid xEdges]
+    set yEdges [dict get $grid yEdges]
+    if {[lsearch -exact [flood $grid [walls $grid {}]] 0] >= 0} {
+        return {}
+    }
+
+    # Close every gap at once
+    set gaps [gapBoxes $grid]
+    set reached [flood $grid [walls $grid [lmap gap $gaps {lrange $gap 1 4}]]]
+
+    # Close each gap next to the outside alone
+    set best {none}
+    set bestArea 0
+    foreach gap $gaps {
+        lassign $gap kind column1 row1 column2 row2 length
+        if {![outsideAround $grid $reached [lrange $gap 1 4]]} {
+            continue
+        }
+        set area [enclosedArea $grid [flood $grid [walls $grid [list [lrange $gap 1 4]]]]]
+        if {$area > $bestArea || ($area == $bestArea && $area > 0 && $length < [lindex $best 5])} {
+            set best [list $kind [lindex $xEdges $column1] [lindex $yEdges $row1] \
+                [lindex $xEdges $column2] [lindex $yEdges $row2] $length]
+            set bestArea $area
+        }
+    }
+    return $best
 }
 
 # Measure distance to contacts
@@ -377,9 +587,37 @@ proc ring::farthest {rect contacts bestName} {
     }
 }
 
-# Check each piece
+# Name the opening of a piece
 
-proc ring::main {path} {
+proc ring::describe {name box opening unitUm} {
+    lassign $box x1 y1 x2 y2
+    lassign $opening kind gapX1 gapY1 gapX2 gapY2 length
+    if {$kind eq "none"} {
+        return "$name encloses no area"
+    }
+    set horizontal [expr {$gapX1 + $gapX2 < $x1 + $x2 ? "left" : "right"}]
+    set vertical [expr {$gapY1 + $gapY2 < $y1 + $y2 ? "bottom" : "top"}]
+    set gap "a gap of [um $length $unitUm] um in the box [um $gapX1 $unitUm] [um $gapY1 $unitUm] [um $gapX2 $unitUm] [um $gapY2 $unitUm] um"
+    switch -- $kind {
+        point {
+            return "$name is open at ([um $gapX1 $unitUm], [um $gapY1 $unitUm]) um, where two of its pieces meet only at a corner"
+        }
+        y {
+            return "$name is open on its $horizontal side at y [um $gapY1 $unitUm]..[um $gapY2 $unitUm] um, $gap"
+        }
+        x {
+            return "$name is open on its $vertical side at x [um $gapX1 $unitUm]..[um $gapX2 $unitUm] um, $gap"
+        }
+        corner {
+            return "$name is open near its $vertical $horizontal corner, $gap"
+        }
+    }
+}
+
+# Check each piece of one file
+
+# Prints a line for each piece and returns the problems found
+proc ring::check {path} {
     variable tapKinds
     variable contactTypes
     variable reachUm
@@ -410,15 +648,10 @@ proc ring::main {path} {
         set name "ring $number ($kind at [um $x1 $unitUm] [um $y1 $unitUm] [um $x2 $unitUm] [um $y2 $unitUm] um)"
 
         # Test closure
-        set runs [openings $piece]
-        set closed [expr {[llength $runs] ? "no" : "yes"}]
-        foreach run $runs {
-            lassign $run side axis from to
-            if {$side eq "none"} {
-                lappend problems "$name encloses no area"
-            } else {
-                lappend problems "$name is open on its $side side at $axis [um $from $unitUm]..[um $to $unitUm] um"
-            }
+        set opening [openings $piece]
+        set closed [expr {[llength $opening] ? "no" : "yes"}]
+        if {[llength $opening]} {
+            lappend problems [describe $name $box $opening $unitUm]
         }
 
         # Count contacts
@@ -451,17 +684,37 @@ proc ring::main {path} {
             $number $kind [um $x1 $unitUm] [um $y1 $unitUm] [um $x2 $unitUm] [um $y2 $unitUm] \
             $closed $contactCount $reach]
     }
-
-    if {[llength $problems]} {
-        fail [join $problems "; "]
-    }
-    puts "ring_closure PASS"
+    return $problems
 }
 
-# Check one file
-if {$argc != 1} {
-    puts stderr "usage: tclsh ring_closure.tcl FLAT.mag"
-    puts "ring_closure FAIL: expected one layout file"
+# Check every file
+if {$argc == 0} {
+    puts stderr "usage: tclsh ring_closure.tcl FLAT.mag ..."
+    puts "ring_closure FAIL: expected one or more layout files"
     exit 2
 }
-ring::main [lindex $argv 0]
+set failed {}
+foreach path $argv {
+    puts "ring_closure: checking $path"
+    try {
+        set problems [ring::check $path]
+    } trap {RING FAIL} {message} {
+        set problems [list $message]
+    } on error {message} {
+        set problems [list "cannot check $path: $message"]
+    }
+    if {[llength $problems]} {
+        puts "ring_closure: $path FAIL: [join $problems {; }]"
+        lappend failed $path
+    } else {
+        puts "ring_closure: $path PASS"
+    }
+    flush stdout
+}
+
+# Report every failed file
+if {[llength $failed]} {
+    puts "ring_closure FAIL: [llength $failed] of $argc files failed: [join $failed]"
+    exit 1
+}
+puts "ring_closure PASS"

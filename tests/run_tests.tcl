@@ -91,16 +91,25 @@ proc testing::expectCheck {name script file status lastPattern {outputPattern ""
         lappend command $file
     }
     lassign [run $command] actual output
+    set patterns [expr {$outputPattern eq "" ? {} : [list $outputPattern]}]
+    record $name [judge $actual $output $status $lastPattern $patterns]
+}
+
+# Compare an exit status, the last line and every output pattern; returns the problem
+proc testing::judge {actual output status lastPattern patterns} {
     set last [lindex [split [string trimright $output \n] \n] end]
-    set problem ""
     if {$actual != $status} {
-        set problem "exit status $actual, expected $status; last line: $last"
-    } elseif {![regexp -- $lastPattern $last]} {
-        set problem "last line '$last' does not match '$lastPattern'"
-    } elseif {$outputPattern ne "" && ![regexp -line -- $outputPattern $output]} {
-        set problem "output does not match '$outputPattern':\n$output"
+        return "exit status $actual, expected $status; last line: $last"
     }
-    record $name $problem
+    if {![regexp -- $lastPattern $last]} {
+        return "last line '$last' does not match '$lastPattern'"
+    }
+    foreach pattern $patterns {
+        if {![regexp -line -- $pattern $output]} {
+            return "output does not match '$pattern':\n$output"
+        }
+    }
+    return ""
 }
 
 # Run an ngspice deck at the typical corner in its own folder

@@ -64,6 +64,15 @@ if {[catch {
         eraseBox [expr {$x0 + $size - 1.0}] [expr {$middle - 0.5}] [expr {$x0 + $size + 1.0}] [expr {$middle + 0.5}]
     }
 
+    # Move a piece of the right side outward by shift
+    proc movePiece {x0 y0 size bottom length shift} {
+        set right [expr {$x0 + $size}]
+        box values [um [expr {$right - 1.0}]] [um [expr {$y0 + $bottom}]] [um $right] [um [expr {$y0 + $bottom + $length}]]
+        select area
+        move e [um $shift]
+        select clear
+    }
+
     proc saveCase {name} {
         puts "closure_generate: writing $name.mag"
         save $name
@@ -108,6 +117,46 @@ if {[catch {
     openRing 0 0 20
     drawRing 0 30 20 hvptap hvptapc
     saveCase closure_two_open_last
+
+    # Draw rings with a 4 um piece of the right side moved outward
+    # A shift of more than the 0.6 um band cuts the piece off; a smaller one
+    # leaves it joined to its neighbours and sticking out past the side.
+    load closure_piece_moved_out
+    drawRing 0 0 20 hvptap hvptapc
+    movePiece 0 0 20 8 4 1.0
+    saveCase closure_piece_moved_out
+
+    load closure_piece_sticking_out
+    drawRing 0 0 20 hvptap hvptapc
+    movePiece 0 0 20 8 4 0.3
+    saveCase closure_piece_sticking_out
+
+    load closure_piece_sticking_out_open
+    drawRing 0 0 20 hvptap hvptapc
+    movePiece 0 0 20 14 4 0.3
+    openRing 0 0 20
+    saveCase closure_piece_sticking_out_open
+
+    load closure_piece_beside_gap
+    drawRing 0 0 20 hvptap hvptapc
+    movePiece 0 0 20 10.5 4 0.3
+    openRing 0 0 20
+    saveCase closure_piece_beside_gap
+
+    # Move both pieces next to the erased piece outward, so that they form a notch
+    load closure_notch_beside_gap
+    drawRing 0 0 20 hvptap hvptapc
+    movePiece 0 0 20 5.5 4 0.3
+    movePiece 0 0 20 10.5 4 0.3
+    openRing 0 0 20
+    saveCase closure_notch_beside_gap
+
+    # Cut the bottom left corner with both sides next to it
+    load closure_corner_cut
+    drawRing 0 0 20 hvptap hvptapc
+    eraseBox 0 0 3 0.6
+    eraseBox 0 0 0.6 1.5
+    saveCase closure_corner_cut
 
     # Draw concentric rings of both polarities
     load closure_double_ring

@@ -18,6 +18,12 @@ A .ext file names its source in a comment on its first line. The .mag format has
 | closure_gap_under.mag | closure_generate.tcl | the same with an 11.9 µm gap, 5.952 µm at the band edge | PASS |
 | closure_two_open_first.mag | closure_generate.tcl | two hvptap rings, the upper one open; its rectangles come first in the file | FAIL, open |
 | closure_two_open_last.mag | closure_generate.tcl | two hvptap rings, the lower one open; its rectangles come last in the file | FAIL, open |
+| closure_piece_moved_out.mag | closure_generate.tcl | a ring with the 4 µm piece of its right side from 8 µm to 12 µm moved 1 µm outward, more than the band, so that the piece stands apart | FAIL, open with a 4 µm gap between the ends, and the moved piece encloses no area |
+| closure_piece_sticking_out.mag | closure_generate.tcl | the same piece moved 0.3 µm outward, so that it still overlaps its neighbours and sticks out past the side | PASS |
+| closure_piece_sticking_out_open.mag | closure_generate.tcl | the piece from 14 µm to 18 µm moved 0.3 µm outward, with the 1 µm piece of closure_ring_open.mag erased | FAIL, open with a 1 µm gap, not along the whole side that the moved piece pushes out |
+| closure_piece_beside_gap.mag | closure_generate.tcl | the piece from 10.5 µm to 14.5 µm moved 0.3 µm outward, next to the erased 1 µm piece | FAIL, open with a 1 µm gap over the 0.3 µm where the two ends face each other |
+| closure_notch_beside_gap.mag | closure_generate.tcl | the pieces from 5.5 µm to 9.5 µm and from 10.5 µm to 14.5 µm moved 0.3 µm outward, on both sides of the erased 1 µm piece, so that a notch opens inside them | FAIL, open with a 1 µm gap between the two moved ends |
+| closure_corner_cut.mag | closure_generate.tcl | a ring without its bottom side up to 3 µm from the left and its left side up to 1.5 µm from the bottom | FAIL, open near its bottom left corner with a 2.563 µm gap between the two ends |
 | closure_double_ring.mag | closure_generate.tcl | a ptap ring inside an ntap ring | PASS |
 | closure_no_tap.mag | closure_generate.tcl | a transistor and Metal1, no tap | FAIL, no tap |
 | closure_not_flat.mag | closure_generate.tcl | a ring and a use of closure_ring_closed | FAIL, not flat (the flatten test flattens it) |
