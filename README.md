@@ -2,7 +2,7 @@
 
 This project is a library of layout primitives for the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos), drawn in Magic Tcl, and the blocks built from it. The first block is an LF-HF active antenna preamplifier for a space radio-astronomy receiver, an integrating transimpedance amplifier that drives 0 dBm into 500 Ω from a single 3.3 V rail. A capless LDO beside it follows later.
 
-The preamplifier and the LDO are not built yet, and the sizing study has its first part. signoff/pending lists every part that is still open.
+The layout primitives and their six test instances are built and signed off, and the sizing study has its three parts: the input stage, the output termination and a behavioural model of the whole loop. The preamplifier's schematic, benches and layout and the LDO are not built yet. signoff/pending lists every part that is still open, and `make check` prints it at the end.
 
 ## Layout primitives
 
@@ -105,9 +105,18 @@ The capacitor bench is compared at the typical corner, on the array's schematic,
 
 ## Sizing study
 
-The sizing code in sizing/ is Python with numpy and scipy, installed from PyPI by .ci/run. It computes the antenna capacitance into spec/antenna.spice, which every preamplifier testbench includes, fits the flicker coefficients of Step 1a, searches the input stage of lowest antenna-referred noise within the supply current row from .noise runs of the kit's devices, sizes the output stage for both terminations, runs a behavioural model of the whole loop, and chooses the termination. doc/sizing.rst describes the method and the results, and `make sizing` reruns the whole study (several minutes). CI runs only the tests in tests/sizing, on the committed tables in sizing/tables.
+The sizing code in sizing/ is Python with numpy and scipy, which `make` installs into build/venv from requirements.txt. It computes the antenna capacitance into spec/antenna.spice, which every preamplifier testbench includes, fits the flicker coefficients of Step 1a, searches the input stage of lowest antenna-referred noise within the supply current row from .noise runs of the kit's devices, sizes the output stage for every termination, runs a behavioural model of the whole loop, sweeps a mixed termination and chooses the termination. doc/sizing.rst describes the method and the results, and `make sizing` reruns the whole study (several minutes). CI runs only the tests in tests/sizing, on the committed tables in sizing/tables.
 
-The study chooses the brute-force resistor, whose misses sum to 13.0 dB over rows and temperatures against 21.2 dB for current feedback. With it, the noise reaches 12.4 nV/(m√Hz) at 100 kHz and 6.7 nV/(m√Hz) at 1 MHz at 125 °C, and 5.5 nV/(m√Hz) at 1 MHz at 27 °C, before the cascodes and the bias are counted, and the compression point is -1.8 dBm at tt and -3.4 dBm at ss_hot. These rows stay in signoff/pending with their best figures. The behavioural deck also shows that the start-up does not settle at ff_hot, because the input node loses the diode leakage once the pseudo-resistor is released (doc/design_review.rst, case 18).
+The study keeps the brute-force resistor (R_b = 500 Ω, its output devices sized for 0.1 V of headroom at ss_hot). Its misses sum to 10.05 dB over rows and temperatures, against 19.25 dB for the best point of the mixed sweep (R_b = 300 Ω with current feedback for 200 Ω) and 21.23 dB for pure current feedback. The figures below are the ones that the study reaches before the cascodes and the bias are counted, and every binding row that they miss stays in signoff/pending with its best figure.
+
+| Figure | -40 °C | 27 °C | 125 °C | Command and table |
+|---|---|---|---|---|
+| Noise at 1 MHz (nV/(m√Hz)) | 4.73 | 5.48 | 6.65 | `python3 -m sizing.mixed`, sizing/tables/mixed.csv |
+| Noise at 100 kHz (nV/(m√Hz)) | 7.18 | 8.59 | 12.37 | `python3 -m sizing.mixed`, sizing/tables/mixed.csv |
+| P1dB (dBm), at ss_cold, tt and ss_hot | -1.85 | -1.01 | -2.07 | `python3 -m sizing.mixed`, sizing/tables/mixed.csv |
+| Summed misses (dB) | | 10.05 | | `python3 -m sizing.choice`, doc/choice_tables.rst |
+
+The square-wave bound 4c/π puts the compression point of any 500 Ω series resistor at -0.40 dBm or less at 3.0 V, so that row is out of reach for the chosen termination. The behavioural start-up, with the pseudo-resistor biased from a leakage replica and ant precharged through a switch, settles at 258.5 µs to 259 µs at ss_cold, tt and ff_hot with a matched replica (`python3 -m sizing.loop`, sizing/tables/loop.csv). At ff_hot it does not settle within the 1.5 ms run with the replica's leakage 20 % low or 20 % high, and both cases stand in tests/misses.
 
 ## Building and checking
 
@@ -121,19 +130,23 @@ You need the tools below on the PATH and the IHP SG13G2 kit under PDK_ROOT (defa
 | Python with the klayout module | the kit's LVS script, run as $PYTHON_EXE (default /opt/eda/bin/python3) |
 | netgen | the LVS inside `signoff` |
 | tclsh 8.6 with tcllib | the own checks and their tests |
-| Python 3.11 with numpy, scipy and pytest | the sizing code and its tests |
+| Python 3.11 with venv and pip | the sizing code and its tests, in build/venv with the packages of requirements.txt |
 | signoff | the project's sign-off |
 
 On a fresh machine, two commands do everything:
 
 ```
-make          # builds every layout and netlist from source into build/
+make          # installs the Python packages, builds every layout and netlist from source into build/
 make check    # runs the tests, the own layout checks, the kit's KLayout LVS and signoff
 ```
 
 The build first removes the earlier layouts in build/mag and build/gds and its stamp build/layout.stamp, and its log build/layout.log ends in the line `build: done`. A leaf or tiler call that fails stops the build with a non-zero status and a message that names the cell (for example `build: cap_array_4x4 failed: ...`), so the later checks never judge the layouts of an earlier build.
 
-`make check` is the command that CI runs. It ends by printing signoff/pending. The sign-off of each configuration (signoff/primitives.toml, signoff/preamp.toml, signoff/ldo.toml) is `signoff run`, and only a last line of SIGNOFF PASS means that the configuration is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
+`make` first makes a virtual environment in build/venv and installs the packages that requirements.txt pins (numpy, scipy and pytest) from PyPI. The environment is made again whenever requirements.txt is newer than it, and every Python step of `make`, `make sizing` and `make check` runs in it, so the machine's own python3 needs none of these packages. Where PyPI cannot be reached, `make` stops with the line `venv: cannot install the packages of requirements.txt` and leaves no environment behind. To run one step of the sizing study alone, call it in the environment (for example `build/venv/bin/python3 -m sizing.choice`). The kit's KLayout scripts keep their own interpreter, $PYTHON_EXE.
+
+CI runs exactly these two commands with an empty HOME (.ci/run), after it installs the machine packages that they use. `make check` ends by printing signoff/pending.
+
+`make test` runs the tests of the project's own code: the Tcl tests by tests/run_tests.tcl and the sizing tests by pytest. Each test file can also run alone, because run_tests.tcl takes file names or patterns as arguments (for example `tclsh tests/run_tests.tcl venv_test.tcl`), and a pattern that matches no file fails the run. The sign-off of each configuration (signoff/primitives.toml, signoff/preamp.toml, signoff/ldo.toml) is `signoff run`, and only a last line of SIGNOFF PASS means that the configuration is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two LVS runs compare each layout with its schematic: netgen inside `signoff`, on Magic's extraction, and the kit's KLayout LVS deck by `make lvs-klayout`. The second is one of the project's own checks, and only signoff's last line signs a configuration off.
 
@@ -146,7 +159,9 @@ Two figures are not judged by `signoff`, so the project checks them itself on th
 | Ring closure | `make check-rings` | a guard ring is not a closed loop of tap diffusion, or a stretch of it lies more than 6 µm from a tap contact |
 | Centroid symmetry | `make check-symmetry` | two matched devices break the rule of the instance's arrangement (table below) by more than one 5 nm grid step |
 
-Each check flattens the layout in Magic first, because a missing ring piece or a misplaced unit is invisible to extraction and LVS.
+Each check flattens the layout in Magic first, because a missing ring piece or a misplaced unit is invisible to extraction and LVS. Both checks run on every cell of their list, print a verdict for each cell and fail at the end where any cell failed.
+
+The closure check prints one line for each ring it finds and names each opening by the gap between the two pieces that no longer touch, as its length and box in µm (for example `is open on its bottom side at x 2.400..4.400 um, a gap of 2.000 um in the box 2.400 -7.760 4.400 -7.360 um` for the deleted edge piece of the fault ring_segment_deleted). A piece that is moved off the ring's line but still overlaps its neighbours keeps the ring closed. A piece moved farther is reported as a ring that encloses no area, beside the gap that it leaves.
 
 The symmetry check reads the flat extraction and groups the units into devices. A transistor unit belongs to the device of its gate and diffusion nets, and one whose diffusions lie on one net is a dummy. A MIM unit belongs to the device of its two plates, and one with both plates on one net is a dummy. Resistor units are chained into one resistor across every net that is no port and that no other terminal touches, and a unit with both ends on one net is a dummy. Two devices are matched where they have the same model, unit size and unit count (for a mirror, the same model and unit size). The Makefile's MATCHED list gives each instance its arrangement, and the check holds every matched pair to that arrangement's rule.
 
