@@ -337,6 +337,19 @@ proc ring::enclosedArea {grid cells} {
     return $area
 }
 
+# Tells whether the cells on both sides of a grid line are free at a position
+# Kind y means a vertical line, crossed by rows; kind x a horizontal one.
+proc ring::freeBetween {cells columns kind line position} {
+    if {$kind eq "y"} {
+        set first [expr {$position * $columns + $line - 1}]
+        set second [expr {$first + 1}]
+    } else {
+        set first [expr {($line - 1) * $columns + $position}]
+        set second [expr {$first + $columns}]
+    }
+    expr {[lindex $cells $first] != 1 && [lindex $cells $second] != 1}
+}
+
 # Finds the boxes of free space that would join two parts of the piece, as
 # {kind column1 row1 column2 row2 length} in grid lines and database units:
 # kind y or x for runs along grid lines with free cells on both sides and the
@@ -354,33 +367,19 @@ proc ring::gapBoxes {grid} {
 
     # Collect runs along vertical and horizontal lines
     set runs [dict create]
-    for {set line 1} {$line < $columns} {incr line} {
-        set start ""
-        for {set row 0} {$row <= $rows} {incr row} {
-            set free [expr {$row < $rows && [lindex $cells [expr {$row * $columns + $line - 1}]] != 1 &&
-                [lindex $cells [expr {$row * $columns + $line}]] != 1}]
-            if {$free && $start eq ""} {
-                set start $row
-            } elseif {!$free && $start ne ""} {
-                if {$start > 0 && $row < $rows} {
-                    dict lappend runs [list y $start $row] $line
+    foreach {kind lineCount length} [list y $columns $rows x $rows $columns] {
+        for {set line 1} {$line < $lineCount} {incr line} {
+            set start ""
+            for {set position 0} {$position <= $length} {incr position} {
+                set free [expr {$position < $length && [freeBetween $cells $columns $kind $line $position]}]
+                if {$free && $start eq ""} {
+                    set start $position
+                } elseif {!$free && $start ne ""} {
+                    if {$start > 0 && $position < $length} {
+                        dict lappend runs [list $kind $start $position] $line
+                    }
+                    set start ""
                 }
-                set start ""
-            }
-        }
-    }
-    for {set line 1} {$line < $rows} {incr line} {
-        set start ""
-        for {set column 0} {$column <= $columns} {incr column} {
-            set free [expr {$column < $columns && [lindex $cells [expr {($line - 1) * $columns + $column}]] != 1 &&
-                [lindex $cells [expr {$line * $columns + $column}]] != 1}]
-            if {$free && $start eq ""} {
-                set start $column
-            } elseif {!$free && $start ne ""} {
-                if {$start > 0 && $column < $columns} {
-                    dict lappend runs [list x $start $column] $line
-                }
-                set start ""
             }
         }
     }

@@ -45,21 +45,16 @@ if {[auto_execok make] eq "" || [auto_execok python3] eq ""} {
         testing::record venv:$name "make or python3 is not on the PATH"
     }
 } else {
-    # Install from a registry that cannot be reached
-    set folder [venvCopy unreachable $requirements]
-    puts "venv_test: make venv with an unreachable registry"
-    flush stdout
-    lassign [testing::make $folder $unreachable venv] status output
-    testing::record venv:unreachable_registry_fails [venvRefused $folder $status $output \
-        {^venv: cannot install the packages of requirements\.txt}]
-
-    # Install from a requirements file with a garbled line
-    set folder [venvCopy garbled "numpy==2.4.6 scipy\n"]
-    puts "venv_test: make venv with a garbled requirements file"
-    flush stdout
-    lassign [testing::make $folder $unreachable venv] status output
-    testing::record venv:garbled_requirements_fails [venvRefused $folder $status $output \
-        {^venv: cannot install the packages of requirements\.txt}]
+    # Install from a registry that cannot be reached, with good and garbled requirements
+    foreach {name text} [list unreachable_registry_fails $requirements \
+            garbled_requirements_fails "numpy==2.4.6 scipy\n"] {
+        set folder [venvCopy $name $text]
+        puts "venv_test: make venv for $name"
+        flush stdout
+        lassign [testing::make $folder $unreachable venv] status output
+        testing::record venv:$name [venvRefused $folder $status $output \
+            {^venv: cannot install the packages of requirements\.txt}]
+    }
 
     # Install without a requirements file
     set folder [venvCopy missing ""]
