@@ -296,6 +296,11 @@ def table_rst(header, rows):
     return "\n".join(lines) + "\n"
 
 
+def titled_table(title, header, rows):
+    """A list table with a title, so that an included file adds no section."""
+    return table_rst(header, rows).replace(".. list-table::", f".. list-table:: {title}", 1)
+
+
 def stage_simulation(table_index, chosen, node, temp_c, folder):
     """EMF-referred device noise of a chosen current-reuse stage, simulated and composed."""
     rows = [table_index[entry + (chosen["input_ma"], temp_c)] for entry in chosen["design"]]

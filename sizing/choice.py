@@ -155,7 +155,7 @@ def report(tables, headings, rows):
                 miss = misses.row_miss_db(value, **rows[row])
                 cells.append(f"{shown:.2f}" + (f" (misses by {miss:.2f} dB)" if miss > 0 else ""))
             lines.append(cells)
-        out.append(misses.titled_table(headings[name], ["Row", "Unit", "-40 C", "27 C", "125 C"], lines))
+        out.append(budget.titled_table(headings[name], ["Row", "Unit", "-40 C", "27 C", "125 C"], lines))
         out.append(f"Summed misses: {sums[name]:.2f} dB.\n")
 
     # Sums of every candidate, least first
@@ -164,7 +164,7 @@ def report(tables, headings, rows):
         missed = sorted({row for (row, temp_c), value in tables[name].items()
                          if misses.row_miss_db(value, **rows[row]) > 0}, key=list(rows).index)
         lines.append([headings[name], f"{total:.2f}", ", ".join(missed) or "none"])
-    out.append(misses.titled_table("Summed misses, least first", ["Candidate", "Summed misses (dB)", "Rows missed"],
+    out.append(budget.titled_table("Summed misses, least first", ["Candidate", "Summed misses (dB)", "Rows missed"],
                                    lines))
     heading = headings[chosen] if headings[chosen].startswith("R_b") else headings[chosen][0].lower() + headings[chosen][1:]
     out.append(f"The chosen termination is {heading}.\n")

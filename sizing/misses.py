@@ -86,11 +86,3 @@ def choose(tables, rows):
     if len(ranked) > 1 and math.isclose(ranked[0][1], ranked[1][1], rel_tol=1e-9, abs_tol=1e-9):
         raise ValueError(f"the terminations tie at {ranked[0][1]:.3f} dB of misses")
     return ranked[0][0], sums
-
-
-# Document tables
-
-def titled_table(title, header, rows):
-    """A list table with a title, so that an included file adds no section."""
-    text = budget.table_rst(header, rows)
-    return text.replace(".. list-table::", f".. list-table:: {title}", 1)

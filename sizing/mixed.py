@@ -702,7 +702,7 @@ def doc_tables(figures, source):
                      f"{value(figures, name, 'field_noise', temp_c=125, frequency=1e5) * 1e9:.2f}",
                      f"{value(figures, name, 'field_noise', temp_c=125, frequency=1e6) * 1e9:.2f}",
                      f"{misses.total_miss(choice_table(figures, name), bounds):.2f}"])
-    out.append(misses.titled_table("Sweep of R_b", ["R_b (ohm)", f"Headroom at {lowest:g} V (V)", "Peak (mA)",
+    out.append(budget.titled_table("Sweep of R_b", ["R_b (ohm)", f"Headroom at {lowest:g} V (V)", "Peak (mA)",
                                                     "NMOS W / L (um), fingers", "PMOS W / L (um), fingers", "N",
                                                     "C_i/C_f", "I_q least, at tt (mA)", "Input stage (mA)",
                                                     "Supply at ff_hot (mA)", f"Worst p1db at {lowest:g} V (dBm)",
@@ -722,7 +722,7 @@ def doc_tables(figures, source):
             corner = next(corner for corner in compressed if math.isclose(supplies[corner], vdd))
             rows.append([label, f"{vdd:g}"] + [f"{value(figures, name, quantity, corner=corner):.2f}"
                                                for name in names])
-    out.append(misses.titled_table("Compression point at every corner", ["Corner", "vdd (V)"]
+    out.append(budget.titled_table("Compression point at every corner", ["Corner", "vdd (V)"]
                                    + [f"R_b = {name[2:]} ohm (dBm)" for name in names], rows))
 
     # Noise terms
@@ -737,7 +737,7 @@ def doc_tables(figures, source):
     header = ["R_b (ohm)", "Temperature (C)"]
     for label in FREQUENCIES:
         header += [f"R_b, {label}", f"Sense, {label}", f"Devices, {label}", f"Part 1, {label}", f"Field, {label}"]
-    out.append(misses.titled_table("Noise terms of the chosen points", header, rows))
+    out.append(budget.titled_table("Noise terms of the chosen points", header, rows))
     out.append("Terms at the EMF in nV/sqrt(Hz), field noise in nV/(m sqrt(Hz)). The devices column holds the "
                "output devices and replicas, divided by the loop gain for R_b = 500 ohm.\n")
 
@@ -756,7 +756,7 @@ def doc_tables(figures, source):
                          f"{value(figures, name, 'f_high_mhz', corner=corner):.1f} MHz, "
                          f"{value(figures, name, 'zout_1meg_ohm', corner=corner):.0f} ohm")
         rows.append(cells)
-    out.append(misses.titled_table("Quiescent current and behavioural loop",
+    out.append(budget.titled_table("Quiescent current and behavioural loop",
                                    ["R_b (ohm)", "V_gs(n) + V_sg(p) (V)", "Quiescent current over the corners (mA)"]
                                        + [f"Loop at {corner}: trim, gain, band, Z_out at 1 MHz"
                                           for corner in LOOP_CORNERS.values()], rows))
