@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGIC := magic -dnull -noconsole -rcfile $(KIT_RC)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
@@ -25,9 +26,9 @@ LVS_CONFIGS := primitives
 
 LEAF := $(wildcard cells/*.tcl cells/leaf/*.tcl cells/tilers/*.tcl)
 
-.PHONY: all venv layout spec sizing check test check-layout check-rings check-symmetry lvs-klayout signoff pending clean
+.PHONY: all venv layout netlist spec sizing check test check-layout check-rings check-symmetry lvs-klayout signoff pending clean
 
-all: venv layout spec
+all: venv layout netlist spec
 
 # Make the Python environment where it is missing or older than requirements.txt
 venv: $(VENV_STAMP)
@@ -46,6 +47,18 @@ spec: spec/antenna.spice
 
 spec/antenna.spice: signoff/preamp.limits.toml sizing/antenna.py | $(VENV_STAMP)
 	$(PYTHON) -m sizing.antenna
+
+# Netlist the preamplifier schematic with the kit's xschemrc
+netlist: $(BUILD)/preamp/preamp.spice
+
+# Give xschem a home of its own, because it can exit without a netlist where HOME has no .xschem
+$(BUILD)/preamp/preamp.spice: blocks/preamp/preamp.sch blocks/preamp/preamp.sym
+	@mkdir -p $(BUILD)/preamp $(BUILD)/xschem/.xschem
+	rm -f $@
+	HOME=$(abspath $(BUILD)/xschem) PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(BUILD)/preamp) -N preamp.spice \
+	    blocks/preamp/preamp.sch > $(BUILD)/preamp/xschem.log 2>&1 || { tail -20 $(BUILD)/preamp/xschem.log; exit 1; }
+	@grep -q '^\.subckt preamp ' $@ || { tail -20 $(BUILD)/preamp/xschem.log; echo "netlist: xschem wrote no subcircuit preamp"; exit 1; }
 
 # Run the whole sizing study, which takes several minutes and is not part of CI
 sizing: spec $(VENV_STAMP)
@@ -94,12 +107,12 @@ lvs-klayout: $(BUILD)/layout.stamp
 	BUILD=$(BUILD) tclsh checks/klayout_lvs.tcl $(LVS_CONFIGS:%=signoff/%.toml)
 
 # Tests of the project's own code
-test: $(VENV_STAMP)
+test: $(VENV_STAMP) netlist
 	tclsh tests/run_tests.tcl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/sizing
 
 # Sign-off of every configuration; the last line of each run is its verdict
-signoff: layout
+signoff: layout netlist
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff: $$config"; \
 	    signoff run signoff/$$config.toml || status=1; \
