@@ -187,3 +187,5 @@ The build_ cases are inputs for tests/build_test.tcl and were written for the pr
 | build_quits_early.patch | a deliberate test bug for cells/build.tcl that quits Magic right after drawing, before any file is written | make fails because the log has no line `build: done`, and leaves no layout.stamp |
 
 The test also gives cells/extblock.py the protection_diodes GDS of the good build, which holds no poly resistor, and the run must fail. tests/checks_flatten.tcl gives checks/flatten.tcl closure_truncated.mag, a file in its temporary folder that ends like a layout but is none, and an output folder below a plain file, and each run must fail without the line `flatten: done`.
+
+supply_standin.spice is a stand-in for the preamplifier, written by hand, that tests/sizing/test_supply_bench.py runs through benches/supply.sp. It holds the loop nodes that the bench checks at balance with ideal sources, and three kit devices under the names whose operating point the bench reads. Each test shifts one source: a loop node 51 mV off balance (or the stage node 0.29 V from vdd/2) must make the bench print an error, 49 mV must pass, and a closed latch must fail.
