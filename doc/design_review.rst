@@ -533,7 +533,7 @@ The sizing study chose the brute-force resistor (12.99 dB of summed misses again
 Fourth review
 -------------
 
-The sizing study's third part kept the brute-force resistor (10.05 dB of summed misses, with its output devices sized for 0.1 V of headroom, against 19.25 dB for the best mixed termination and 21.23 dB for pure current feedback). Its behavioural start-up settled at every corner with a matched replica, but not at ff_hot with the replica's leakage 20 % off. One reviewer who had only the requirements and the changed plan then looked at the step from the sizing study to the transistor-level schematic and its benches, with three short ngspice runs of the kit's hv devices and hand calculations for the rest. The plan was changed as given below, and no limit was eased. None of the benches in the last column is built yet, and each row names the bench that will carry it.
+The sizing study's third part kept the brute-force resistor (10.05 dB of summed misses, with its output devices sized for 0.1 V of headroom, against 19.25 dB for the best mixed termination and 21.23 dB for pure current feedback). Its behavioural start-up settled at every corner with a matched replica, but not at ff_hot with the replica's leakage 20 % off. One reviewer who had only the requirements and the changed plan then looked at the step from the sizing study to the transistor-level schematic and its benches, with three short ngspice runs of the kit's hv devices and hand calculations for the rest. The plan was changed as given below, and no limit was eased. Of the benches in the last column only the supply bench is built so far, and each other row names the bench that will carry it.
 
 .. list-table::
    :header-rows: 1
@@ -562,9 +562,12 @@ The sizing study's third part kept the brute-force resistor (10.05 dB of summed 
        bottom plate's parasitic. An NMOS-only input stage with the budget
        redone is the fallback where the coupling costs more than the PMOS
        gives.
-     - The supply bench's operating point at ss_hot and 3.0 V and at ff_cold
-       and 3.6 V, printing the vdd_in current and the gm of both input
-       devices, then the supply bench at every corner.
+     - The supply bench (benches/supply.sp) at every corner, from
+       ``signoff run signoff/preamp.toml`` on the schematic. At ss_hot and
+       3.0 V the vdd_in current is 1.23 mA with gm of 17.3 mS (NMOS) and
+       8.8 mS (PMOS), and at ff_cold and 3.6 V it is 1.91 mA with 35.6 mS and
+       15.7 mS. The PMOS input device's V_DS is 1.47 to 1.66 times its
+       saturation voltage at every corner.
    * - 27
      - The precharge level is a buffered copy of the replica node, and
        nothing corrects the input stage's current while the switch is closed.
@@ -609,8 +612,12 @@ The sizing study's third part kept the brute-force resistor (10.05 dB of summed 
      - moderate
      - The supply table gets a line for the two fold branches and one for
        the class-AB driver, held at ff_hot.
-     - The supply bench at ff_hot and at the fast hot crossing, printing the
-       current of every supply pin.
+     - The supply bench at every corner, from ``signoff run
+       signoff/preamp.toml`` on the schematic, prints the current of every
+       supply pin. At ff_hot the block draws 2.19 mA (vdd_in 1.36 mA, vdd
+       0.38 mA, vdd_out 0.46 mA), and the highest total is 2.90 mA at
+       ff_cold. A one-off run of the same bench at the fast hot crossing (ff,
+       wcs passives, 125 °C, 3.0 V), outside CI and not kept, drew 1.67 mA.
    * - 30
      - The pin table asks for a series capacitor of at least 100 nF on the
        load but gives no upper bound. The capacitor charges to vdd/2 through
@@ -631,3 +638,126 @@ The sizing study's third part kept the brute-force resistor (10.05 dB of summed 
        corner, and prints it.
      - The ac bench, which writes the chosen code of each corner, and the
        noise bench at ff_hot at the middle code and at the chosen code.
+
+Fifth review
+------------
+
+The schematic (blocks/preamp/preamp.sch) departs from the plan in twelve points: the slow loop senses the input gate against an NMOS replica's level, the far end is V_0 plus one unit's drop in an rppd resistor, two followers with weak-inversion sinks add the slow loop's correction to the replica bias, the gate filter and the PMOS gate's bias are current-set pseudo-resistors, the PMOS gate's loop senses the folding node against a replica fold diode, one OTA is both the precharge buffer and the current-settling loop, the latch opens at a time-out from the reference with no detection of the settled state, the reference takes the lower of its two branches by current subtraction, the first stage folds into a floating class-AB pair, two Miller capacitors with series resistors compensate the loop, vdd_in also feeds the PMOS cascode's bias, and the supply bench reaches the operating point by a sweep of temperature. doc/preamp.rst describes the circuit. One reviewer who had only the requirements, the plan and a description of these points with the simulated operating point worked their cases by hand and with short ngspice runs of the kit's devices and behavioural decks of the loops. The reviewer found the changes to the far end, the gate filter, the timer's DC state and the supply split sound. The faults below are not fixed in the schematic yet, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 32
+     - The slow loop's OTA (about 4 nA of tail, gain near 100, 1 pF at its
+       output) puts a pole at 57 Hz, under the loop's crossing, so ant and
+       that output form two integrators. A behavioural ac run of the loop
+       gives a crossing at 461 Hz with -2.7° of margin at 125 °C (band edge
+       2.6 kHz) and 15.5° at 27 °C, and a 10 % leakage step at 125 °C grows
+       on ant from 1.4 mV to 18 mV peak to peak within 29 ms. The 461 Hz
+       crossing also breaks the rule that this loop stays ten times under the
+       lower band edge.
+     - serious
+     - Not made yet. Make ant the only integrator: an OTA gain of about 5
+       with its output pole above 1 kHz gave 188 Hz and 77° at 125 °C in the
+       same deck, at a static error of about 2.9 mV at ant (4 % of the input-
+       stage current) for a replica 20 % off.
+     - The loop bench at ss_hot and ff_hot, with the margin at the slow
+       crossing, and a transient at 125 °C with a 10 % leakage step from a
+       bench source.
+   * - 33
+     - While ant ramps up during precharge the slow loop's OTA rails, and
+       nothing limits how far it moves the main pseudo-resistor's gate, so
+       the resistor outruns the precharge OTA. In a behavioural start-up ant
+       overshoots to the far end and returns to within 1 mV of V_0 only after
+       7.6 ms to 18.7 ms, against the 1 ms row.
+     - serious
+     - Not made yet. Hold the slow loop's correction at its mid level while
+       the precharge switch is closed and clamp its reach to about ±15 mV.
+       With that hold, five times the precharge tail and a 0.8 ms time-out,
+       the same deck settled ant within 1 mV by 0.26 ms to 0.38 ms.
+     - The start-up bench at ss_cold and ss_hot, with the largest V(ant) −
+       V_0 while the switch is closed.
+   * - 34
+     - The time-out scales with I_ref, so the switch opens at about 1.29 ms
+       at ss_hot and 1.21 ms at ff_hot (hand), past the 1 ms row, while the
+       precharge charge that the same reference gives is no more than ant
+       needs. With the slow loop held, ant is still 4 mV to 29 mV short when
+       the switch opens (behavioural run), and the switch's opening steps ant
+       by -0.9 mV to -2.4 mV (kit-model runs), 2 % to 3.4 % of the input-
+       stage current.
+     - serious
+     - Not made yet. About 100 nA of precharge current at tt, a time-out near
+       0.6 ms at tt or the plan's detection of the settled state, and a half-
+       size dummy switch on the ant side.
+     - The start-up bench at ss_hot and ss_cold, with the time at which the
+       switch opened and V(ant) against its final value at that time.
+   * - 35
+     - The precharge OTA and the slow loop's OTA compare gate with V_0
+       through separate input pairs, so their offsets differ. A 2 mV
+       difference (about half a sigma of the difference by the kit's matching
+       coefficients) leaves ant to the slow loop after release, and a
+       behavioural run settles it within 1 mV only at 4.1 ms to 9.6 ms.
+     - serious
+     - Not made yet. One input pair for both jobs, for example the slow OTA's
+       output switched onto the precharge switch during start-up.
+     - make mc on the start-up bench at ss_cold and ff_hot, with the OTAs'
+       devices in the mismatch.
+   * - 36
+     - When the stage node falls, both Miller capacitors (6.6 pF each, 14.5
+       pF with wcs) draw from the one 14-unit PMOS source, 81.5 µA at ss_hot,
+       which slews at 5.6 V/µs against the 8.8 V/µs of a 1.4 V swing at 1 MHz
+       (hand). A behavioural compression deck gives -4.1 dBm at ss_hot
+       against -2.1 dBm from clipping alone, and -1.99 dBm against -1.21 dBm
+       at tt, so the unmet compression row moves 0.8 dB to 2 dB further from
+       its limit.
+     - serious
+     - Not made yet. 24 units in both fold branches (0.15 mA more at tt,
+       about 3.13 mA at ff_cold), or smaller Miller capacitors.
+     - The compression bench at ss_hot and ss_cold with wcs capacitors.
+   * - 37
+     - Both branches of the reference fall with temperature at these sizes,
+       so gm_n + gm_p is 26.1 mS at ss_hot against 38.9 mS at tt, and the
+       input devices' white noise rises by 3.0 dB from tt to ss_hot (hand),
+       where a reference that held gm would cost about 1.2 dB. The highest
+       supply corner, ff_cold at 2.90 mA, leaves 1.1 mA unused under the 4 mA
+       row.
+     - moderate
+     - Not made yet. Size the reference so that I_ref at ss_hot is at least
+       its tt value, and spend the margin left at ff_cold.
+     - The noise bench and the noise hand formula at ss_hot, and the supply
+       bench at ff_cold.
+   * - 38
+     - The slow loop's correction reaches the main pseudo-resistor's gate
+       unfiltered. Its OTA's white noise at 10 kHz gives about 5.6 fA/√Hz
+       through the pseudo-resistor's transconductance at 125 °C, against 13.1
+       fA/√Hz of its shot noise, so 7.4 dB under it, not the 10 dB that the
+       plan asks (hand).
+     - minor
+     - Not made yet. Filter the correction like the replica bias, with its
+       pole above the slow loop's crossing.
+     - The noise bench at ss_hot, with the share of the slow-loop devices at
+       10 kHz.
+   * - 39
+     - The 1/200 replica of the input device (10/0.5 µm) has σ(ΔV_T) of about
+       3.1 mV by the kit's matching coefficients, 1.8 times the plan's figure
+       of 1.7 mV for replica and buffer together, which gives 4.4 % to 6.1 %
+       σ of the input-stage current (hand).
+     - minor
+     - Not made yet. Four units at 1/50 in the input array's common centroid
+       (σ about 1.6 mV, 22.5 µA more at tt).
+     - 30 fixed-seed mismatch samples of the input-stage current at tt and
+       ss_cold.
+   * - 40
+     - With 13.2 pF of Miller capacitance the loop gain at 1 MHz is 32.4 dB
+       at ss_hot and 35.9 dB at tt (hand), under the plan's 40 dB.
+     - minor
+     - None needed for the gain row: the error from a loop gain of 32.4 dB is
+       in quadrature, 0.003 dB. The reason for the 40 dB rule is kept beside
+       it.
+     - The ac bench at ss_hot, with the loop gain at 1 MHz.

@@ -1,0 +1,232 @@
+Preamplifier
+============
+
+The preamplifier is an integrating transimpedance amplifier for a 0.5 m antenna. The antenna current flows into the virtual ground at ant and is integrated on the feedback capacitor C_f, so the gain from the antenna EMF to the 500 Ω load is C_A·R_L/(C_f·(R_b + R_L)), which is 0 dB at C_f ≈ C_A/2. The output has a 500 Ω rppd resistor R_b in series, so the output impedance is R_b. Every part is a kit device (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd, rhigh, dantenna and dpantenna), and the block needs no external bias.
+
+The schematic is blocks/preamp/preamp.sch, drawn in xschem with the kit's symbols. ``make netlist`` netlists it with the kit's xschemrc into build/preamp/preamp.spice, which signoff/preamp.toml names. The symbol is blocks/preamp/preamp.sym.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ant
+     - input
+     - antenna terminal, summing node of C_f, the protection diodes and the pseudo-resistor
+   * - gate
+     - input
+     - NMOS input gate and top plate of the PMOS gate's coupling capacitor; join it to ant at the level above, where the loop-gain probe is placed
+   * - out
+     - output
+     - rests at vdd/2 and drives a ground-referred 500 Ω load through an external series capacitor of 100 nF to 330 nF
+   * - trim0 to trim3
+     - input
+     - gain trim code, set for each die after a measurement at 27 °C; never tie the code in common for every die
+   * - vdd_in
+     - supply
+     - the input devices and their PMOS cascode's bias; join it to vdd where no LDO is used
+   * - vdd
+     - supply
+     - 3.0 V to 3.6 V for the reference, the bias, the fold, the loops, the latch and the trim switches
+   * - vdd_out
+     - supply
+     - the output devices alone; join it to vdd at the level above, so that a testbench can measure their quiescent current
+   * - vss
+     - supply
+     - ground and substrate
+
+Circuit
+-------
+
+**Reference.** A beta-multiplier (constant-gm) core with a start-up device, and a branch that falls with temperature: an NMOS in weak inversion, biased by the core, puts its V_gs across an rppd resistor through a follower (V_gs/R). The reference current is the lower of 1.4 times the core current and the V_gs/R current, taken by current subtraction. At 27 °C the V_gs/R branch is the lower, so I_ref = V_gs/R_c, about 7.5 µA. Every bias current of the block is a multiple of I_ref, drawn as repeated units (PMOS 10/2 µm, NMOS 10/2 µm).
+
+**Input stage.** An NMOS input device (W = 2000 µm, L = 0.5 µm, 200 fingers) with its gate on gate and a PMOS input device (1000 µm, 0.5 µm, 100 fingers) share one current of 200·I_ref (current reuse), each with a cascode of half its width. The PMOS gate is coupled from gate through a 12-unit MIM capacitor of 30 µm by 30 µm (about 16 pF), top plate to gate. Both cascodes meet at the folding node X, which a diode-connected NMOS of 14 units loads, fed by a PMOS source of 14 units.
+
+**PMOS gate loop.** An NMOS-input OTA compares X with a replica fold diode at one unit and sets the far end (fep) of the PMOS gate's pseudo-resistor, so that the PMOS current equals the NMOS current at X. The pseudo-resistor is a PMOS (0.5/20 µm) whose gate a diode-connected PMOS of 100 times its width per square sets from about 5 nA, so it has about 0.7 GΩ at zero drop and carries no DC current.
+
+**Fold and output stage.** X is mirrored 1:1 onto the NMOS output gate (gn) through a cascode, and a PMOS source of 14 units with a cascode feeds the PMOS output gate (gp). A floating class-AB pair between gp and gn, biased by two translinear replica stacks of 3 units each, sets the output devices' quiescent current. The output devices are an NMOS of 37/0.5 µm (4 fingers) and a PMOS of 140/0.5 µm (14 fingers) on vdd_out, sized for 1.4 mA at 0.1 V from each rail at ss_hot. Two Miller capacitors of about 6.6 pF, each with a 260 Ω rppd in series, join the stage node to each output gate. Ant to out inverts, so C_f closes a negative loop.
+
+**Feedback capacitor and trim.** C_f is 31 MIM units of 8.2 µm by 8.2 µm from ant (top plate) to the stage node, and the trim adds 1, 2, 4 and 8 units, each switched by a transmission gate on the side away from ant, so ant sees no switch diffusion. Code 8 (1000) is the middle code.
+
+**Pseudo-resistor and its leakage replica.** The main pseudo-resistor (PMOS 0.5/2 µm) runs from the far end fe to ant and carries the protection diodes' leakage. The far end is V_0 plus the drop of one unit in an rppd resistor, where V_0 is the gate level of an NMOS replica of the input device at 1/200 of its width with its own cascode, carrying one unit. A second dantenna and dpantenna of the same drawn size (0.48 µm by 0.48 µm) sit at the node rep, fed from fe through a replica pseudo-resistor. A PMOS-input OTA holds rep at V_0, so the replica carries its own diodes' leakage at the designed drop. Two NMOS source followers from that OTA's output drive the gates of the replica and the main pseudo-resistor, and the main one is reached through a gate filter (a pseudo-resistor of about 0.7 GΩ and 1 pF), which a switch bypasses while the precharge switch is closed.
+
+**Slow loop.** A PMOS-input OTA compares gate with V_0 and drives the main follower's sink in weak inversion, so its output adds to the main pseudo-resistor's gate bias on top of the replica bias. The node ant integrates the error current.
+
+**Precharge and latch.** While the precharge switch (NMOS 0.5/20 µm) is closed, a PMOS-input OTA compares gate with V_0 and drives ant through it, so that the input-stage current settles to its reference, and the PMOS input gate is precharged from the PMOS gate loop's output through a PMOS switch. The latch is a pair of cross-coupled inverters that powers up closed. A 10 pF timer, charged by about 20 nA from the reference, sets it open once, and it never closes again. The latch node is the labelled net latch. At DC the timer node sits at vdd, so the operating point of the block has the switch open.
+
+**Output servo.** A PMOS-input OTA integrates the difference between the stage node and vdd/2 (a divider of two rhigh resistors) on a MIM capacitor, and a PMOS differential pair injects the correction into gp, so out rests at vdd/2.
+
+The schematic departs from the plan in the points that doc/design_review.rst lists under the fifth review.
+
+Operating point
+---------------
+
+The supply bench (benches/supply.sp) drives the block as the plan asks: each supply pin on its own source at the corner's vdd, the EMF at rest in series with C_A, gate joined to ant, and out into the 500 Ω load through 100 nF, with the middle trim code. It reaches the operating point by a DC sweep of temperature in steps of 1 °C from 125 °C (or from 124 °C, 80 °C or 60 °C if that start fails) to the corner's own temperature, because Newton's method started at the corner often lands in a railed state of the loops. The bench accepts the last point only where every loop is at balance (gate and V_0 within 30 mV, rep and V_0 and X and its replica within 50 mV, the stage node within 0.2 V of vdd/2) and prints an error otherwise, and it prints an error where the latch is closed. It sets gmin to 10⁻¹⁴ S, because the default puts more current across the diodes at ant than their leakage at -40 °C.
+
+The table gives the operating point of the schematic at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/supply). The supply current row (at most 4 mA) holds at every corner on the schematic. The highest current is at ff_cold, not at ff_hot, because both branches of the reference fall with temperature at these sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - idd (mA)
+     - vdd_in (mA)
+     - vdd (mA)
+     - vdd_out (mA)
+     - out (V)
+     - ant (V)
+     - PMOS gate (V)
+     - I_ref (µA)
+     - gm, NMOS (mS)
+     - gm, PMOS (mS)
+     - Latch
+   * - tt
+     - 2.50
+     - 1.62
+     - 0.44
+     - 0.45
+     - 1.648
+     - 0.694
+     - 2.47
+     - 7.54
+     - 26.9
+     - 12.4
+     - open
+   * - ss_cold
+     - 2.20
+     - 1.48
+     - 0.40
+     - 0.32
+     - 1.498
+     - 0.790
+     - 2.07
+     - 7.01
+     - 28.8
+     - 12.8
+     - open
+   * - ss_hot
+     - 1.94
+     - 1.23
+     - 0.33
+     - 0.37
+     - 1.498
+     - 0.670
+     - 2.23
+     - 5.82
+     - 17.3
+     - 8.8
+     - open
+   * - ff_cold
+     - 2.90
+     - 1.91
+     - 0.52
+     - 0.47
+     - 1.797
+     - 0.674
+     - 2.77
+     - 8.76
+     - 35.6
+     - 15.7
+     - open
+   * - ff_hot
+     - 2.19
+     - 1.36
+     - 0.38
+     - 0.46
+     - 1.797
+     - 0.548
+     - 2.94
+     - 6.22
+     - 19.1
+     - 9.8
+     - open
+   * - sf_cold
+     - 2.79
+     - 1.86
+     - 0.50
+     - 0.43
+     - 1.648
+     - 0.769
+     - 2.44
+     - 8.68
+     - 34.0
+     - 15.2
+     - open
+   * - sf_hot
+     - 2.15
+     - 1.35
+     - 0.37
+     - 0.43
+     - 1.648
+     - 0.644
+     - 2.61
+     - 6.31
+     - 18.7
+     - 9.6
+     - open
+   * - fs_cold
+     - 2.59
+     - 1.73
+     - 0.47
+     - 0.40
+     - 1.648
+     - 0.702
+     - 2.38
+     - 8.04
+     - 32.9
+     - 14.2
+     - open
+   * - fs_hot
+     - 1.96
+     - 1.23
+     - 0.34
+     - 0.39
+     - 1.648
+     - 0.574
+     - 2.56
+     - 5.70
+     - 17.6
+     - 8.8
+     - open
+
+The input devices stay in saturation at every corner: V_DS is 1.6 to 2.5 times the model's saturation voltage for the NMOS and 1.47 to 1.66 times for the PMOS (sat_n and sat_p in the bench's output). The 30 fixed-seed mismatch samples at tt give 0.40 mA to 0.50 mA from vdd_out, inside the 0.25 mA to 1.5 mA of the output quiescent-current row.
+
+Hand figures
+------------
+
+``python3 -m sizing.operating`` runs the supply bench at tt on the built netlist and compares its figures with the design equations. The reference current is V(cb)/R_c with R_c = 260 Ω per square times the drawn squares (the kit's typical rppd), the input-stage current is the width ratio of the input device to its replica (200) times I_ref, and the output quiescent current is the width ratio of each output device to its replica times the 3 units of its replica stack, once for the NMOS loop and once for the PMOS loop. A figure more than 30 % from its hand figure fails, which catches a factor of 2 or a swapped ratio. tests/sizing/test_operating.py holds the comparison to cases just inside and outside the tolerance, a doubled current, swapped replica widths, a missing instance, a garbled size and a dead reference, and runs the command on the built netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Simulated
+     - Hand
+     - Ratio
+   * - reference current (µA)
+     - 7.541
+     - 7.523
+     - 1.002
+   * - input-stage current (mA)
+     - 1.608
+     - 1.505
+     - 1.069
+   * - output quiescent current, NMOS loop (mA)
+     - 0.448
+     - 0.557
+     - 0.804
+   * - output quiescent current, PMOS loop (mA)
+     - 0.448
+     - 0.421
+     - 1.062
+
+The input-stage current lies 7 % above 200·I_ref because the input device's drain sits lower than its replica's. The NMOS loop's hand figure lies 20 % above the simulation because its replica is a single 1.5 µm finger against the output device's 9.25 µm fingers, and the two loops share the floating pair's current.
+
+Open points
+-----------
+
+The fifth review of doc/design_review.rst found faults in the slow loop's stability at 125 °C, the start-up timing, the Miller capacitors' slew at 1 MHz, the reference's current at ss_hot and the replica's matching, which the schematic does not fix yet. The ac, zout, loop, noise, compression and start-up benches are not written yet, so the gain, band, output impedance, noise, compression and start-up rows are not measured on the schematic, and signoff/pending lists them.

@@ -2,7 +2,7 @@
 
 This project is a library of layout primitives for the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos), drawn in Magic Tcl, and the blocks built from it. The first block is an LF-HF active antenna preamplifier for a space radio-astronomy receiver, an integrating transimpedance amplifier that drives 0 dBm into 500 Ω from a single 3.3 V rail. A capless LDO beside it follows later.
 
-The layout primitives and their six test instances are built and signed off, and the sizing study has its three parts: the input stage, the output termination and a behavioural model of the whole loop. The preamplifier's schematic, benches and layout and the LDO are not built yet. signoff/pending lists every part that is still open, and `make check` prints it at the end.
+The layout primitives and their six test instances are built and signed off, and the sizing study has its three parts: the input stage, the output termination and a behavioural model of the whole loop. The preamplifier's transistor-level schematic and its supply testbench are built, and the schematic meets the supply current row at every corner. Its other benches, its layout and the LDO are not built yet. signoff/pending lists every part that is still open, and `make check` prints it at the end.
 
 ## Layout primitives
 
@@ -118,6 +118,12 @@ The study keeps the brute-force resistor (R_b = 500 Ω, its output devices sized
 
 The square-wave bound 4c/π puts the compression point of any 500 Ω series resistor at -0.40 dBm or less at 3.0 V, so that row is out of reach for the chosen termination. The behavioural start-up, with the pseudo-resistor biased from a leakage replica and ant precharged through a switch, settles at 258.5 µs to 259 µs at ss_cold, tt and ff_hot with a matched replica (`python3 -m sizing.loop`, sizing/tables/loop.csv). At ff_hot it does not settle within the 1.5 ms run with the replica's leakage 20 % low or 20 % high, and both cases stand in tests/misses.
 
+## Preamplifier
+
+The preamplifier's schematic is blocks/preamp/preamp.sch, drawn in xschem with the kit's symbols, with its symbol blocks/preamp/preamp.sym. `make` netlists it with the kit's xschemrc into build/preamp/preamp.spice, which signoff/preamp.toml names. doc/preamp.rst describes the circuit, its pins and its operating point at every corner.
+
+Until the layout exists, signoff/preamp.toml names no layout, so `signoff run signoff/preamp.toml` holds each bench to the schematic (the items ROW/schematic) and leaves drc, lvs, pex and lef unjudged. The supply bench (benches/supply.sp) prints the current of every supply pin, the output level, the levels of ant and of the PMOS input gate, the reference current, the latch state and the gm of both input devices. On the schematic the block draws 1.94 mA (ss_hot) to 2.90 mA (ff_cold), and the 30 fixed-seed mismatch samples at tt give 0.40 mA to 0.50 mA from vdd_out (`signoff run signoff/preamp.toml`). `build/venv/bin/python3 -m sizing.operating` runs the same bench at tt and compares the reference, input-stage and output quiescent currents with their hand figures, and `make test` runs it.
+
 ## Building and checking
 
 You need the tools below on the PATH and the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk).
@@ -126,6 +132,7 @@ You need the tools below on the PATH and the IHP SG13G2 kit under PDK_ROOT (defa
 |---|---|
 | Magic 8.3 | drawing, flattening and extraction for the own checks |
 | ngspice 45 | testbenches, with the kit's .spiceinit and corner libraries |
+| xschem 3.4 | netlisting the preamplifier's schematic with the kit's xschemrc |
 | KLayout 0.30 | the kit's DRC inside `signoff`, the kit's LVS by `make lvs-klayout`, and EXTBlock for the resistor GDS in the build |
 | Python with the klayout module | the kit's LVS script, run as $PYTHON_EXE (default /opt/eda/bin/python3) |
 | netgen | the LVS inside `signoff` |
@@ -200,7 +207,7 @@ The kit's LVS reads a kit device only from the card letter of its kind, and an X
 | Folder | Contents |
 |---|---|
 | cells | the primitive library: cells/leaf for the leaf cells, cells/tilers for the tilers and their test instances |
-| blocks | the preamplifier and the LDO (not built yet) |
+| blocks | the preamplifier's schematic and symbol (blocks/preamp); the LDO is not built yet |
 | benches | ngspice testbenches |
 | sizing | sizing code for the antenna, Step 1a, the input-stage noise and the output stage, with its tables in sizing/tables |
 | spec | generated files that the benches include |
