@@ -48,7 +48,7 @@ Circuit
 
 **PMOS gate loop.** An NMOS-input OTA compares X with a replica fold diode at one unit and sets the far end (fep) of the PMOS gate's pseudo-resistor, so that the PMOS current equals the NMOS current at X. The pseudo-resistor is a PMOS (0.5/20 µm) whose gate a diode-connected PMOS of 100 times its width per square sets from about 5 nA, so it has about 0.7 GΩ at zero drop and carries no DC current.
 
-**Fold and output stage.** X is mirrored 1:1 onto the NMOS output gate (gn) through a cascode, and a PMOS source of 14 units with a cascode feeds the PMOS output gate (gp). A floating class-AB pair between gp and gn, biased by two translinear replica stacks of 3 units each, sets the output devices' quiescent current. The output devices are an NMOS of 37/0.5 µm (4 fingers) and a PMOS of 140/0.5 µm (14 fingers) on vdd_out, sized for 1.4 mA at 0.1 V from each rail at ss_hot. Two Miller capacitors of about 6.6 pF, each with a 260 Ω rppd in series, join the stage node to each output gate. Ant to out inverts, so C_f closes a negative loop.
+**Fold and output stage.** X is mirrored 1:1 onto the NMOS output gate (gn) through a cascode, and a PMOS source of 14 units with a cascode feeds the PMOS output gate (gp). A floating class-AB pair between gp and gn, biased by two translinear replica stacks of 3 units each, sets the output devices' quiescent current. The output devices are an NMOS of 37/0.5 µm (4 fingers) and a PMOS of 140/0.5 µm (14 fingers) on vdd_out, sized for 1.4 mA at 0.1 V from each rail at ss_hot. R_b is two rppd units of 10 µm by 9.4 µm in series between the stage node and out, 502 Ω at typical and 450 Ω and 561 Ω at the bcs and wcs resistor corners of ff_cold and ss_hot (a one-off ngspice run of the two units, not kept). Two Miller capacitors of about 6.6 pF, each with a 260 Ω rppd in series, join the stage node to each output gate. Ant to out inverts, so C_f closes a negative loop.
 
 **Feedback capacitor and trim.** C_f is 31 MIM units of 8.2 µm by 8.2 µm from ant (top plate) to the stage node, and the trim adds 1, 2, 4 and 8 units, each switched by a transmission gate on the side away from ant, so ant sees no switch diffusion. Code 8 (1000) is the middle code.
 
@@ -65,7 +65,7 @@ The schematic departs from the plan in the points that doc/design_review.rst lis
 Operating point
 ---------------
 
-The supply bench (benches/supply.sp) drives the block as the plan asks: each supply pin on its own source at the corner's vdd, the EMF at rest in series with C_A, gate joined to ant, and out into the 500 Ω load through 100 nF, with the middle trim code. It reaches the operating point by a DC sweep of temperature in steps of 1 °C from 125 °C (or from 124 °C, 80 °C or 60 °C if that start fails) to the corner's own temperature, because Newton's method started at the corner often lands in a railed state of the loops. The bench accepts the last point only where every loop is at balance (gate and V_0 within 30 mV, rep and V_0 and X and its replica within 50 mV, the stage node within 0.2 V of vdd/2) and prints an error otherwise, and it prints an error where the latch is closed. It sets gmin to 10⁻¹⁴ S, because the default puts more current across the diodes at ant than their leakage at -40 °C.
+The supply bench (benches/supply.sp) drives the block as the plan asks: each supply pin on its own source at the corner's vdd, the EMF at rest in series with C_A, gate joined to ant, and out into the 500 Ω load through 100 nF, with the middle trim code. It reaches the operating point by a DC sweep of temperature in steps of 1 °C from 125 °C to the corner's own temperature (from 124 °C for the hot corners), because Newton's method started at the cold corners lands in a railed state of the loops, and it starts from a nodeset of every inner net at the typical operating point, with the levels near vdd given from vdd. The bench accepts the last point only where every loop is at balance (gate and V_0 within 30 mV, rep and V_0 and X and its replica within 50 mV, the stage node within 0.2 V of vdd/2) and prints an error otherwise, and it prints an error where the latch is closed. It sets gmin to 10⁻¹⁴ S, because the default puts more current across the diodes at ant than their leakage at -40 °C.
 
 The table gives the operating point of the schematic at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/supply). The supply current row (at most 4 mA) holds at every corner on the schematic. The highest current is at ff_cold, not at ff_hot, because both branches of the reference fall with temperature at these sizes.
 
