@@ -32,14 +32,23 @@ Btemp tsense 0 v=temper
 * across the diodes at ant is larger than the leakage that the pseudo-resistor carries
 .option gmin=1e-14
 
-* Start from the open precharge switch and the loops near balance
-.nodeset v(xdut.latch)={vdd} v(xdut.latchb)=0 v(xdut.tmr)={vdd}
-+ v(xdut.vbp)={vdd-1.1} v(xdut.vbpa)={vdd-1.1} v(xdut.vbn)=0.75 v(xdut.vbna)=0.75
-+ v(ant)=0.7 v(gate)=0.7 v(xdut.fd)=0.7 v(xdut.rep)=0.7 v(xdut.fe)=0.9
-+ v(xdut.vrg)=0.45 v(xdut.vpr)=0.45 v(xdut.vrb)=1.15 v(xdut.vrbm)=1.15
-+ v(xdut.vc)=0.7 v(xdut.vc0)=0.7 v(xdut.pc)=0.7
-+ v(xdut.x)=0.8 v(xdut.xr)=0.8 v(xdut.fep)={vdd-0.9} v(xdut.gate_p)={vdd-0.9}
-+ v(xdut.drive)={vdd/2} v(out)={vdd/2} v(xdut.gp)={vdd-0.9} v(xdut.gn)=0.85 v(xdut.vs)=1.2
+* Start from the typical operating point, with the levels near vdd taken from vdd
+.nodeset v(xdut.cb)=0.587 v(xdut.cd)=1.453 v(xdut.din)=0.273 v(xdut.dip)={vdd-0.307}
++ v(xdut.drive)={vdd/2} v(xdut.ed)={vdd-1.323} v(xdut.fd)=0.694 v(xdut.fe)=0.892
++ v(xdut.fep)={vdd-0.832} v(xdut.fgb)=0.626 v(xdut.gate_p)={vdd-0.832} v(xdut.gn)=0.928
++ v(xdut.gp)={vdd-0.922} v(xdut.itl)={vdd-0.376} v(xdut.latch)={vdd-0.000} v(xdut.latchb)=0.000
++ v(xdut.mzn)=0.928 v(xdut.mzp)={vdd-0.922} v(xdut.nc)=0.762 v(xdut.nfo)=0.313
++ v(xdut.nfs)={vdd-0.296} v(xdut.np)={vdd-0.920} v(xdut.nr)=0.949 v(xdut.pc)=0.601
++ v(xdut.pgb)={vdd-1.337} v(xdut.pl1)={vdd-0.955} v(xdut.ptl)=0.163 v(xdut.ptt)=1.827
++ v(xdut.ql1)=0.564 v(xdut.rbm)={vdd/2} v(xdut.rd)=0.279 v(xdut.rep)=0.698 v(xdut.rl1)=0.584
++ v(xdut.rtl)={vdd-1.410} v(xdut.sa)=0.093 v(xdut.sl1)=0.564 v(xdut.stl)=1.827 v(xdut.su)=0.695
++ v(xdut.tb0)={vdd-0.000} v(xdut.tb1)={vdd-0.000} v(xdut.tb2)={vdd-0.000} v(xdut.tb3)=0.000
++ v(xdut.tmr)={vdd-0.000} v(xdut.vabn)={vdd-1.317} v(xdut.vabp)=1.470 v(xdut.vbn)=0.761
++ v(xdut.vbna)=0.741 v(xdut.vbp)={vdd-0.982} v(xdut.vbpa)={vdd-1.253} v(xdut.vc)=0.601
++ v(xdut.vc0)=0.601 v(xdut.vcn)=1.071 v(xdut.vcp)={vdd-1.258} v(xdut.vcp2)={vdd-1.390}
++ v(xdut.vl1)=0.585 v(xdut.vmid)={vdd/2} v(xdut.vpr)=0.486 v(xdut.vrb)=1.130 v(xdut.vrbm)=1.130
++ v(xdut.vrg)=0.486 v(xdut.vs)=1.654 v(xdut.vtl)={vdd-0.707} v(xdut.w)=0.610 v(xdut.x)=0.769
++ v(xdut.xr)=0.768 v(ant)=0.694 v(gate)=0.694 v(out)={vdd/2}
 
 .control
 save all @n.xdut.xmin.nsg13_hv_nmos[gm] @n.xdut.xmip.nsg13_hv_pmos[gm]
@@ -47,29 +56,25 @@ save all @n.xdut.xmin.nsg13_hv_nmos[gm] @n.xdut.xmip.nsg13_hv_pmos[gm]
 + @n.xdut.xmip.nsg13_hv_pmos[vds] @n.xdut.xmip.nsg13_hv_pmos[vdss]
 + @n.xdut.xmin.nsg13_hv_nmos[vds] @n.xdut.xmin.nsg13_hv_nmos[vdss]
 
-* Reach the operating point by a DC sweep of temperature in steps of 1 C, because Newton's
-* method started at the corner itself often lands in a railed state of the loops. A start that
-* does not converge leaves a loop railed, far outside the offsets that mismatch gives, so the
-* next start temperature is tried. The
-* transient that ngspice falls back on is cut to 1 ns, because it runs for minutes and ends
-* in a state that is no operating point.
+* Reach the operating point by a DC sweep of temperature in steps of 1 C from the hot end,
+* because Newton's method started at the cold corners lands in a railed state of the loops.
+* The transient that ngspice falls back on is cut to 2 ns, because it runs for minutes and
+* ends in a state that is no operating point.
 optran 1 1 1 1n 2n 0
 let tcorner = $temp
-let balanced = 0
-foreach start 125 124 80 60
-  if balanced eq 0
-    if abs($start - tcorner) gt 0.5
-      let tstep = (tcorner - $start) / abs(tcorner - $start)
-      dc temp $start $&tcorner $&tstep
-      let last = length(v(out)) - 1
-      let half = v(vdd)[last] / 2
-      let balanced = (abs(v(tsense)[last] - tcorner) lt 0.01) * (abs(v(gate)[last] - v(xdut.fd)[last]) lt 30m)
-      let balanced = balanced * (abs(v(xdut.rep)[last] - v(xdut.fd)[last]) lt 50m) * (abs(v(xdut.x)[last] - v(xdut.xr)[last]) lt 50m)
-      let balanced = balanced * (abs(v(xdut.drive)[last] - half) lt 0.2)
-      let op_start_c = $start
-    end
-  end
+if tcorner gt 124.5
+  dc temp 124 $&tcorner 1
+else
+  dc temp 125 $&tcorner -1
 end
+let last = length(v(out)) - 1
+let half = v(vdd)[last] / 2
+
+* Accept only a point at the corner's temperature with every loop near balance; a railed
+* loop lies far outside the offsets that mismatch gives
+let balanced = (abs(v(tsense)[last] - tcorner) lt 0.01) * (abs(v(gate)[last] - v(xdut.fd)[last]) lt 30m)
+let balanced = balanced * (abs(v(xdut.rep)[last] - v(xdut.fd)[last]) lt 50m) * (abs(v(xdut.x)[last] - v(xdut.xr)[last]) lt 50m)
+let balanced = balanced * (abs(v(xdut.drive)[last] - half) lt 0.2)
 
 * Supply pins
 let idd_in_ma = -i(vdd_in)[last] * 1e3
@@ -98,9 +103,8 @@ let sat_p = @n.xdut.xmip.nsg13_hv_pmos[vds][last] / @n.xdut.xmip.nsg13_hv_pmos[v
 echo "trim_code = $&trim_code"
 echo "latch_open = $&latch_open"
 echo "latch_v = $&latch_v"
-echo "op_start_c = $&op_start_c"
 if balanced lt 0.5
-  echo "Error: no start temperature gave an operating point with the loops at balance"
+  echo "Error: the operating point has a loop off balance"
 else
   if latch_open lt 0.5
     echo "Error: the precharge switch is closed at the operating point"

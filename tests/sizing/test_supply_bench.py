@@ -46,7 +46,7 @@ def test_closed_latch_fails(tmp_path):
     ("Rdrive_low drive vss 100k", "Rdrive_low drive vss 70k"),
 ])
 def test_loop_off_balance_fails(tmp_path, old, new):
-    with pytest.raises(spice.SimulationError, match="loops at balance"):
+    with pytest.raises(spice.SimulationError, match="loop off balance"):
         run_bench(tmp_path, standin(**{old: new}))
 
 
