@@ -642,7 +642,54 @@ The sizing study's third part kept the brute-force resistor (10.05 dB of summed 
 Fifth review
 ------------
 
-The schematic (blocks/preamp/preamp.sch) departs from the plan in twelve points: the slow loop senses the input gate against an NMOS replica's level, the far end is V_0 plus one unit's drop in an rppd resistor, two followers with weak-inversion sinks add the slow loop's correction to the replica bias, the gate filter and the PMOS gate's bias are current-set pseudo-resistors, the PMOS gate's loop senses the folding node against a replica fold diode, one OTA is both the precharge buffer and the current-settling loop, the latch opens at a time-out from the reference with no detection of the settled state, the reference takes the lower of its two branches by current subtraction, the first stage folds into a floating class-AB pair, two Miller capacitors with series resistors compensate the loop, vdd_in also feeds the PMOS cascode's bias, and the supply bench reaches the operating point by a sweep of temperature. doc/preamp.rst describes the circuit. One reviewer who had only the requirements, the plan and a description of these points with the simulated operating point worked their cases by hand and with short ngspice runs of the kit's devices and behavioural decks of the loops. The reviewer found the changes to the far end, the gate filter, the timer's DC state and the supply split sound. The faults below are not fixed in the schematic yet, and no limit was eased.
+The schematic (blocks/preamp/preamp.sch) departs from the plan in the twelve points of the first table below. doc/preamp.rst describes the circuit. One reviewer who had only the requirements, the plan and a description of these points with the simulated operating point worked their cases by hand and with short ngspice runs of the kit's devices and behavioural decks of the loops. The first table gives the reviewer's finding on each point, and the second gives the faults, which are not fixed in the schematic yet. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Departure from the plan
+     - Finding
+   * - Slow loop sensing: the input gate against the level V_0 of an NMOS
+       replica of the input device at 1/200 of its width, proportional only,
+       with ant as the integrator
+     - faults 32, 35 and 39
+   * - Far end: V_0 plus the drop of one reference unit in an rppd resistor
+       (0.11 V to 0.2 V over the corners)
+     - holds: at 0.11 V the pseudo-resistor is still 96 % saturated, so 3 mV
+       between the main and replica drops moves its current by 0.4 % (hand)
+   * - The slow loop's correction added through two NMOS followers whose
+       weak-inversion sinks set each gate, the main sink driven by the slow
+       loop
+     - faults 32, 33 and 38
+   * - Gate filter and the PMOS gate's bias: PMOS pseudo-resistors whose gate
+       a wider diode-connected PMOS at about 5 nA sets
+     - holds: about 0.7 GΩ at zero drop, outside both loops
+   * - PMOS gate loop: the folding node against a replica fold diode, with an
+       NMOS-input OTA whose tail runs at 0.7 to 0.93 of its saturation
+       voltage
+     - no fault shown
+   * - One OTA as the precharge buffer and the current-settling loop, and the
+       PMOS gate precharged from its loop's output
+     - faults 34 and 35
+   * - Latch opened by a time-out from the reference, with no detection of
+       the settled state
+     - fault 34; its DC state holds: the timer node at vdd leaves the block
+       one operating point, with the switch open
+   * - Reference: the lower of a beta-multiplier current and a V_gs/R
+       current, by current subtraction
+     - fault 37
+   * - Fold into a floating class-AB pair biased by two translinear replica
+       stacks
+     - fault 36
+   * - Two Miller capacitors of about 6.6 pF, each with a 260 Ω rppd in
+       series
+     - faults 36 and 40
+   * - vdd_in also feeds the PMOS cascode's bias diode
+     - holds: no failing case found
+   * - The supply bench reaches the operating point by a DC sweep of
+       temperature
+     - no fault shown
 
 .. list-table::
    :header-rows: 1
