@@ -16,8 +16,9 @@ Vgate_p gate_p vss {vdd - 1.1}
 
 * Loop nodes at balance, shifted by the cases
 Vfd fd vss 0.7
-Rant ant fd 1meg
-Vgate_offset rep fd 0
+Rant ant ga 1meg
+Vgate_offset ga fd 0
+Vrep_offset rep fd 0
 Vx x vss 0.8
 Vxr xr x 0
 Rdrive_high vdd drive 100k

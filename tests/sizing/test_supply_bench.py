@@ -40,10 +40,12 @@ def test_closed_latch_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("Vgate_offset rep fd 0", "Vgate_offset rep fd 0.051"),
-    ("Vgate_offset rep fd 0", "Vgate_offset rep fd -0.051"),
+    ("Vgate_offset ga fd 0", "Vgate_offset ga fd 0.031"),
+    ("Vgate_offset ga fd 0", "Vgate_offset ga fd -0.031"),
+    ("Vrep_offset rep fd 0", "Vrep_offset rep fd 0.051"),
+    ("Vrep_offset rep fd 0", "Vrep_offset rep fd -0.051"),
     ("Vxr xr x 0", "Vxr xr x 0.051"),
-    ("Rdrive_low drive vss 100k", "Rdrive_low drive vss 70k"),
+    ("Rdrive_low drive vss 100k", "Rdrive_low drive vss 77k"),
 ])
 def test_loop_off_balance_fails(tmp_path, old, new):
     with pytest.raises(spice.SimulationError, match="loop off balance"):
@@ -51,8 +53,10 @@ def test_loop_off_balance_fails(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("Vgate_offset rep fd 0", "Vgate_offset rep fd 0.049"),
+    ("Vgate_offset ga fd 0", "Vgate_offset ga fd 0.029"),
+    ("Vrep_offset rep fd 0", "Vrep_offset rep fd 0.049"),
     ("Vxr xr x 0", "Vxr xr x -0.049"),
+    ("Rdrive_low drive vss 100k", "Rdrive_low drive vss 80k"),
 ])
 def test_loop_inside_balance_passes(tmp_path, old, new):
     assert run_bench(tmp_path, standin(**{old: new}))["latch_open"] == 1

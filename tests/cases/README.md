@@ -188,4 +188,4 @@ The build_ cases are inputs for tests/build_test.tcl and were written for the pr
 
 The test also gives cells/extblock.py the protection_diodes GDS of the good build, which holds no poly resistor, and the run must fail. tests/checks_flatten.tcl gives checks/flatten.tcl closure_truncated.mag, a file in its temporary folder that ends like a layout but is none, and an output folder below a plain file, and each run must fail without the line `flatten: done`.
 
-supply_standin.spice is a stand-in for the preamplifier, written by hand, that tests/sizing/test_supply_bench.py runs through benches/supply.sp. It holds the loop nodes that the bench checks at balance with ideal sources, and three kit devices under the names whose operating point the bench reads. Each test shifts one source: a loop node 51 mV off balance (or the stage node 0.29 V from vdd/2) must make the bench print an error, 49 mV must pass, and a closed latch must fail.
+supply_standin.spice is a stand-in for the preamplifier, written by hand, that tests/sizing/test_supply_bench.py runs through benches/supply.sp. It holds the loop nodes that the bench checks at balance with ideal sources, and three kit devices under the names whose operating point the bench reads. Each test shifts one source just past or just inside a bound of the bench: the input gate 31 mV and 29 mV from the replica level (bound 30 mV), the replica node and the fold node 51 mV and 49 mV off (bound 50 mV), and the stage node 0.214 V and 0.183 V from vdd/2 (bound 0.2 V). Past a bound the bench must print an error, inside it must pass, and a closed latch must fail.
