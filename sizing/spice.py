@@ -10,6 +10,7 @@ from pathlib import Path
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+PROJECT = Path(__file__).resolve().parents[1]
 
 # Stop a hung run after this many seconds, which fails it
 RUN_TIMEOUT = 300
@@ -47,7 +48,8 @@ def run(deck, folder):
     (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     (folder / "run.sp").write_text(deck)
 
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    # Give the benches' includes of $ROOT the project's folder, as signoff does
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1", ROOT=str(PROJECT))
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                                 capture_output=True, text=True, timeout=RUN_TIMEOUT)

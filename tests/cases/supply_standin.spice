@@ -14,6 +14,14 @@ XMip dip gate_p vdd_in vdd_in sg13_hv_pmos w=10u l=0.5u
 Rdip dip vss 20k
 Vgate_p gate_p vss {vdd - 1.1}
 
+* Output devices, biased apart from the stage node
+XMon non gon vss vss sg13_hv_nmos w=10u l=0.5u
+Vgon gon vss 0.8
+Rnon vdd non 20k
+XMop nop gop vdd vdd sg13_hv_pmos w=10u l=0.5u
+Vgop gop vss {vdd - 0.9}
+Rnop nop vss 20k
+
 * Loop nodes at balance, shifted by the cases
 Vfd fd vss 0.7
 Rant ant ga 1meg
@@ -24,6 +32,9 @@ Vxr xr x 0
 Rdrive_high vdd drive 100k
 Rdrive_low drive vss 100k
 Rb drive out 500
+
+* Small signal path to the load for the trim search, equal at every code
+Cfeed ant drive 1p
 Rout vdd_out vss 8k
 
 * Precharge latch, open

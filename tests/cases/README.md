@@ -189,3 +189,18 @@ The build_ cases are inputs for tests/build_test.tcl and were written for the pr
 The test also gives cells/extblock.py the protection_diodes GDS of the good build, which holds no poly resistor, and the run must fail. tests/checks_flatten.tcl gives checks/flatten.tcl closure_truncated.mag, a file in its temporary folder that ends like a layout but is none, and an output folder below a plain file, and each run must fail without the line `flatten: done`.
 
 supply_standin.spice is a stand-in for the preamplifier, written by hand, that tests/sizing/test_supply_bench.py runs through benches/supply.sp. It holds the loop nodes that the bench checks at balance with ideal sources, and three kit devices under the names whose operating point the bench reads. Each test shifts one source just past or just inside a bound of the bench: the input gate 31 mV and 29 mV from the replica level (bound 30 mV), the replica node and the fold node 51 mV and 49 mV off (bound 50 mV), and the stage node 0.214 V and 0.183 V from vdd/2 (bound 0.2 V). Past a bound the bench must print an error, inside it must pass, and a closed latch must fail.
+
+smallsignal_standin.spice is a behavioural stand-in for the preamplifier, written by hand, that tests/sizing/test_smallsignal_benches.py runs through benches/ac.sp, benches/zout.sp and benches/loop.sp. It is made of ideal elements only. Two transconductance stages drive an ideal core node, C_f returns the core to ant, and a band-shaping network, a trimmed gain and the output resistor follow the loop, so that Z_out is exactly that resistor. Each value sits on a `.param` line of its own, which the test changes and reads back to compute the return ratio, the gain and the band edges by hand. The default loop crosses 0 dB once, at 165 MHz with 61.8° of margin. The balance levels are ideal sources as in supply_standin.spice, and the tests step each of them just past and just inside its bound (31 mV and 29 mV, 51 mV and 49 mV, 0.21 V and 0.19 V), set the latch to 0 V, 1.6 V and 1.7 V, and make the stage node off balance at code 15 alone. A gate offset of 0.5 mV/K is balanced at 27 °C and off balance at 125 °C and -40 °C, so that only the check at the corner fails. The tests also derive netlists in memory that must fail in every bench: an empty one, one with the subcircuit renamed, one cut after a third of its lines and one with an unclosed brace.
+
+| Variant | Test expects |
+|---|---|
+| output resistor 500 Ω or 2 kΩ | Z_out of 500 Ω or 2 kΩ within 1 % at 10 kHz, 1 MHz and 30 MHz |
+| default loop, and the gate loaded by 10 pF | the crossing within 0.2 %, the margin within 0.2° and the loop gain at 1 MHz within 0.01 dB of the hand figures |
+| second pole at 100 MHz | a margin below 60° (40.7°) |
+| a high-pass corner at 100 Hz in the second stage, and one at 1 kHz with the second pole at 60 MHz | two crossings, the least margin reported (18.7° at 3.7 Hz, then 32.6° at 98 MHz) |
+| first stage with its sign inverted, or with a transconductance of 3 µS | the positive-loop error, or the error of no crossing |
+| dominant pole at 1 kHz and second pole at 170 MHz | a pass with 63.6° of margin, although Re(T) at 1 MHz is negative |
+| a resonator of Q = 5 at 3 kHz below the band, of 1 kΩ or 3 kΩ | the lower edge at the pass band (31 kHz or 33 kHz), not on the resonance (2.7 kHz or 2.1 kHz), and no peak from below that edge, although the 3 kΩ resonance rises 8.5 dB above the gain at 1 MHz |
+| a resonator of Q = 2 at 150 kHz in the band | a peak of 5.8 dB at 151 kHz |
+| a gain of 0.99 + 0.02 code or 0.79 + 0.02 code | trim code 3 or 13, and the middle code's gain by hand |
+| the same with a gain coefficient of 0.2 %/K, at 125 °C and -40 °C | code 3 chosen at 27 °C, the gains measured at the corner's temperature |
