@@ -11,9 +11,9 @@ fourth on the step from the sizing study to the schematic. Each
 row below is a case that fails as the plan stood, with its severity, the rule
 that the plan or the part follows from now on, and the test or run that shows
 the rule holding. The sizing study covers some rows with its own runs. The
-preamplifier schematic, its testbenches and the datasheet do not exist yet, so
-every test named for them is still to be built, and a row stays open until its
-test runs.
+preamplifier schematic and its supply, ac, zout and loop testbenches exist. The
+other testbenches, the layout and the datasheet do not exist yet, so every test
+named for them is still to be built, and a row stays open until its test runs.
 Before you build one of these parts, read its rows. When a later change alters
 the architecture, its findings are added here in the same form.
 
@@ -139,16 +139,20 @@ and no limit was eased.
      - moderate
      - One code trims C_f and C_i together over ±20 %, so Z_out does not follow
        the trim.
-     - Not built yet. The ac bench at ss_hot and ff_cold, printing the chosen
-       code.
+     - The ac bench prints the code that the search at 27 °C chooses, with
+       the gain at the middle code beside it: code 2 at ss_hot (-1.60 dB at
+       the middle code) and code 13 at ff_cold (+1.07 dB), from ``signoff run signoff/preamp.toml`` on the schematic. This
+       design has no C_i, so its trim moves C_f alone.
    * - 11
      - A probe between fb and out opens only the C_f loop and leaves the
        replica loop closed. In a behavioural model it read 80° where the
        phase margin was 52°.
      - moderate
      - The probe sits between gate and ant, which both loops pass.
-     - Not built yet. The loop bench on an under-compensated copy, which must
-       read below 60°.
+     - The loop bench's probe sits between gate and ant. On an
+       under-compensated stand-in it reads 40.7° against the same by hand, and
+       a stand-in with its feedback sign inverted fails
+       (tests/sizing/test_smallsignal_benches.py).
    * - 12
      - With a single vdd pin no bench source carries the output-stage current
        alone, and device-current probes do not survive extraction, so
@@ -371,8 +375,8 @@ The plan then took the six cases of the second review. One reviewer who had only
        with a zero-volt source in series with the out pin.
      - The output impedance measurement of the behavioural loop deck, which
        must read 500 Ω and 2 kΩ on ideal sources of those values
-       (tests/sizing/test_loop.py). The zout bench of the block is not built
-       yet.
+       (tests/sizing/test_loop.py), and the zout bench of the block on the
+       same two stand-ins within 1 % (tests/sizing/test_smallsignal_benches.py).
    * - 16
      - The servo, the slow current loop and the C_f loop form a third-order
        system. With the current loop at twice the lower band edge (3 kHz
@@ -385,8 +389,12 @@ The plan then took the six cases of the second review. One reviewer who had only
        passband downwards.
      - The return ratio of the behavioural loop deck with the margin at every
        crossing, and the band-edge search on a response with a low-frequency
-       resonance (tests/sizing/test_loop.py). The loop and ac benches of the
-       block are not built yet.
+       resonance (tests/sizing/test_loop.py). The loop bench of the block
+       prints every crossing from 10 mHz, and the ac bench finds the edge
+       nearest the passband on a stand-in with a resonance below it
+       (tests/sizing/test_smallsignal_benches.py). On the schematic the
+       cold corners show a crossing at 145 Hz to 155 Hz with 13° to 33°,
+       case 32 (``signoff run signoff/preamp.toml`` on the schematic).
    * - 17
      - With the replicas on vdd_out, that source reads I_q·(1 + 1/N). With
        N = 2.5 the 0.25 mA to 1.5 mA row then holds the output stage to
@@ -598,10 +606,12 @@ The sizing study's third part kept the brute-force resistor (10.05 dB of summed 
      - The latch node is labelled in the top cell. Every small-signal bench
        forces its open state by .nodeset and prints it. The start-up bench
        fails where the switch has not opened by a stated time.
-     - The latch state printed by the supply, ac, zout, loop and noise
-       benches, and the start-up bench with the fault startup_latch_held, a
-       patch that holds the opening condition false and must fail the
-       start-up row.
+     - The supply, ac, zout and loop benches start from the open latch
+       (benches/preamp_setup.inc), print its state and fail where it is
+       closed, at the corner and at every code of the trim search; a closed
+       latch on a stand-in fails (tests/sizing/test_smallsignal_benches.py).
+       The noise bench, and the start-up bench with the fault
+       startup_latch_held, are not built yet.
    * - 29
      - The supply table has no line for the fold mirror or the class-AB
        driver. Each fold branch must carry at least the Miller capacitor's
@@ -636,8 +646,11 @@ The sizing study's third part kept the brute-force resistor (10.05 dB of summed 
      - moderate
      - Every bench uses the code that the search at 27 °C picks for its
        corner, and prints it.
-     - The ac bench, which writes the chosen code of each corner, and the
-       noise bench at ff_hot at the middle code and at the chosen code.
+     - Every bench includes benches/preamp_setup.inc, which runs the one
+       search at 27 °C for its corner (and for each mismatch sample, a die of
+       its own) and sets that code, and the supply, ac, zout and loop benches
+       print it. The noise bench at ff_hot at the middle code and at the
+       chosen code is not built yet.
 
 Fifth review
 ------------
@@ -807,4 +820,5 @@ The schematic (blocks/preamp/preamp.sch) departs from the plan in the twelve poi
      - None needed for the gain row: the error from a loop gain of 32.4 dB is
        in quadrature, 0.003 dB. The reason for the 40 dB rule is kept beside
        it.
-     - The ac bench at ss_hot, with the loop gain at 1 MHz.
+     - The loop bench prints the loop gain at 1 MHz: 33.0 dB at ss_hot and
+       38.1 dB at tt, and at most 41.9 dB at ff_cold (``signoff run signoff/preamp.toml`` on the schematic).

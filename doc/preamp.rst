@@ -46,9 +46,9 @@ Circuit
 
 **Input stage.** An NMOS input device (W = 2000 µm, L = 0.5 µm, 200 fingers) with its gate on gate and a PMOS input device (1000 µm, 0.5 µm, 100 fingers) share one current of 200·I_ref (current reuse), each with a cascode of half its width. The PMOS gate is coupled from gate through a 12-unit MIM capacitor of 30 µm by 30 µm (about 16 pF), top plate to gate. Both cascodes meet at the folding node X, which a diode-connected NMOS of 14 units loads, fed by a PMOS source of 14 units.
 
-**PMOS gate loop.** An NMOS-input OTA compares X with a replica fold diode at one unit and sets the far end (fep) of the PMOS gate's pseudo-resistor, so that the PMOS current equals the NMOS current at X. The pseudo-resistor is a PMOS (0.5/20 µm) whose gate a diode-connected PMOS of 100 times its width per square sets from about 5 nA, so it has about 0.7 GΩ at zero drop and carries no DC current.
+**PMOS gate loop.** An NMOS-input OTA compares X with a replica fold diode at one unit and sets the far end (fep) of the PMOS gate's pseudo-resistor, so that the PMOS current equals the NMOS current at X. The pseudo-resistor is a PMOS (0.5/20 µm) whose gate a diode-connected PMOS of 100 times its width per square sets from about 5 nA, so it has about 0.7 GΩ at zero drop and carries no DC current. Its body is on vdd_in, not on fep. With the body on fep, the OTA's output, which moves by about 3900 times the gate's signal at 1 MHz, reached the PMOS gate through the drain junction. That coupling cut the PMOS gate's share of the signal to 0.76 at 1 MHz and, with the servo, gave a 20 dB peak of the gain at 7.2 kHz at tt.
 
-**Fold and output stage.** X is mirrored 1:1 onto the NMOS output gate (gn) through a cascode, and a PMOS source of 14 units with a cascode feeds the PMOS output gate (gp). A floating class-AB pair between gp and gn, biased by two translinear replica stacks of 3 units each, sets the output devices' quiescent current. The output devices are an NMOS of 37/0.5 µm (4 fingers) and a PMOS of 140/0.5 µm (14 fingers) on vdd_out, sized for 1.4 mA at 0.1 V from each rail at ss_hot. R_b is two rppd units of 10 µm by 9.4 µm in series between the stage node and out, 502 Ω at typical and 450 Ω and 561 Ω at the bcs and wcs resistor corners of ff_cold and ss_hot (a one-off ngspice run of the two units, not kept). Two Miller capacitors of about 6.6 pF, each with a 260 Ω rppd in series, join the stage node to each output gate. Ant to out inverts, so C_f closes a negative loop.
+**Fold and output stage.** X is mirrored 1:1 onto the NMOS output gate (gn) through a cascode, and a PMOS source of 14 units with a cascode feeds the PMOS output gate (gp). A floating class-AB pair between gp and gn, biased by two translinear replica stacks of 3 units each, sets the output devices' quiescent current. The output devices are an NMOS of 37/0.5 µm (4 fingers) and a PMOS of 140/0.5 µm (14 fingers) on vdd_out, sized for 1.4 mA at 0.1 V from each rail at ss_hot. R_b is two rppd units of 10 µm by 9.4 µm in series between the stage node and out, 502 Ω at typical and 450 Ω and 561 Ω at the bcs and wcs resistor corners of ff_cold and ss_hot (a one-off ngspice run of the two units, not kept). Two Miller capacitors of about 6.6 pF, each with a 780 Ω rppd (1 µm by 3 µm) in series, join the stage node to each output gate. The resistors set the zero that gives the loop 61° to 76° of margin at its upper crossing. With 260 Ω the margin was 28° to 38°, and the gain peaked by up to 7.5 dB between 33 MHz and 72 MHz. Ant to out inverts, so C_f closes a negative loop.
 
 **Feedback capacitor and trim.** C_f is 31 MIM units of 8.2 µm by 8.2 µm from ant (top plate) to the stage node, and the trim adds 1, 2, 4 and 8 units, each switched by a transmission gate on the side away from ant, so ant sees no switch diffusion. Code 8 (1000) is the middle code.
 
@@ -65,9 +65,11 @@ The schematic departs from the plan in the points that doc/design_review.rst lis
 Operating point
 ---------------
 
-The supply bench (benches/supply.sp) drives the block as the plan asks: each supply pin on its own source at the corner's vdd, the EMF at rest in series with C_A, gate joined to ant, and out into the 500 Ω load through 100 nF, with the middle trim code. It reaches the operating point by a DC sweep of temperature in steps of 1 °C from 125 °C to the corner's own temperature (from 124 °C for the hot corners), because Newton's method started at the cold corners lands in a railed state of the loops, and it starts from a nodeset of every inner net at the typical operating point, with the levels near vdd given from vdd. The bench accepts the last point only where every loop is at balance (gate and V_0 within 30 mV, rep and V_0 and X and its replica within 50 mV, the stage node within 0.2 V of vdd/2) and prints an error otherwise, and it prints an error where the latch is closed. It sets gmin to 10⁻¹⁴ S, because the default puts more current across the diodes at ant than their leakage at -40 °C.
+Every testbench of the block includes benches/preamp_setup.inc, which holds what the plan asks of the surroundings: each supply pin on its own source at the corner's vdd, the EMF in series with C_A, out into the noiseless 500 Ω load through 100 nF, and the four trim pins. Its first control block chooses the trim code as a production test would. At 27 °C, with the corner's process and passives, it runs the operating point and the gain at 1 MHz for each of the 16 codes and keeps the code with the least gain error. It then takes the operating point at the corner's own temperature with that code, and every bench prints the code it used. Because a mismatch sample is a die of its own, each sample gets its own code.
 
-The table gives the operating point of the schematic at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/supply). The supply current row (at most 4 mA) holds at every corner on the schematic. The highest current is at ff_cold, not at ff_hot, because both branches of the reference fall with temperature at these sizes.
+Newton's method started at the cold corners, or with mismatch, can land in a state with the loops railed. The setup therefore sweeps the temperature in steps of 1 °C from 125 °C, where the typical operating point is a good start, down to the target (from 124 °C for the hot corners), and starts every later operating point from the last point of the sweep through the parameters of its nodeset. The latch starts open. The setup accepts an operating point only where every loop is at balance (gate and V_0 within 30 mV, rep and V_0 and X and its replica within 50 mV, the stage node within 0.2 V of vdd/2) and the latch is open, and it prints an error otherwise, also for any code of the search. It sets gmin to 10⁻¹⁴ S, because the default puts more current across the diodes at ant than their leakage at -40 °C.
+
+The supply bench (benches/supply.sp) reads that operating point. The table gives the operating point of the schematic at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/supply). The supply current row (at most 4 mA) holds at every corner on the schematic. The highest current is at ff_cold, not at ff_hot, because both branches of the reference fall with temperature at these sizes.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +114,7 @@ The table gives the operating point of the schematic at every corner, from ``sig
      - 1.94
      - 1.23
      - 0.33
-     - 0.37
+     - 0.38
      - 1.498
      - 0.670
      - 2.23
@@ -133,7 +135,7 @@ The table gives the operating point of the schematic at every corner, from ``sig
      - 15.7
      - open
    * - ff_hot
-     - 2.19
+     - 2.20
      - 1.36
      - 0.38
      - 0.46
@@ -157,7 +159,7 @@ The table gives the operating point of the schematic at every corner, from ``sig
      - 15.2
      - open
    * - sf_hot
-     - 2.15
+     - 2.16
      - 1.35
      - 0.37
      - 0.43
@@ -184,7 +186,7 @@ The table gives the operating point of the schematic at every corner, from ``sig
      - 1.96
      - 1.23
      - 0.34
-     - 0.39
+     - 0.40
      - 1.648
      - 0.574
      - 2.56
@@ -226,7 +228,206 @@ Hand figures
 
 The input-stage current lies 7 % above 200·I_ref because the input device's drain sits lower than its replica's. The NMOS loop's hand figure lies 20 % above the simulation because its replica is a single 1.5 µm finger against the output device's 9.25 µm fingers, and the two loops share the floating pair's current.
 
+Gain, band and output impedance
+-------------------------------
+
+The ac bench (benches/ac.sp) drives the EMF and measures the gain to the load from 1 Hz to 10 GHz at 50 points per decade with the chosen code. It prints gain_1meg_db, and the -3 dB edges relative to it, each searched outwards from 1 MHz (f_low_khz and f_high_mhz), because a search from below would stop at a low-frequency peak. It prints the largest rise above the 1 MHz gain on each side of 1 MHz inside the band (peak_db and peak_khz, peak_high_db and peak_high_mhz), and gain_mid_db, the gain at the middle code at the corner's temperature, so that the untrimmed spread stays visible. The zout bench (benches/zout.sp) shorts the EMF, keeps the series capacitor and the load, drives an AC current into out and takes Z_out as V(out) over the current through a 0 V source in series with the out pin, so the load in parallel drops out of the figure (zout_10k_ohm, zout_1meg_ohm and zout_30meg_ohm).
+
+The table gives both benches at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/ac and zout). The gain, both band edges and Z_out at 1 MHz meet their rows at every corner on the schematic. The search picks code 2 at the ss corners and code 13 at the ff corners, where the middle code would leave -1.60 dB and +1.07 dB. Z_out follows R_b, 450 Ω at bcs and 560 Ω at wcs, and at 30 MHz it rises above the stretch row's 600 Ω at ss_hot and fs_hot, where the loop gain has fallen. Below 1 MHz the gain peaks by 1.0 dB to 2.7 dB near 0.85 kHz at ss_hot, sf_hot and fs_hot, where the servo's edge meets the pole of the series capacitor and the load (1.59 kHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain at 1 MHz (dB)
+     - Gain at code 8 (dB)
+     - f_low (kHz)
+     - f_high (MHz)
+     - Peak below 1 MHz (dB)
+     - Peak above 1 MHz (dB)
+     - Z_out 10 kHz (Ω)
+     - Z_out 1 MHz (Ω)
+     - Z_out 30 MHz (Ω)
+   * - tt
+     - 7
+     - -0.07
+     - -0.29
+     - 1.73
+     - 212
+     - none
+     - 0.1 at 8 MHz
+     - 502
+     - 502
+     - 536
+   * - ss_cold
+     - 2
+     - -0.04
+     - -1.49
+     - 1.72
+     - 231
+     - none
+     - 0.1 at 7 MHz
+     - 547
+     - 547
+     - 589
+   * - ss_hot
+     - 2
+     - -0.15
+     - -1.60
+     - 0.66
+     - 55
+     - 2.7 at 0.83 kHz
+     - 0.2 at 6 MHz
+     - 561
+     - 560
+     - 675
+   * - ff_cold
+     - 13
+     - +0.02
+     - +1.07
+     - 1.97
+     - 301
+     - none
+     - 2.5 at 174 MHz
+     - 450
+     - 450
+     - 463
+   * - ff_hot
+     - 13
+     - -0.09
+     - +0.96
+     - 0.95
+     - 87
+     - none
+     - 0.5 at 25 MHz
+     - 463
+     - 463
+     - 519
+   * - sf_cold
+     - 7
+     - -0.04
+     - -0.26
+     - 1.87
+     - 296
+     - none
+     - 2.2 at 182 MHz
+     - 498
+     - 498
+     - 520
+   * - sf_hot
+     - 7
+     - -0.14
+     - -0.37
+     - 0.73
+     - 78
+     - 1.0 at 0.91 kHz
+     - 0.2 at 9 MHz
+     - 511
+     - 511
+     - 589
+   * - fs_cold
+     - 7
+     - -0.04
+     - -0.26
+     - 1.84
+     - 280
+     - none
+     - 1.8 at 174 MHz
+     - 498
+     - 498
+     - 523
+   * - fs_hot
+     - 7
+     - -0.14
+     - -0.36
+     - 0.69
+     - 67
+     - 1.2 at 0.87 kHz
+     - 0.2 at 9 MHz
+     - 511
+     - 511
+     - 605
+
+Loop
+----
+
+The loop bench (benches/loop.sp) places a Tian probe between gate and ant, which both the C_f loop and the slow current loop pass: a series voltage source from gate to ant and a current source into gate, each driven in its own run from 10 mHz to 10 GHz. The return ratio is T = (T_v·T_i − 1)/(T_v + T_i + 2) with T_v = −V(ant)/V(gate) and T_i the ratio of the currents into the ant side and the gate side. The bench prints every 0 dB crossing with its margin, 180° less the magnitude of the phase of T, the least margin (phase_margin_deg) and the loop gain at 1 MHz. It checks the sign at the highest crossing, where a negative loop lags, and fails where T leads there, so that a positive loop cannot pass with a good margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain at 1 MHz (dB)
+     - 0 dB crossings (margin)
+     - Least margin (°)
+   * - tt
+     - 38.1
+     - 68.5 MHz (73°)
+     - 72.8
+   * - ss_cold
+     - 37.3
+     - 145 Hz (13°), 514 Hz (95°), 73.0 MHz (76°)
+     - 13.1
+   * - ss_hot
+     - 33.0
+     - 31.6 MHz (75°)
+     - 74.9
+   * - ff_cold
+     - 41.9
+     - 152 Hz (33°), 667 Hz (98°), 107.2 MHz (61°)
+     - 33.3
+   * - ff_hot
+     - 36.2
+     - 40.5 MHz (61°)
+     - 61.4
+   * - sf_cold
+     - 40.2
+     - 155 Hz (24°), 631 Hz (97°), 106.1 MHz (65°)
+     - 23.9
+   * - sf_hot
+     - 34.9
+     - 37.5 MHz (69°)
+     - 69.3
+   * - fs_cold
+     - 39.7
+     - 146 Hz (25°), 583 Hz (97°), 97.6 MHz (67°)
+     - 24.7
+   * - fs_hot
+     - 34.2
+     - 34.4 MHz (68°)
+     - 68.3
+
+The upper crossing keeps 61° to 76° at every corner. At the four cold corners the bench finds two more crossings, at 145 Hz to 155 Hz with 13° to 33° and at 514 Hz to 667 Hz with about 95°. They come from the slow current loop against the servo: with the servo's capacitor made 100 times larger both disappear, and with the slow loop's made 100 times larger the lower one moves to 17.5 Hz with 5° at ff_cold (one-off runs with the earlier Miller resistors, not kept; at ss_cold the second run found no operating point). This is case 32 of doc/design_review.rst, which the schematic does not fix yet, so the stretch row for the phase margin is missed at the cold corners. The loop gain at 1 MHz is 33.0 dB at ss_hot and 38.1 dB at tt, under the plan's 40 dB (case 40).
+
+Hand figures of the small-signal benches
+----------------------------------------
+
+``python3 -m sizing.smallsignal`` runs the supply, ac, zout and loop benches at tt on the built netlist and compares three figures with their design equations. The gain is C_A·R_L/(C_f·(R_b + R_L)), with C_f counted from the MIM units of the chosen code (1.5 fF/µm² and 40 aF/µm at typical) and R_b from the kit's rppd sheet resistance, width offset and head resistance. Z_out is R_b. The crossover is that of the loop taken as an integrator, β·gm/(2π·C_c) with C_c the two Miller capacitors, gm = gm_n + gm_p·C_c'/(C_c' + C_gg,p) through the coupling capacitor C_c', β = C_f/(C_A + C_f + C_in), and a factor A/(1 + A) for the output stage's own gain A = (gm_on + gm_op)·(R_b + R_L). Its bench counterpart is |T| at 1 MHz times 1 MHz. The gain may differ by 0.5 dB, Z_out by 10 % and the crossover by 30 %, which catches a factor of 2 and a C_f/C_A swapped for C_A/C_f. tests/sizing/test_smallsignal.py holds the kit constants to the model files and the comparisons to cases just inside and outside each tolerance, in both senses, and to missing and garbled inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt (code 7)
+     - Bench
+     - Hand
+     - Difference
+   * - gain at 1 MHz (dB)
+     - -0.069
+     - -0.077
+     - +0.009 dB
+   * - Z_out at 1 MHz (Ω)
+     - 502.1
+     - 502.5
+     - ratio 0.999
+   * - crossover from |T| at 1 MHz (MHz)
+     - 80.3
+     - 101.5
+     - ratio 0.791
+
+The crossover lies 21 % under the hand figure. Before the PMOS gate pseudo-resistor's body moved to vdd_in, the same comparison gave 67.4 MHz, a ratio of 0.664, which is how the coupling through its junction was found.
+
 Open points
 -----------
 
-The fifth review of doc/design_review.rst found faults in the slow loop's stability at 125 °C, the start-up timing, the Miller capacitors' slew at 1 MHz, the reference's current at ss_hot and the replica's matching, which the schematic does not fix yet. The ac, zout, loop, noise, compression and start-up benches are not written yet, so the gain, band, output impedance, noise, compression and start-up rows are not measured on the schematic, and signoff/pending lists them.
+The fifth review of doc/design_review.rst found faults in the slow loop's stability, the start-up timing, the Miller capacitors' slew at 1 MHz, the reference's current at ss_hot and the replica's matching, which the schematic does not fix yet. The loop bench now shows the slow loop's case at the cold corners, at 145 Hz to 155 Hz with 13° to 33° of margin. Z_out at 30 MHz misses the stretch row at ss_hot and fs_hot. The noise, compression and start-up benches are not written yet, the layout does not exist, and signoff/pending lists every row that is not met on the extracted block.
