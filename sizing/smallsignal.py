@@ -105,12 +105,10 @@ def compare(label, measured, hand, tolerance, in_db=False):
         if abs(difference) > tolerance:
             raise HandCheckError(f"{label}: {measured:.3f} dB against {hand:.3f} dB by hand, {difference:+.3f} dB apart")
         return difference
-    if not hand > 0:
-        raise HandCheckError(f"{label}: the hand figure is {hand}")
-    ratio = measured / hand
-    if abs(ratio - 1) > tolerance:
-        raise HandCheckError(f"{label}: {measured:.4g} against {hand:.4g} by hand, a ratio of {ratio:.3f}")
-    return ratio
+    try:
+        return operating.compare(measured, hand, tolerance)
+    except HandCheckError as error:
+        raise HandCheckError(f"{label}: {error}") from error
 
 
 def check(netlist, supply, ac, zout, loop):

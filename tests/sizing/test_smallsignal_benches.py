@@ -303,27 +303,23 @@ def test_latch_above_half_supply_passes(tmp_path):
     assert figures["latch_v"] == pytest.approx(1.7)
 
 
-OFFSET_PAST = [
-    pytest.param({"gate_offset": 0.031}, (), id="gate_high"),
-    pytest.param({"gate_offset": -0.031}, (), id="gate_low"),
-    pytest.param({}, [("Vrep_offset rep fd 0", "Vrep_offset rep fd 0.051")], id="rep_high"),
-    pytest.param({}, [("Vrep_offset rep fd 0", "Vrep_offset rep fd -0.051")], id="rep_low"),
-    pytest.param({}, [("Vxr xr x 0", "Vxr xr x 0.051")], id="xr_high"),
-    pytest.param({}, [("Vxr xr x 0", "Vxr xr x -0.051")], id="xr_low"),
-    pytest.param({}, [("Vdrive_offset drive dr 0", "Vdrive_offset drive dr 0.21")], id="drive_high"),
-    pytest.param({}, [("Vdrive_offset drive dr 0", "Vdrive_offset drive dr -0.21")], id="drive_low"),
-]
+def offset_cases(step):
+    """Each balance bound moved by step, past it where step is positive and inside it where negative."""
+    gate, level, drive = round(0.03 + step, 4), round(0.05 + step, 4), round(0.2 + 10 * step, 4)
+    return [
+        pytest.param({"gate_offset": gate}, (), id="gate_high"),
+        pytest.param({"gate_offset": -gate}, (), id="gate_low"),
+        pytest.param({}, [("Vrep_offset rep fd 0", f"Vrep_offset rep fd {level}")], id="rep_high"),
+        pytest.param({}, [("Vrep_offset rep fd 0", f"Vrep_offset rep fd {-level}")], id="rep_low"),
+        pytest.param({}, [("Vxr xr x 0", f"Vxr xr x {level}")], id="xr_high"),
+        pytest.param({}, [("Vxr xr x 0", f"Vxr xr x {-level}")], id="xr_low"),
+        pytest.param({}, [("Vdrive_offset drive dr 0", f"Vdrive_offset drive dr {drive}")], id="drive_high"),
+        pytest.param({}, [("Vdrive_offset drive dr 0", f"Vdrive_offset drive dr {-drive}")], id="drive_low"),
+    ]
 
-OFFSET_INSIDE = [
-    pytest.param({"gate_offset": 0.029}, (), id="gate_high"),
-    pytest.param({"gate_offset": -0.029}, (), id="gate_low"),
-    pytest.param({}, [("Vrep_offset rep fd 0", "Vrep_offset rep fd 0.049")], id="rep_high"),
-    pytest.param({}, [("Vrep_offset rep fd 0", "Vrep_offset rep fd -0.049")], id="rep_low"),
-    pytest.param({}, [("Vxr xr x 0", "Vxr xr x 0.049")], id="xr_high"),
-    pytest.param({}, [("Vxr xr x 0", "Vxr xr x -0.049")], id="xr_low"),
-    pytest.param({}, [("Vdrive_offset drive dr 0", "Vdrive_offset drive dr 0.19")], id="drive_high"),
-    pytest.param({}, [("Vdrive_offset drive dr 0", "Vdrive_offset drive dr -0.19")], id="drive_low"),
-]
+
+OFFSET_PAST = offset_cases(0.001)
+OFFSET_INSIDE = offset_cases(-0.001)
 
 
 @pytest.mark.parametrize("values, edits", OFFSET_PAST)
