@@ -32,12 +32,12 @@ Vtrim3 trim3 0 {vdd * floor(trim_code / 8)}
 * open, held in parameters so that the control block can move it to a swept solution
 .param start_cb=0.587 start_cd=1.453 start_din=0.273 start_dip={vdd-0.307} start_drive={vdd/2}
 + start_ed={vdd-1.323} start_fd=0.694 start_fe=0.892 start_fep={vdd-0.832} start_fgb=0.626
-+ start_gate_p={vdd-0.832} start_gn=0.928 start_gp={vdd-0.922} start_itl={vdd-0.376} start_latch={vdd-0.000}
++ start_gate_p={vdd-0.832} start_gn=0.928 start_gp={vdd-0.922} start_itl={vdd-0.376} start_latch={vdd}
 + start_latchb=0.000 start_mzn=0.928 start_mzp={vdd-0.922} start_nc=0.762 start_nfo=0.313
 + start_nfs={vdd-0.296} start_np={vdd-0.920} start_nr=0.949 start_pc=0.601 start_pgb={vdd-1.337}
 + start_pl1={vdd-0.955} start_ptl=0.163 start_ptt=1.827 start_ql1=0.564 start_rbm={vdd/2}
 + start_rd=0.279 start_rep=0.698 start_rl1=0.584 start_rtl={vdd-1.410} start_sa=0.093
-+ start_sl1=0.564 start_stl=1.827 start_su=0.695 start_tmr={vdd-0.000} start_vabn={vdd-1.317}
++ start_sl1=0.564 start_stl=1.827 start_su=0.695 start_tmr={vdd} start_vabn={vdd-1.317}
 + start_vabp=1.470 start_vbn=0.761 start_vbna=0.741 start_vbp={vdd-0.982} start_vbpa={vdd-1.253}
 + start_vc=0.601 start_vc0=0.601 start_vcn=1.071 start_vcp={vdd-1.258} start_vcp2={vdd-1.390}
 + start_vl1=0.585 start_vmid={vdd/2} start_vpr=0.486 start_vrb=1.130 start_vrbm=1.130

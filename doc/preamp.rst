@@ -400,6 +400,8 @@ The loop bench (benches/loop.sp) places a Tian probe between gate and ant, which
 
 The upper crossing keeps 61° to 76° at every corner. At the four cold corners the bench finds two more crossings, at 145 Hz to 155 Hz with 13° to 33° and at 514 Hz to 667 Hz with about 95°. They come from the slow current loop against the servo: with the servo's capacitor made 100 times larger both disappear, and with the slow loop's made 100 times larger the lower one moves to 17.5 Hz with 5° at ff_cold (one-off runs with the earlier Miller resistors, not kept; at ss_cold the second run found no operating point). This is case 32 of doc/design_review.rst, which the schematic does not fix yet, so the stretch row for the phase margin is missed at the cold corners. The loop gain at 1 MHz is 33.0 dB at ss_hot and 38.1 dB at tt, under the plan's 40 dB (case 40).
 
+One-off runs of the supply, ac, zout and loop benches at the two crossings, outside CI and not kept, met the supply, gain, band and output impedance rows. At ss with bcs passives, -40 °C and 3.0 V the search chose code 13, and the block drew 2.22 mA with a gain of +0.03 dB, edges at 1.91 kHz and 172 MHz, 450 Ω and a least margin of 17.8° at 156 Hz. At ff with wcs passives, 125 °C and 3.0 V it chose code 2 and drew 1.67 mA with -0.14 dB, edges at 0.62 kHz and 44.5 MHz, 561 Ω and 74° at its single crossing, and Z_out read 701 Ω at 30 MHz.
+
 Hand figures of the small-signal benches
 ----------------------------------------
 
