@@ -35,8 +35,13 @@ let f = real(frequency)
 * Loop gain at 1 MHz
 meas ac loop_gain_1meg_db find t_db at=1meg
 
-* Margin at every 0 dB crossing, from the phase of T wrapped to -180..180 degrees
+* Margin at every 0 dB crossing, from the phase of T wrapped to -180..180 degrees, and
+* every pass of T across the negative real axis left of -1, counted with its sense; a
+* loop whose gain stays above 0 dB through -180 degrees has no crossing to show it
+let t_re = real(t)
+let t_im = imag(t)
 let crossings = 0
+let encirclements = 0
 let phase_margin_deg = 360
 let index = 1
 let points = length(f)
@@ -54,8 +59,15 @@ while index lt points
       let phase_margin_deg = margin
     end
   end
+  if (t_im[index - 1] ge 0) ne (t_im[index] ge 0)
+    let share = t_im[index - 1] / (t_im[index - 1] - t_im[index])
+    if t_re[index - 1] + share * (t_re[index] - t_re[index - 1]) lt -1
+      let encirclements = encirclements + (t_im[index] gt t_im[index - 1]) - (t_im[index] lt t_im[index - 1])
+    end
+  end
   let index = index + 1
 end
+echo "encirclements = $&encirclements"
 if crossings lt 1
   echo "Error: the return ratio does not cross 0 dB between 10 mHz and 10 GHz"
 else
@@ -68,6 +80,9 @@ else
   if phase_top_deg ge 0
     echo "Error: the return ratio leads at its highest 0 dB crossing, so the loop through C_f is positive"
   end
+end
+if encirclements ne 0
+  echo "Error: the return ratio passes the negative real axis left of -1 with no pass back, so the loop is unstable"
 end
 .endc
 .end

@@ -424,3 +424,15 @@ def test_schematic_loop(schematic):
     assert figures["latch_open"] == 1
     assert figures["phase_top_deg"] < 0
     assert 0 < figures["phase_margin_deg"] <= 180
+
+
+def test_schematic_without_the_servo_zero_is_unstable(tmp_path):
+    # The servo's capacitor straight to vss leaves its own loop through the stage node
+    # with two integrators, and the return ratio circles -1 near 480 kHz at tt with no
+    # 0 dB crossing there, so only the count of passes left of -1 can fail it
+    if not operating.NETLIST.exists():
+        pytest.fail(f"there is no netlist {operating.NETLIST}; run make netlist first")
+    text = operating.NETLIST.read_text()
+    assert text.count("XCs vs vsz cap_cmim") == 1
+    with pytest.raises(spice.SimulationError, match="unstable"):
+        run_bench(tmp_path, "loop", text.replace("XCs vs vsz cap_cmim", "XCs vs vss cap_cmim"))
