@@ -140,8 +140,8 @@ and no limit was eased.
      - One code trims C_f and C_i together over ±20 %, so Z_out does not follow
        the trim.
      - The ac bench prints the code that the search at 27 °C chooses, with
-       the gain at the middle code beside it: code 2 at ss_hot (-1.60 dB at
-       the middle code) and code 13 at ff_cold (+1.07 dB), from ``signoff run signoff/preamp.toml`` on the schematic. This
+       the gain at the middle code beside it: code 1 at ss_hot (-1.63 dB at
+       the middle code) and code 13 at ff_cold (+1.01 dB), from ``signoff run signoff/preamp.toml`` on the schematic. This
        design has no C_i, so its trim moves C_f alone.
    * - 11
      - A probe between fb and out opens only the C_f loop and leaves the
@@ -392,9 +392,10 @@ The plan then took the six cases of the second review. One reviewer who had only
        resonance (tests/sizing/test_loop.py). The loop bench of the block
        prints every crossing from 10 mHz, and the ac bench finds the edge
        nearest the passband on a stand-in with a resonance below it
-       (tests/sizing/test_smallsignal_benches.py). On the schematic the
-       cold corners show a crossing at 145 Hz to 155 Hz with 13° to 33°,
-       case 32 (``signoff run signoff/preamp.toml`` on the schematic).
+       (tests/sizing/test_smallsignal_benches.py). On the schematic every
+       corner has its slow-loop crossing at 20 Hz to 450 Hz, its servo
+       crossing at 2.0 kHz to 3.9 kHz, at least 52° at each, and no pass
+       left of -1, which the bench also counts (``signoff run signoff/preamp.toml`` on the schematic).
    * - 17
      - With the replicas on vdd_out, that source reads I_q·(1 + 1/N). With
        N = 2.5 the 0.25 mA to 1.5 mA row then holds the output stage to
@@ -624,10 +625,10 @@ The sizing study's third part kept the brute-force resistor (10.05 dB of summed 
        the class-AB driver, held at ff_hot.
      - The supply bench at every corner, from ``signoff run
        signoff/preamp.toml`` on the schematic, prints the current of every
-       supply pin. At ff_hot the block draws 2.19 mA (vdd_in 1.36 mA, vdd
-       0.38 mA, vdd_out 0.46 mA), and the highest total is 2.90 mA at
+       supply pin. At ff_hot the block draws 2.08 mA (vdd_in 1.24 mA, vdd
+       0.38 mA, vdd_out 0.46 mA), and the highest total is 2.77 mA at
        ff_cold. A one-off run of the same bench at the fast hot crossing (ff,
-       wcs passives, 125 °C, 3.0 V), outside CI and not kept, drew 1.67 mA.
+       wcs passives, 125 °C, 3.0 V), outside CI and not kept, drew 1.58 mA.
    * - 30
      - The pin table asks for a series capacitor of at least 100 nF on the
        load but gives no upper bound. The capacitor charges to vdd/2 through
@@ -723,13 +724,17 @@ The schematic (blocks/preamp/preamp.sch) departs from the plan in the twelve poi
        crossing also breaks the rule that this loop stays ten times under the
        lower band edge.
      - serious
-     - Not made yet. Make ant the only integrator: an OTA gain of about 5
-       with its output pole above 1 kHz gave 188 Hz and 77° at 125 °C in the
-       same deck, at a static error of about 2.9 mV at ant (4 % of the input-
-       stage current) for a replica 20 % off.
-     - The loop bench at ss_hot and ff_hot, with the margin at the slow
-       crossing, and a transient at 125 °C with a 10 % leakage step from a
-       bench source.
+     - Make ant the only integrator: an OTA gain of about 5 with its output
+       pole above 1 kHz gave 188 Hz and 77° at 125 °C in the same deck, at a
+       static error of about 2.9 mV at ant (4 % of the input-stage current)
+       for a replica 20 % off. Made in part: the OTA's devices are 0.5 µm
+       long, which gives an estimated gain of about 31 dB with its output
+       pole near 1.3 kHz, and the servo is faster (doc/preamp.rst, Loop).
+     - The loop bench at every corner, with the margin at the slow
+       crossing: 77° to 109° after the OTA's devices were shortened to
+       0.5 µm, against 4.2° to 53° before (``signoff run signoff/preamp.toml`` on the schematic). The
+       transient at 125 °C with a 10 % leakage step from a bench source is
+       not run yet.
    * - 33
      - While ant ramps up during precharge the slow loop's OTA rails, and
        nothing limits how far it moves the main pseudo-resistor's gate, so
@@ -821,4 +826,4 @@ The schematic (blocks/preamp/preamp.sch) departs from the plan in the twelve poi
        in quadrature, 0.003 dB. The reason for the 40 dB rule is kept beside
        it.
      - The loop bench prints the loop gain at 1 MHz: 33.0 dB at ss_hot and
-       38.1 dB at tt, and at most 41.9 dB at ff_cold (``signoff run signoff/preamp.toml`` on the schematic).
+       38.5 dB at tt, and at most 42.2 dB at ff_cold (``signoff run signoff/preamp.toml`` on the schematic).

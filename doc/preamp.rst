@@ -54,11 +54,11 @@ Circuit
 
 **Pseudo-resistor and its leakage replica.** The main pseudo-resistor (PMOS 0.5/2 µm) runs from the far end fe to ant and carries the protection diodes' leakage. The far end is V_0 plus the drop of one unit in an rppd resistor, where V_0 is the gate level of an NMOS replica of the input device at 1/200 of its width with its own cascode, carrying one unit. A second dantenna and dpantenna of the same drawn size (0.48 µm by 0.48 µm) sit at the node rep, fed from fe through a replica pseudo-resistor. A PMOS-input OTA holds rep at V_0, so the replica carries its own diodes' leakage at the designed drop. Two NMOS source followers from that OTA's output drive the gates of the replica and the main pseudo-resistor, and the main one is reached through a gate filter (a pseudo-resistor of about 0.7 GΩ and 1 pF), which a switch bypasses while the precharge switch is closed.
 
-**Slow loop.** A PMOS-input OTA compares gate with V_0 and drives the main follower's sink in weak inversion, so its output adds to the main pseudo-resistor's gate bias on top of the replica bias. The node ant integrates the error current.
+**Slow loop.** A PMOS-input OTA compares gate with V_0 and drives the main follower's sink in weak inversion, so its output adds to the main pseudo-resistor's gate bias on top of the replica bias. The node ant integrates the error current, and it is the loop's only integrator: the OTA's devices are short (PMOS 16/0.5 µm, NMOS mirror 10/0.5 µm), so its gain is about 31 dB and the pole at its output about 1.3 kHz (estimated from the operating point). With 2 µm and 10 µm gates its 57 dB and 60 Hz made a second integrator, and the loop crossed at 264 Hz with 13° at tt and at 625 Hz with 5° at ff_hot. The precharge OTA has the same devices, so that its output sits near the slow loop's.
 
 **Precharge and latch.** While the precharge switch (NMOS 0.5/20 µm) is closed, a PMOS-input OTA compares gate with V_0 and drives ant through it, so that the input-stage current settles to its reference, and the PMOS input gate is precharged from the PMOS gate loop's output through a PMOS switch. The latch is a pair of cross-coupled inverters that powers up closed. A 10 pF timer, charged by about 20 nA from the reference, sets it open once, and it never closes again. The latch node is the labelled net latch. At DC the timer node sits at vdd, so the operating point of the block has the switch open.
 
-**Output servo.** A PMOS-input OTA integrates the difference between the stage node and vdd/2 (a divider of two rhigh resistors) on a MIM capacitor, and a PMOS differential pair injects the correction into gp, so out rests at vdd/2.
+**Output servo.** A PMOS-input OTA integrates the difference between the stage node and vdd/2 (a divider of two rhigh resistors) on a MIM capacitor, and a PMOS differential pair injects the correction into gp, so out rests at vdd/2. Its tail has 16 units, and the capacitor returns to vss through an rhigh resistor of about 49 kΩ (0.5/18 µm). The resistor puts a zero in the servo's own loop through the stage node, which without it has two integrators and circles −1 near 480 kHz.
 
 The schematic departs from the plan in the points that doc/design_review.rst lists under the fifth review.
 
@@ -87,115 +87,115 @@ The supply bench (benches/supply.sp) reads that operating point. The table gives
      - gm, PMOS (mS)
      - Latch
    * - tt
-     - 2.50
-     - 1.62
+     - 2.40
+     - 1.51
      - 0.44
      - 0.45
-     - 1.648
-     - 0.694
-     - 2.47
+     - 1.647
+     - 0.690
+     - 2.48
      - 7.54
-     - 26.9
-     - 12.4
+     - 25.6
+     - 12.0
      - open
    * - ss_cold
-     - 2.20
-     - 1.48
+     - 2.12
+     - 1.40
      - 0.40
      - 0.32
      - 1.498
-     - 0.790
+     - 0.787
      - 2.07
      - 7.01
-     - 28.8
-     - 12.8
+     - 27.6
+     - 12.4
      - open
    * - ss_hot
-     - 1.94
-     - 1.23
+     - 1.86
+     - 1.15
      - 0.33
      - 0.38
      - 1.498
-     - 0.670
-     - 2.23
+     - 0.665
+     - 2.24
      - 5.82
-     - 17.3
-     - 8.8
+     - 16.5
+     - 8.4
      - open
    * - ff_cold
-     - 2.90
-     - 1.91
-     - 0.52
+     - 2.77
+     - 1.77
+     - 0.53
      - 0.47
      - 1.797
-     - 0.674
-     - 2.77
+     - 0.670
+     - 2.78
      - 8.76
-     - 35.6
-     - 15.7
+     - 33.8
+     - 15.0
      - open
    * - ff_hot
-     - 2.20
-     - 1.36
+     - 2.08
+     - 1.24
      - 0.38
      - 0.46
      - 1.797
-     - 0.548
-     - 2.94
+     - 0.542
+     - 2.95
      - 6.22
-     - 19.1
-     - 9.8
+     - 17.8
+     - 9.3
      - open
    * - sf_cold
-     - 2.79
-     - 1.86
+     - 2.67
+     - 1.74
      - 0.50
      - 0.43
      - 1.648
-     - 0.769
-     - 2.44
+     - 0.766
+     - 2.45
      - 8.68
-     - 34.0
-     - 15.2
+     - 32.5
+     - 14.7
      - open
    * - sf_hot
-     - 2.16
-     - 1.35
+     - 2.06
+     - 1.26
      - 0.37
      - 0.43
-     - 1.648
-     - 0.644
-     - 2.61
+     - 1.647
+     - 0.639
+     - 2.62
      - 6.31
-     - 18.7
-     - 9.6
+     - 17.7
+     - 9.2
      - open
    * - fs_cold
-     - 2.59
-     - 1.73
+     - 2.47
+     - 1.61
      - 0.47
      - 0.40
-     - 1.648
-     - 0.702
-     - 2.38
+     - 1.647
+     - 0.698
+     - 2.39
      - 8.04
-     - 32.9
-     - 14.2
+     - 31.3
+     - 13.7
      - open
    * - fs_hot
-     - 1.96
-     - 1.23
+     - 1.87
+     - 1.13
      - 0.34
      - 0.40
-     - 1.648
-     - 0.574
-     - 2.56
+     - 1.647
+     - 0.568
+     - 2.57
      - 5.70
-     - 17.6
-     - 8.8
+     - 16.5
+     - 8.4
      - open
 
-The input devices stay in saturation at every corner: V_DS is 1.6 to 2.5 times the model's saturation voltage for the NMOS and 1.47 to 1.66 times for the PMOS (sat_n and sat_p in the bench's output). The 30 fixed-seed mismatch samples at tt give 0.40 mA to 0.50 mA from vdd_out, inside the 0.25 mA to 1.5 mA of the output quiescent-current row.
+The input devices stay in saturation at every corner: V_DS is 1.66 to 2.55 times the model's saturation voltage for the NMOS and 1.53 to 1.74 times for the PMOS (sat_n and sat_p in the bench's output). The 30 fixed-seed mismatch samples at tt give 0.40 mA to 0.50 mA from vdd_out, inside the 0.25 mA to 1.5 mA of the output quiescent-current row.
 
 Hand figures
 ------------
@@ -233,7 +233,7 @@ Gain, band and output impedance
 
 The ac bench (benches/ac.sp) drives the EMF and measures the gain to the load from 1 Hz to 10 GHz at 50 points per decade with the chosen code. It prints gain_1meg_db, and the -3 dB edges relative to it, each searched outwards from 1 MHz (f_low_khz and f_high_mhz), because a search from below would stop at a low-frequency peak. It prints the largest rise above the 1 MHz gain on each side of 1 MHz inside the band (peak_db and peak_khz, peak_high_db and peak_high_mhz), and gain_mid_db, the gain at the middle code at the corner's temperature, so that the untrimmed spread stays visible. The zout bench (benches/zout.sp) shorts the EMF, keeps the series capacitor and the load, drives an AC current into out and takes Z_out as V(out) over the current through a 0 V source in series with the out pin, so the load in parallel drops out of the figure (zout_10k_ohm, zout_1meg_ohm and zout_30meg_ohm).
 
-The table gives both benches at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/ac and zout). The gain, both band edges and Z_out at 1 MHz meet their rows at every corner on the schematic. The search picks code 2 at the ss corners and code 13 at the ff corners, where the middle code would leave -1.60 dB and +1.07 dB. Z_out follows R_b, 450 Ω at bcs and 560 Ω at wcs, and at 30 MHz it rises above the stretch row's 600 Ω at ss_hot and fs_hot, where the loop gain has fallen. Below 1 MHz the gain peaks by 1.0 dB to 2.7 dB near 0.85 kHz at ss_hot, sf_hot and fs_hot, where the servo's edge meets the pole of the series capacitor and the load (1.59 kHz).
+The table gives both benches at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/ac and zout). The gain, both band edges and Z_out at 1 MHz meet their rows at every corner on the schematic. The search picks code 1 at the ss corners and code 13 at the ff corners, where the middle code would leave -1.63 dB and +1.01 dB. Z_out follows R_b, 450 Ω at bcs and 560 Ω at wcs, and at 30 MHz it rises above the stretch row's 600 Ω at ss_hot and fs_hot, where the loop gain has fallen. The gain has no peak of more than 0.1 dB below 1 MHz, and above 1 MHz it peaks by up to 2.3 dB near 175 MHz at the cold corners, above the band.
 
 .. list-table::
    :header-rows: 1
@@ -250,104 +250,104 @@ The table gives both benches at every corner, from ``signoff run signoff/preamp.
      - Z_out 1 MHz (Ω)
      - Z_out 30 MHz (Ω)
    * - tt
-     - 7
-     - -0.07
-     - -0.29
-     - 1.73
-     - 212
+     - 6
+     - +0.11
+     - -0.34
+     - 4.31
+     - 202
      - none
      - 0.1 at 8 MHz
      - 502
      - 502
-     - 536
+     - 538
    * - ss_cold
-     - 2
-     - -0.04
-     - -1.49
-     - 1.72
-     - 231
+     - 1
+     - +0.14
+     - -1.56
+     - 4.53
+     - 224
      - none
      - 0.1 at 7 MHz
      - 547
      - 547
-     - 589
+     - 591
    * - ss_hot
-     - 2
-     - -0.15
-     - -1.60
-     - 0.66
-     - 55
-     - 2.7 at 0.83 kHz
+     - 1
+     - +0.08
+     - -1.63
+     - 1.94
+     - 49
+     - 0.1 at 5.01 kHz
      - 0.2 at 6 MHz
      - 561
      - 560
-     - 675
+     - 682
    * - ff_cold
      - 13
-     - +0.02
-     - +1.07
-     - 1.97
-     - 301
+     - -0.03
+     - +1.01
+     - 5.53
+     - 295
      - none
-     - 2.5 at 174 MHz
+     - 2.3 at 174 MHz
      - 450
      - 450
-     - 463
+     - 464
    * - ff_hot
      - 13
-     - -0.09
-     - +0.96
-     - 0.95
-     - 87
+     - -0.10
+     - +0.94
+     - 1.45
+     - 83
      - none
-     - 0.5 at 25 MHz
+     - 0.4 at 25 MHz
      - 463
      - 463
-     - 519
-   * - sf_cold
-     - 7
-     - -0.04
-     - -0.26
-     - 1.87
-     - 296
-     - none
-     - 2.2 at 182 MHz
-     - 498
-     - 498
-     - 520
-   * - sf_hot
-     - 7
-     - -0.14
-     - -0.37
-     - 0.73
-     - 78
-     - 1.0 at 0.91 kHz
-     - 0.2 at 9 MHz
-     - 511
-     - 511
-     - 589
-   * - fs_cold
-     - 7
-     - -0.04
-     - -0.26
-     - 1.84
-     - 280
-     - none
-     - 1.8 at 174 MHz
-     - 498
-     - 498
      - 523
-   * - fs_hot
-     - 7
-     - -0.14
-     - -0.36
-     - 0.69
-     - 67
-     - 1.2 at 0.87 kHz
+   * - sf_cold
+     - 6
+     - +0.12
+     - -0.33
+     - 5.27
+     - 289
+     - none
+     - 1.8 at 182 MHz
+     - 498
+     - 498
+     - 521
+   * - sf_hot
+     - 6
+     - +0.06
+     - -0.40
+     - 2.00
+     - 71
+     - none
      - 0.2 at 9 MHz
      - 511
      - 511
-     - 605
+     - 595
+   * - fs_cold
+     - 6
+     - +0.13
+     - -0.33
+     - 5.00
+     - 272
+     - none
+     - 1.3 at 174 MHz
+     - 498
+     - 498
+     - 524
+   * - fs_hot
+     - 6
+     - +0.06
+     - -0.39
+     - 1.99
+     - 61
+     - none
+     - 0.2 at 8 MHz
+     - 511
+     - 511
+     - 613
 
 Loop
 ----
@@ -362,45 +362,47 @@ The loop bench (benches/loop.sp) places a Tian probe between gate and ant, which
      - 0 dB crossings (margin)
      - Least margin (°)
    * - tt
-     - 38.1
-     - 68.5 MHz (73°)
-     - 72.8
+     - 38.5
+     - 218 Hz (97°), 3.0 kHz (106°), 64.8 MHz (75°)
+     - 74.5
    * - ss_cold
-     - 37.3
-     - 145 Hz (13°), 514 Hz (95°), 73.0 MHz (76°)
-     - 13.1
+     - 36.3
+     - 25 Hz (105°), 3.2 kHz (106°), 69.1 MHz (79°)
+     - 78.6
    * - ss_hot
      - 33.0
-     - 31.6 MHz (75°)
-     - 74.9
+     - 419 Hz (77°), 2.8 kHz (56°), 30.2 MHz (76°)
+     - 56.1
    * - ff_cold
-     - 41.9
-     - 152 Hz (33°), 667 Hz (98°), 107.2 MHz (61°)
-     - 33.3
+     - 42.2
+     - 20 Hz (109°), 3.9 kHz (108°), 103.9 MHz (62°)
+     - 62.0
    * - ff_hot
-     - 36.2
-     - 40.5 MHz (61°)
-     - 61.4
+     - 36.3
+     - 439 Hz (82°), 2.0 kHz (52°), 39.3 MHz (62°)
+     - 52.0
    * - sf_cold
-     - 40.2
-     - 155 Hz (24°), 631 Hz (97°), 106.1 MHz (65°)
-     - 23.9
+     - 39.2
+     - 23 Hz (107°), 3.8 kHz (107°), 100.8 MHz (68°)
+     - 67.9
    * - sf_hot
-     - 34.9
-     - 37.5 MHz (69°)
-     - 69.3
+     - 35.2
+     - 448 Hz (80°), 2.9 kHz (58°), 35.9 MHz (70°)
+     - 57.5
    * - fs_cold
-     - 39.7
-     - 146 Hz (25°), 583 Hz (97°), 97.6 MHz (67°)
-     - 24.7
+     - 39.1
+     - 21 Hz (107°), 3.6 kHz (107°), 92.2 MHz (70°)
+     - 69.7
    * - fs_hot
-     - 34.2
-     - 34.4 MHz (68°)
-     - 68.3
+     - 34.3
+     - 428 Hz (79°), 2.8 kHz (58°), 32.8 MHz (69°)
+     - 57.7
 
-The upper crossing keeps 61° to 76° at every corner. At the four cold corners the bench finds two more crossings, at 145 Hz to 155 Hz with 13° to 33° and at 514 Hz to 667 Hz with about 95°. They come from the slow current loop against the servo: with the servo's capacitor made 100 times larger both disappear, and with the slow loop's made 100 times larger the lower one moves to 17.5 Hz with 5° at ff_cold (one-off runs with the earlier Miller resistors, not kept; at ss_cold the second run found no operating point). This is case 32 of doc/design_review.rst, which the schematic does not fix yet, so the stretch row for the phase margin is missed at the cold corners. The loop gain at 1 MHz is 33.0 dB at ss_hot and 38.1 dB at tt, under the plan's 40 dB (case 40).
+Every corner has three crossings: the slow current loop at 20 Hz to 450 Hz, the servo at 2.0 kHz to 3.9 kHz and the C_f loop at 30 MHz to 104 MHz, each with at least 52° (ff_hot, at the servo's crossing), and the return ratio passes nowhere left of -1. The stretch row for the phase margin (60°) is met at five corners and missed at ss_hot, ff_hot, sf_hot and fs_hot, by the servo's crossing. The loop gain at 1 MHz is 33.0 dB at ss_hot and 38.5 dB at tt, under the plan's 40 dB (case 40).
 
-One-off runs of the supply, ac, zout and loop benches at the two crossings, outside CI and not kept, met the supply, gain, band and output impedance rows. At ss with bcs passives, -40 °C and 3.0 V the search chose code 13, and the block drew 2.22 mA with a gain of +0.03 dB, edges at 1.91 kHz and 172 MHz, 450 Ω and a least margin of 17.8° at 156 Hz. At ff with wcs passives, 125 °C and 3.0 V it chose code 2 and drew 1.67 mA with -0.14 dB, edges at 0.62 kHz and 44.5 MHz, 561 Ω and 74° at its single crossing, and Z_out read 701 Ω at 30 MHz.
+This bench first showed crossings with 4° to 13° of margin near 0.3 kHz to 0.6 kHz and near 3 kHz to 11 kHz at every corner, and the ac bench a 20 dB peak of the gain at 4 kHz to 11 kHz. Three causes lay behind them, each found with runs on copies of the netlist that are not kept. The PMOS gate pseudo-resistor's junction coupled the PMOS gate loop's OTA output into the PMOS gate (see the circuit above). The slow loop's OTA was a second integrator (case 32). And with those two mended, the return ratio still passed left of -1 at 0.3 kHz to 0.8 kHz at tt and at the hot corners with no 0 dB crossing near it, because the servo was too slow for the slow loop, so the faster servo needs the zero on its capacitor. That last case is why the bench also counts the passes left of -1. Its test runs the schematic with the servo's capacitor returned straight to vss, which passes left of -1 near 480 kHz at tt, and must fail (tests/sizing/test_smallsignal_benches.py).
+
+One-off runs of the supply, ac, zout and loop benches at the two crossings, outside CI and not kept, met the supply, gain, band and output impedance rows. At ss with bcs passives, -40 °C and 3.0 V the search chose code 13, and the block drew 2.14 mA with a gain of -0.02 dB, edges at 5.11 kHz and 168 MHz, 450 Ω and a least margin of 61.7°. At ff with wcs passives, 125 °C and 3.0 V it chose code 1 and drew 1.58 mA with +0.09 dB, edges at 1.80 kHz and 40.3 MHz, 561 Ω and a least margin of 55.5°, and Z_out read 711 Ω at 30 MHz. Neither passes left of -1.
 
 Hand figures of the small-signal benches
 ----------------------------------------
@@ -410,26 +412,26 @@ Hand figures of the small-signal benches
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt (code 7)
+   * - Figure at tt (code 6)
      - Bench
      - Hand
      - Difference
    * - gain at 1 MHz (dB)
-     - -0.069
-     - -0.077
-     - +0.009 dB
+     - +0.112
+     - +0.154
+     - -0.042 dB
    * - Z_out at 1 MHz (Ω)
      - 502.1
      - 502.5
      - ratio 0.999
    * - crossover from |T| at 1 MHz (MHz)
-     - 80.3
-     - 101.5
-     - ratio 0.791
+     - 83.8
+     - 95.3
+     - ratio 0.879
 
-The crossover lies 21 % under the hand figure. Before the PMOS gate pseudo-resistor's body moved to vdd_in, the same comparison gave 67.4 MHz, a ratio of 0.664, which is how the coupling through its junction was found.
+The crossover lies 12 % under the hand figure. Before the PMOS gate pseudo-resistor's body moved to vdd_in, the same comparison gave 67.4 MHz against 101.5 MHz, a ratio of 0.664, which is how the coupling through its junction was found.
 
 Open points
 -----------
 
-The fifth review of doc/design_review.rst found faults in the slow loop's stability, the start-up timing, the Miller capacitors' slew at 1 MHz, the reference's current at ss_hot and the replica's matching, which the schematic does not fix yet. The loop bench now shows the slow loop's case at the cold corners, at 145 Hz to 155 Hz with 13° to 33° of margin. Z_out at 30 MHz misses the stretch row at ss_hot and fs_hot. The noise, compression and start-up benches are not written yet, the layout does not exist, and signoff/pending lists every row that is not met on the extracted block.
+The fifth review of doc/design_review.rst found faults in the start-up timing, the Miller capacitors' slew at 1 MHz, the reference's current at ss_hot and the replica's matching, which the schematic does not fix yet. The short devices of the slow loop's OTA give it a systematic offset of a few millivolts, so the input-stage current at tt fell from 1.61 mA to 1.50 mA. The precharge OTA, which now has the same devices, has an estimated gain of about 37 instead of about 750, and its effect on the precharge accuracy is not measured until the start-up bench exists. The slow loop crosses only 5 to 7 times under the servo at the hot corners, not ten times as the plan asks, although its margin there is at least 77°. Z_out at 30 MHz misses the stretch row at ss_hot and fs_hot. The noise, compression and start-up benches are not written yet, the layout does not exist, and signoff/pending lists every row that is not met on the extracted block.
