@@ -214,9 +214,9 @@ Hand figures
      - 7.523
      - 1.002
    * - input-stage current (mA)
-     - 1.608
+     - 1.499
      - 1.505
-     - 1.069
+     - 0.996
    * - output quiescent current, NMOS loop (mA)
      - 0.448
      - 0.557
@@ -226,7 +226,7 @@ Hand figures
      - 0.421
      - 1.062
 
-The input-stage current lies 7 % above 200·I_ref because the input device's drain sits lower than its replica's. The NMOS loop's hand figure lies 20 % above the simulation because its replica is a single 1.5 µm finger against the output device's 9.25 µm fingers, and the two loops share the floating pair's current.
+The input-stage current lies within 0.4 % of 200·I_ref. It lay 7 % above before the slow loop's OTA got its short devices, whose systematic offset now moves ant by a few millivolts. The NMOS loop's hand figure lies 20 % above the simulation because its replica is a single 1.5 µm finger against the output device's 9.25 µm fingers, and the two loops share the floating pair's current.
 
 Gain, band and output impedance
 -------------------------------
