@@ -5,7 +5,7 @@ import math
 import sys
 
 from . import operating, spice
-from .antenna import monopole_capacitance
+from .antenna import antenna_capacitance
 
 ROOT = operating.ROOT
 BENCHES = ROOT / "benches"
@@ -20,10 +20,8 @@ SHEET_RPPD = operating.SHEET_RPPD
 RPPD_WIDTH_OFFSET = 0.006
 RPPD_HEAD = 35.0
 
-# Receiver load and the antenna of the typical corner
+# Receiver load
 LOAD = 500.0
-ANTENNA_LENGTH = 0.5
-ANTENNA_RADIUS = 0.005
 
 # Largest differences between a bench figure and its hand figure
 GAIN_TOLERANCE_DB = 0.5
@@ -64,14 +62,14 @@ def output_resistance(netlist):
 
 def gain_db(netlist, code, antenna=None):
     """EMF-to-load gain C_A R_L / (C_f (R_b + R_L)), in dB."""
-    antenna = antenna or monopole_capacitance(ANTENNA_LENGTH, ANTENNA_RADIUS)
+    antenna = antenna or antenna_capacitance()
     resistor = output_resistance(netlist)
     return 20 * math.log10(antenna * LOAD / (feedback_capacitance(netlist, code) * (resistor + LOAD)))
 
 
 def unity_gain_hz(netlist, code, operating_point, antenna=None):
     """Crossover of the loop taken as an integrator: beta gm / (2 pi C_c), derated by the output stage."""
-    antenna = antenna or monopole_capacitance(ANTENNA_LENGTH, ANTENNA_RADIUS)
+    antenna = antenna or antenna_capacitance()
     for name in ("gm_n_ms", "gm_p_ms", "cgg_n_pf", "cgg_p_pf", "gm_on_ms", "gm_op_ms"):
         if name not in operating_point:
             raise HandCheckError(f"the operating point has no {name}")
@@ -85,7 +83,7 @@ def unity_gain_hz(netlist, code, operating_point, antenna=None):
     transconductance = (operating_point["gm_n_ms"] + share * operating_point["gm_p_ms"]) * 1e-3
 
     # Feedback factor at ant
-    input_capacitance = operating_point["cgg_n_pf"] * 1e-12 + coupling * gate_p / (coupling + gate_p)
+    input_capacitance = operating_point["cgg_n_pf"] * 1e-12 + share * gate_p
     feedback = feedback_capacitance(netlist, code)
     beta = feedback / (antenna + feedback + input_capacitance)
 
