@@ -2,10 +2,12 @@
 
 .include $ROOT/spec/antenna.spice
 
-* Supplies, each pin on its own source
-Vdd vdd 0 {vdd}
-Vdd_in vdd_in 0 {vdd}
-Vdd_out vdd_out 0 {vdd}
+* Supplies, each pin on its own source; the start-up bench sets supply_from to 0, so that
+* they ramp together from 0 V in a transient
+.param supply_from = 1 supply_ramp = 10u
+Vdd vdd 0 dc {vdd * supply_from} pwl(0 {vdd * supply_from} {supply_ramp} {vdd})
+Vdd_in vdd_in 0 dc {vdd * supply_from} pwl(0 {vdd * supply_from} {supply_ramp} {vdd})
+Vdd_out vdd_out 0 dc {vdd * supply_from} pwl(0 {vdd * supply_from} {supply_ramp} {vdd})
 Vss vss 0 0
 
 * Antenna; a bench that drives another point sets emf_ac to 0
@@ -17,12 +19,16 @@ Ca emf ant {c_antenna}
 Cs out load 100n
 Rl load 0 {r_load} noisy=0
 
-* Trim pins, bit 0 first; the search below sets the code
+* Trim pins, bit 0 first, ramped with the supplies; the search below sets the code
 .param trim_code = 8
-Vtrim0 trim0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
-Vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
-Vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
-Vtrim3 trim3 0 {vdd * floor(trim_code / 8)}
+.param trim_bit0 = {trim_code - 2 * floor(trim_code / 2)}
+.param trim_bit1 = {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+.param trim_bit2 = {floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+.param trim_bit3 = {floor(trim_code / 8)}
+Vtrim0 trim0 0 dc {vdd * trim_bit0 * supply_from} pwl(0 {vdd * trim_bit0 * supply_from} {supply_ramp} {vdd * trim_bit0})
+Vtrim1 trim1 0 dc {vdd * trim_bit1 * supply_from} pwl(0 {vdd * trim_bit1 * supply_from} {supply_ramp} {vdd * trim_bit1})
+Vtrim2 trim2 0 dc {vdd * trim_bit2 * supply_from} pwl(0 {vdd * trim_bit2 * supply_from} {supply_ramp} {vdd * trim_bit2})
+Vtrim3 trim3 0 dc {vdd * trim_bit3 * supply_from} pwl(0 {vdd * trim_bit3 * supply_from} {supply_ramp} {vdd * trim_bit3})
 
 * Keep gmin near a hundredth of the diode leakage at -40 C, because the default 1e-12 S
 * across the diodes at ant is larger than the leakage that the pseudo-resistor carries

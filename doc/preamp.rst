@@ -52,11 +52,11 @@ Circuit
 
 **Feedback capacitor and trim.** C_f is 31 MIM units of 8.2 µm by 8.2 µm from ant (top plate) to the stage node, and the trim adds 1, 2, 4 and 8 units, each switched by a transmission gate on the side away from ant, so ant sees no switch diffusion. Code 8 (1000) is the middle code.
 
-**Pseudo-resistor and its leakage replica.** The main pseudo-resistor (PMOS 0.5/2 µm) runs from the far end fe to ant and carries the protection diodes' leakage. The far end is V_0 plus the drop of one unit in an rppd resistor, where V_0 is the gate level of an NMOS replica of the input device at 1/200 of its width with its own cascode, carrying one unit. A second dantenna and dpantenna of the same drawn size (0.48 µm by 0.48 µm) sit at the node rep, fed from fe through a replica pseudo-resistor. A PMOS-input OTA holds rep at V_0, so the replica carries its own diodes' leakage at the designed drop. Two NMOS source followers from that OTA's output drive the gates of the replica and the main pseudo-resistor, and the main one is reached through a gate filter (a pseudo-resistor of about 0.7 GΩ and 1 pF), which a switch bypasses while the precharge switch is closed.
+**Pseudo-resistor and its leakage replica.** The main pseudo-resistor (PMOS 0.5/2 µm) runs from the far end fe to ant and carries the protection diodes' leakage. The far end is V_0 plus the drop of one unit in an rppd resistor, where V_0 is the gate level of an NMOS replica of the input device at 1/200 of its width with its own cascode, carrying one unit. A second dantenna and dpantenna of the same drawn size (0.48 µm by 0.48 µm) sit at the node rep, fed from fe through a replica pseudo-resistor. A PMOS-input OTA holds rep at V_0, so the replica carries its own diodes' leakage at the designed drop. Two NMOS source followers from that OTA's output (vrb) drive the gates of the replica and the main pseudo-resistor, and the main one is reached through a gate filter (a pseudo-resistor of about 0.7 GΩ and 1 pF), which a switch bypasses while the precharge switch is closed. While the latch is closed, a PMOS (1/1 µm) holds vrb at vdd, so both pseudo-resistors are off from power-up, and rep is precharged from the same buffer as ant through a switch of its own (NMOS 0.5/20 µm). A pseudo-resistor can only source current from fe, so ant or rep above V_0 falls only by its diode's leakage, and neither may be driven up by a pseudo-resistor whose gate bias is not up yet.
 
 **Slow loop.** A PMOS-input OTA compares gate with V_0 and drives the main follower's sink in weak inversion, so its output adds to the main pseudo-resistor's gate bias on top of the replica bias. The node ant integrates the error current, and it is the loop's only integrator: the OTA's devices are short (PMOS 16/0.5 µm, NMOS mirror 10/0.5 µm), so its gain is about 31 dB and the pole at its output about 1.3 kHz (estimated from the operating point). With 2 µm and 10 µm gates its 57 dB and 60 Hz made a second integrator, and the loop crossed at 264 Hz with 13° at tt and at 625 Hz with 5° at ff_hot. The precharge OTA has the same devices, so that its output sits near the slow loop's.
 
-**Precharge and latch.** While the precharge switch (NMOS 0.5/20 µm) is closed, a PMOS-input OTA compares gate with V_0 and drives ant through it, so that the input-stage current settles to its reference, and the PMOS input gate is precharged from the PMOS gate loop's output through a PMOS switch. The latch is a pair of cross-coupled inverters that powers up closed. A 10 pF timer, charged by about 20 nA from the reference, sets it open once, and it never closes again. The latch node is the labelled net latch. At DC the timer node sits at vdd, so the operating point of the block has the switch open.
+**Precharge and latch.** While the precharge switch (NMOS 0.5/20 µm) is closed, a PMOS-input OTA compares gate with V_0 and drives ant through it, so that the input-stage current settles to its reference, and the PMOS input gate is precharged from the PMOS gate loop's output through a PMOS switch. The OTA's tail is a PMOS of 2/4 µm from vbp, which lets it move ant and its 28 pF by a few hundred millivolts within tens of microseconds. The latch is a pair of cross-coupled inverters that powers up closed. A 10 pF timer, charged by about 20 nA from the reference, sets it open once, and it never closes again. On release the replica's OTA takes vrb down from vdd to its balance within microseconds, and the main gate follows through the bypass before it opens. The latch node is the labelled net latch. At DC the timer node sits at vdd, so the operating point of the block has the switch open.
 
 **Output servo.** A PMOS-input OTA integrates the difference between the stage node and vdd/2 (a divider of two rhigh resistors) on a MIM capacitor, and a PMOS differential pair injects the correction into gp, so out rests at vdd/2. Its tail has 16 units, and the capacitor returns to vss through an rhigh resistor of about 49 kΩ (0.5/18 µm). The resistor puts a zero in the servo's own loop through the stage node, which without it has two integrators and circles −1 near 480 kHz.
 
@@ -69,7 +69,7 @@ Every testbench of the block includes benches/preamp_setup.inc, which holds what
 
 Newton's method started at the cold corners, or with mismatch, can land in a state with the loops railed. The setup therefore sweeps the temperature in steps of 1 °C from 125 °C, where the typical operating point is a good start, down to the target (from 124 °C for the hot corners), and starts every later operating point from the last point of the sweep through the parameters of its nodeset. The latch starts open. The setup accepts an operating point only where every loop is at balance (gate and V_0 within 30 mV, rep and V_0 and X and its replica within 50 mV, the stage node within 0.2 V of vdd/2) and the latch is open, and it prints an error otherwise, also for any code of the search. It sets gmin to 10⁻¹⁴ S, because the default puts more current across the diodes at ant than their leakage at -40 °C.
 
-The supply bench (benches/supply.sp) reads that operating point. The table gives the operating point of the schematic at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/supply). The supply current row (at most 4 mA) holds at every corner on the schematic. The highest current is at ff_cold, not at ff_hot, because both branches of the reference fall with temperature at these sizes.
+The supply bench (benches/supply.sp) reads that operating point. The table gives the operating point of the schematic at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/supply). At this working point the supply current row (at most 4 mA) holds at every corner on the schematic. The start-up bench below shows whether the block reaches it from power-up. The highest current is at ff_cold, not at ff_hot, because both branches of the reference fall with temperature at these sizes.
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +431,47 @@ Hand figures of the small-signal benches
 
 The crossover lies 12 % under the hand figure. Before the PMOS gate pseudo-resistor's body moved to vdd_in, the same comparison gave 67.4 MHz against 101.5 MHz, a ratio of 0.664, which is how the coupling through its junction was found.
 
+Start-up
+--------
+
+The start-up bench (benches/startup.sp) first takes the working point from the setup as the final values, with the reference current checked. It then sets every supply pin and trim pin to ramp from 0 V in 10 µs, moves every start level of the nodeset to 0 V and runs a transient of 1.5 ms from the operating point with every source at 0 V. The transient runs with Gear integration and the default gmin of 10⁻¹² S, because at 10⁻¹⁴ S the kit's antenna diode stalls the step control within microseconds, and it is retried once with the trapezoidal rule where Gear stops early. A run that still ends before the record is an error. The settling time is taken from the end of the ramp to the last point at which the supply current lies more than 5 % from its final value, out lies within 0.5 V of a rail or the latch is still closed. The bench also prints the time at which the latch opened (from the end of the ramp), the supply current, V(ant), out and their errors at the end of the record, and the drift of ant over the last 100 µs.
+
+The table gives the figures of ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/startup), where the code is the one the 27 °C search chose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling and latch opening (µs)
+     - Supply current at the end (mA)
+     - Working point (mA)
+     - ant error at the end (mV)
+   * - tt
+     - 407
+     - 2.41
+     - 2.40
+     - +0.47
+   * - ss_cold
+     - 485
+     - 2.14
+     - 2.12
+     - +0.47
+   * - ff_cold
+     - 286
+     - 2.81
+     - 2.77
+     - +1.11
+   * - fs_cold
+     - 348
+     - 2.51
+     - 2.48
+     - +0.91
+
+At each of these corners ant is at its working level within a millivolt or so before the latch opens, and the settling time is the timer's. At sf_cold ngspice stops at 367 µs, as the latch flips, on a timestep too small with either method. At ss_hot, ff_hot, sf_hot and fs_hot the step shrinks below 10⁻¹³ s near 0.78 V of the ramp, where the reference starts, and the run does not end within the bench's 5 minutes. For those five corners the start-up is not known, and signoff/pending keeps the startup row open.
+
+With a 1 ms ramp at tt (``--at supply_ramp=1m``) the block does not settle. The timer starts when the reference comes up, near 0.8 V of the ramp, so the latch opens 70 µs before the ramp ends. The PMOS input gate, which still rises with the supply, then lifts ant through the coupling capacitor, and the record ends at 4.59 mA with ant 65 mV above its working level. The timer must count from the end of the ramp, not from the reference.
+
 Open points
 -----------
 
-The fifth review of doc/design_review.rst found faults in the start-up timing, the Miller capacitors' slew at 1 MHz, the reference's current at ss_hot and the replica's matching, which the schematic does not fix yet. The short devices of the slow loop's OTA give it a systematic offset of a few millivolts, so the input-stage current at tt fell from 1.61 mA to 1.50 mA. The precharge OTA, which now has the same devices, has an estimated gain of about 37 instead of about 750, and its effect on the precharge accuracy is not measured until the start-up bench exists. The slow loop crosses only 5 to 7 times under the servo at the hot corners, not ten times as the plan asks, although its margin there is at least 77°. Z_out at 30 MHz misses the stretch row at ss_hot and fs_hot. The noise, compression and start-up benches are not written yet, the layout does not exist, and signoff/pending lists every row that is not met on the extracted block.
+The fifth review of doc/design_review.rst found faults in the start-up timing, the Miller capacitors' slew at 1 MHz, the reference's current at ss_hot and the replica's matching, which the schematic does not fix yet. The short devices of the slow loop's OTA give it a systematic offset of a few millivolts, so the input-stage current at tt fell from 1.61 mA to 1.50 mA. With the precharge OTA's devices as short, the start-up bench ends with ant within 1.2 mV of its working level at tt, ss_cold, ff_cold and fs_cold. The slow loop crosses only 5 to 7 times under the servo at the hot corners, not ten times as the plan asks, although its margin there is at least 77°. Z_out at 30 MHz misses the stretch row at ss_hot and fs_hot. The start-up bench does not finish at sf_cold and the hot corners, and it has not run with the replica 20 % off, at 330 nF or on mismatch samples. The noise and compression benches are not written yet, the layout does not exist, and signoff/pending lists every row that is not met on the extracted block.

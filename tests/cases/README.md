@@ -204,3 +204,5 @@ smallsignal_standin.spice is a behavioural stand-in for the preamplifier, writte
 | a resonator of Q = 2 at 150 kHz in the band | a peak of 5.8 dB at 151 kHz |
 | a gain of 0.99 + 0.02 code or 0.79 + 0.02 code | trim code 3 or 13, and the middle code's gain by hand |
 | the same with a gain coefficient of 0.2 %/K, at 125 °C and -40 °C | code 3 chosen at 27 °C, the gains measured at the corner's temperature |
+
+startup_standin.spice is the supply stand-in with three timers added, written by hand, that tests/sizing/test_startup_bench.py runs through benches/startup.sp. Each timer is an RC of 1 ms charged from a buffered copy of vdd, so it draws no supply current, and each drives a sharp switch: an extra current from vdd until its timer crosses idd_threshold, a shift of the stage node (and so of out) until out_threshold, and the latch, which goes high at latch_threshold. At the operating point every timer sits at vdd, so the operating point equals the settled end of the transient. The test computes each designed time from the RC's response to the 10 µs ramp and places it just inside and just past the 1000 µs limit, moves the current 4.5 % and 5.4 % from its final value in both signs, puts out 0.35 V or 0.55 V from a rail, holds the latch closed, and charges ant through 100 GΩ for the drift. It also derives netlists that must fail: nodeset nets w or tmr missing, an empty one, one with the subcircuit renamed, one cut short and one with an unclosed brace.
