@@ -41,22 +41,39 @@ end
 reset
 
 * Run the transient with the default gmin, because at 1e-14 S the kit's antenna diode stalls
-* the step control within microseconds of the ramp
-option gmin=1e-12
-tran 1u $&record
-
-* Retry once with the trapezoidal rule where Gear's step control gave up before the end
-let stop_time = time[length(time) - 1]
-if stop_time lt record - 1u
-  echo "note: Gear stopped at $&stop_time s, retried with the trapezoidal rule"
-  option method=trap
-  tran 1u $&record
+* the step control within microseconds of the ramp. An absolute current tolerance of 1e-14 A
+* lets Newton's method judge the diodes' femtoampere currents. Each attempt is capped at a
+* count of time points: the longest complete record takes about 3200, and a run that crawls
+* on a timestep near 1e-13 s is cut there. A run that stops early is retried, first with the
+* default relative tolerance and a finer node voltage tolerance, then with both at default.
+option gmin=1e-12 abstol=1e-14
+set done = 0
+foreach attempt 1 2 3
+  if $done eq 0
+    if $attempt eq 1
+      option reltol=1e-4
+    end
+    if $attempt eq 2
+      option reltol=1e-3 vntol=1e-7
+    end
+    if $attempt eq 3
+      option vntol=1e-6
+    end
+    stop after 4000
+    tran 1u $&record
+    let stop_time = time[length(time) - 1]
+    if stop_time ge record - 1u
+      set done = $attempt
+    else
+      echo "note: attempt $attempt stopped at $&stop_time s"
+    end
+  end
 end
-let stop_time = time[length(time) - 1]
-if stop_time lt record - 1u
-  echo "Error: the transient stopped before the end of the record"
+if $done eq 0
+  echo "Error: the transient stopped before the end of the record in each of 3 attempts"
   quit 1
 end
+echo "attempt = $done"
 let supply = v(vdd)[length(time) - 1]
 let half = supply / 2
 

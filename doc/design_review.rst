@@ -828,9 +828,9 @@ The schematic (blocks/preamp/preamp.sch) departs from the plan in the twelve poi
      - The loop bench prints the loop gain at 1 MHz: 33.0 dB at ss_hot and
        38.5 dB at tt, and at most 42.2 dB at ff_cold (``signoff run signoff/preamp.toml`` on the schematic).
    * - 41
-     - Pseudo-resistors on before their bias, so ant and rep stuck near fe
-       (8.6 mA at tt).
+     - Pseudo-resistors on before their bias (8.6 mA at tt); with a 1 ms
+       ramp the timer opened before the ramp ended.
      - serious
-     - vrb held at vdd and rep precharged while the latch is closed, a
-       stronger precharge tail.
-     - The start-up bench.
+     - vrb held at vdd, rep precharged, a stronger precharge tail, the timer
+       held while the supply ramps.
+     - The start-up bench; the diode stand-in at 125 °C.

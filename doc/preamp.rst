@@ -56,7 +56,7 @@ Circuit
 
 **Slow loop.** A PMOS-input OTA compares gate with V_0 and drives the main follower's sink in weak inversion, so its output adds to the main pseudo-resistor's gate bias on top of the replica bias. The node ant integrates the error current, and it is the loop's only integrator: the OTA's devices are short (PMOS 16/0.5 µm, NMOS mirror 10/0.5 µm), so its gain is about 31 dB and the pole at its output about 1.3 kHz (estimated from the operating point). With 2 µm and 10 µm gates its 57 dB and 60 Hz made a second integrator, and the loop crossed at 264 Hz with 13° at tt and at 625 Hz with 5° at ff_hot. The precharge OTA has the same devices, so that its output sits near the slow loop's.
 
-**Precharge and latch.** While the precharge switch (NMOS 0.5/20 µm) is closed, a PMOS-input OTA compares gate with V_0 and drives ant through it, so that the input-stage current settles to its reference, and the PMOS input gate is precharged from the PMOS gate loop's output through a PMOS switch. The OTA's tail is a PMOS of 2/4 µm from vbp, which lets it move ant and its 28 pF by a few hundred millivolts within tens of microseconds. The latch is a pair of cross-coupled inverters that powers up closed. A 10 pF timer, charged by about 20 nA from the reference, sets it open once, and it never closes again. On release the replica's OTA takes vrb down from vdd to its balance within microseconds, and the main gate follows through the bypass before it opens. The latch node is the labelled net latch. At DC the timer node sits at vdd, so the operating point of the block has the switch open.
+**Precharge and latch.** While the precharge switch (NMOS 0.5/20 µm) is closed, a PMOS-input OTA compares gate with V_0 and drives ant through it, so that the input-stage current settles to its reference, and the PMOS input gate is precharged from the PMOS gate loop's output through a PMOS switch. The OTA's tail is a PMOS of 2/4 µm from vbp, which lets it move ant and its 28 pF by a few hundred millivolts within tens of microseconds. The latch is a pair of cross-coupled inverters that powers up closed. A 7 pF timer (70 MIM units), charged by about 20 nA from the reference, sets it open once, and it never closes again. While the supply rises, a 2 pF MIM capacitor (20 units) from vdd drives a diode-connected NMOS (1/4 µm), and an NMOS of ten times its width holds the timer node at 0 V. The hold outweighs the timer's current while the supply rises faster than about 1 V/ms (20 nA against ten times 2 pF), so the timer counts from the end of a 10 µs or a 1 ms ramp, not from the moment the reference comes up. After the ramp the diode's current decays as about 1/t, which delays the opening by some tens of microseconds; at DC the hold carries no current. On release the replica's OTA takes vrb down from vdd to its balance within microseconds, and the main gate follows through the bypass before it opens. The latch node is the labelled net latch. At DC the timer node sits at vdd, so the operating point of the block has the switch open.
 
 **Output servo.** A PMOS-input OTA integrates the difference between the stage node and vdd/2 (a divider of two rhigh resistors) on a MIM capacitor, and a PMOS differential pair injects the correction into gp, so out rests at vdd/2. Its tail has 16 units, and the capacitor returns to vss through an rhigh resistor of about 49 kΩ (0.5/18 µm). The resistor puts a zero in the servo's own loop through the stage node, which without it has two integrators and circles −1 near 480 kHz.
 
@@ -434,44 +434,108 @@ The crossover lies 12 % under the hand figure. Before the PMOS gate pseudo-resis
 Start-up
 --------
 
-The start-up bench (benches/startup.sp) first takes the working point from the setup as the final values, with the reference current checked. It then sets every supply pin and trim pin to ramp from 0 V in 10 µs, moves every start level of the nodeset to 0 V and runs a transient of 1.5 ms from the operating point with every source at 0 V. The transient runs with Gear integration and the default gmin of 10⁻¹² S, because at 10⁻¹⁴ S the kit's antenna diode stalls the step control within microseconds, and it is retried once with the trapezoidal rule where Gear stops early. A run that still ends before the record is an error. The settling time is taken from the end of the ramp to the last point at which the supply current lies more than 5 % from its final value, out lies within 0.5 V of a rail or the latch is still closed. The bench also prints the time at which the latch opened (from the end of the ramp), the supply current, V(ant), out and their errors at the end of the record, and the drift of ant over the last 100 µs.
+The start-up bench (benches/startup.sp) first takes the working point from the setup as the final values, with the reference current checked. It then sets every supply pin and trim pin to ramp from 0 V in 10 µs, moves every start level of the nodeset to 0 V and runs a transient of 1.5 ms after the ramp from the operating point with every source at 0 V. The transient runs with Gear integration, the default gmin of 10⁻¹² S (at 10⁻¹⁴ S the kit's antenna diode stalls the step control within microseconds) and an absolute current tolerance of 10⁻¹⁴ A, so that Newton's method judges the diodes' femtoampere currents. Each attempt is cut after 4000 time points; a complete record takes about 1700 (10 µs ramp) to 3200 (1 ms ramp). The first attempt runs with a relative tolerance of 10⁻⁴, the second with 10⁻³ and a node voltage tolerance of 0.1 µV, the third with both at their defaults, and the bench prints the attempt that completed. A record that no attempt completes is an error. The settling time is taken from the end of the ramp to the last point at which the supply current lies more than 5 % from its final value, out lies within 0.5 V of a rail or the latch is still closed. The bench also prints the time at which the latch opened (from the end of the ramp), the supply current, V(ant), out and their errors at the end of the record, and the drift of ant over the last 100 µs.
 
-The table gives the figures of ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/startup), where the code is the one the 27 °C search chose.
+The table gives the figures of ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/startup, 10 µs ramp) and of ``signoff sim signoff/preamp.toml startup --schematic --corner CORNER --at supply_ramp=1m`` (1 ms ramp), where the code is the one the 27 °C search chose. At every corner the latch opens last, so the settling time is the latch's opening time.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Settling and latch opening (µs)
-     - Supply current at the end (mA)
+     - Settling, 10 µs ramp (µs)
+     - Settling, 1 ms ramp (µs)
+     - Supply current at the end, 10 µs ramp (mA)
      - Working point (mA)
      - ant error at the end (mV)
    * - tt
-     - 407
-     - 2.41
-     - 2.40
-     - +0.47
+     - 419
+     - 405
+     - 2.411
+     - 2.397
+     - +0.43
    * - ss_cold
-     - 485
-     - 2.14
-     - 2.12
-     - +0.47
+     - 476
+     - 463
+     - 2.135
+     - 2.118
+     - +0.45
    * - ff_cold
-     - 286
-     - 2.81
-     - 2.77
-     - +1.11
+     - 290
+     - 279
+     - 2.805
+     - 2.766
+     - +1.02
+   * - sf_cold
+     - 353
+     - 341
+     - 2.698
+     - 2.674
+     - +0.61
    * - fs_cold
-     - 348
-     - 2.51
-     - 2.48
-     - +0.91
+     - 351
+     - 339
+     - 2.507
+     - 2.475
+     - +0.87
 
-At each of these corners ant is at its working level within a millivolt or so before the latch opens, and the settling time is the timer's. At sf_cold ngspice stops at 367 µs, as the latch flips, on a timestep too small with either method. At ss_hot, ff_hot, sf_hot and fs_hot the step shrinks below 10⁻¹³ s near 0.78 V of the ramp, where the reference starts, and the run does not end within the bench's 5 minutes. For those five corners the start-up is not known, and signoff/pending keeps the startup row open.
+At ss_cold and sf_cold the first attempt crawls near 4 µs of the ramp and is cut, and the second completes.
 
-With a 1 ms ramp at tt (``--at supply_ramp=1m``) the block does not settle. The timer starts when the reference comes up, near 0.8 V of the ramp, so the latch opens 70 µs before the ramp ends. The PMOS input gate, which still rises with the supply, then lifts ant through the coupling capacitor, and the record ends at 4.59 mA with ant 65 mV above its working level. The timer must count from the end of the ramp, not from the reference.
+At ss_hot, ff_hot, sf_hot and fs_hot no attempt completes. In ngspice 45 the kit's dantenna adds its soft-breakdown current only below a reverse bias of 3 n V_T, so at 125 °C its current steps from 0.3 pA at 0.103 V to 0.38 nA at 0.105 V (tests/sizing/test_diode_standin.py). Behind the diode's series resistance of about 0.95 MΩ the step leaves no solution for ant in a window of about 0.4 mV, and through the transit time the diode's charge steps as well, so the timestep collapses as ant rises through 0.104 V, 2.2 µs to 2.9 µs into the ramp. Each attempt is cut there. In runs to 3 µs at ff_hot with code 0, made outside the project, the transient passes the point when the dantenna at ant is removed, or when its series resistance, its transit time or its breakdown parameters are removed from a copy of the model, and stalls with the unchanged copy. At 27 °C and -40 °C the step is about 37 pA and 2 pA by the model's parameters (hand), and the transient crosses it.
+
+For those corners a stand-in check runs the same bench (``python3 -m sizing.diode_standin --corner CORNER``) on a copy of the netlist in which the two dantenna at ant and rep are a smooth reverse current, I = I_s·exp(V/V_s)·tanh(V/20 mV) with 0.3 fF, whose I_s and V_s are fitted to the kit's diode at the corner's temperature at 0.2 V and 0.7 V. At 125 °C the fit lies within 2 % of the kit's diode at 0.45 V, and at tt the stand-in gives the kit's latch opening (419.2 µs both) and end current (2.4112 mA against 2.4107 mA). Its figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Settling, 10 µs ramp (µs)
+     - Settling, 1 ms ramp (µs)
+     - Supply current at the end, 10 µs ramp (mA)
+     - Working point (mA)
+   * - ss_hot
+     - 661
+     - 640
+     - 1.795
+     - 1.865
+   * - ff_hot
+     - 473
+     - 456
+     - 2.063
+     - 2.082
+   * - sf_hot
+     - 558
+     - 540
+     - 2.004
+     - 2.065
+   * - fs_hot
+     - 570
+     - 550
+     - 1.814
+     - 1.866
+   * - ff, 125 °C, 3.0 V (``--vdd 3.0``)
+     - 470
+     - 450
+     - 1.922
+     - 1.965
+   * - ff, 125 °C, 3.0 V, wcs passives (``--vdd 3.0 --passives wcs``)
+     - 710
+     - 688
+     - 1.555
+     - 1.581
+   * - ss, 125 °C, 3.6 V (``--vdd 3.6``)
+     - 653
+     - 634
+     - 1.935
+     - 2.005
+   * - ss, -40 °C, bcs passives (``--corner ss_cold --passives bcs``)
+     - 389
+     - not run
+     - 2.155
+     - 2.136
+
+At 125 °C the supply current ends 1 % to 3.7 % under its working point, with ant within 1.4 mV of its working level. The latch powers up closed at every corner and at the crossings. The CI runs the stand-in at ss_hot and ff_hot (tests/sizing/test_diode_standin.py).
 
 Open points
 -----------
 
-The fifth review of doc/design_review.rst found faults in the start-up timing, the Miller capacitors' slew at 1 MHz, the reference's current at ss_hot and the replica's matching, which the schematic does not fix yet. The short devices of the slow loop's OTA give it a systematic offset of a few millivolts, so the input-stage current at tt fell from 1.61 mA to 1.50 mA. With the precharge OTA's devices as short, the start-up bench ends with ant within 1.2 mV of its working level at tt, ss_cold, ff_cold and fs_cold. The slow loop crosses only 5 to 7 times under the servo at the hot corners, not ten times as the plan asks, although its margin there is at least 77°. Z_out at 30 MHz misses the stretch row at ss_hot and fs_hot. The start-up bench does not finish at sf_cold and the hot corners, and it has not run with the replica 20 % off, at 330 nF or on mismatch samples. The noise and compression benches are not written yet, the layout does not exist, and signoff/pending lists every row that is not met on the extracted block.
+The fifth review of doc/design_review.rst found faults in the start-up timing, the Miller capacitors' slew at 1 MHz, the reference's current at ss_hot and the replica's matching, which the schematic does not fix yet. The short devices of the slow loop's OTA give it a systematic offset of a few millivolts, so the input-stage current at tt fell from 1.61 mA to 1.50 mA. With the precharge OTA's devices as short, the start-up bench ends with ant within 1.1 mV of its working level at every corner where it runs. The slow loop crosses only 5 to 7 times under the servo at the hot corners, not ten times as the plan asks, although its margin there is at least 77°. Z_out at 30 MHz misses the stretch row at ss_hot and fs_hot. At the hot corners the start-up bench stops at the kit's antenna diode, and only the stand-in check gives their start-up. The start-up has not run with the replica 20 % off, at 330 nF or on mismatch samples. The noise and compression benches are not written yet, the layout does not exist, and signoff/pending lists every row that is not met on the extracted block.

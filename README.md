@@ -2,7 +2,7 @@
 
 This project is a library of layout primitives for the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos), drawn in Magic Tcl, and the blocks built from it. The first block is an LF-HF active antenna preamplifier for a space radio-astronomy receiver, an integrating transimpedance amplifier that drives 0 dBm into 500 Ω from a single 3.3 V rail. A capless LDO beside it follows later.
 
-The layout primitives and their six test instances are built and signed off, and the sizing study has its three parts: the input stage, the output termination and a behavioural model of the whole loop. The preamplifier's transistor-level schematic and its supply, ac, zout and loop testbenches are built, and the schematic meets the supply current, gain, band and output impedance rows at every corner. Its noise, compression and start-up benches, its layout and the LDO are not built yet. signoff/pending lists every part that is still open, and `make check` prints it at the end.
+The layout primitives and their six test instances are built and signed off, and the sizing study has its three parts: the input stage, the output termination and a behavioural model of the whole loop. The preamplifier's transistor-level schematic and its supply, ac, zout, loop and start-up testbenches are built, and the schematic meets the supply current, gain, band and output impedance rows at every corner. The start-up bench completes at tt and the cold corners; at the hot corners ngspice stops at the kit's antenna diode, and a stand-in check gives their start-up (doc/preamp.rst, Start-up). Its noise and compression benches, its layout and the LDO are not built yet. signoff/pending lists every part that is still open, and `make check` prints it at the end.
 
 ## Layout primitives
 
@@ -122,7 +122,7 @@ The square-wave bound 4c/π puts the compression point of any 500 Ω series resi
 
 The preamplifier's schematic is blocks/preamp/preamp.sch, drawn in xschem with the kit's symbols, with its symbol blocks/preamp/preamp.sym. `make` netlists it with the kit's xschemrc into build/preamp/preamp.spice, which signoff/preamp.toml names. doc/preamp.rst describes the circuit, its pins and its operating point at every corner.
 
-Until the layout exists, signoff/preamp.toml names no layout, so `signoff run signoff/preamp.toml` holds each bench to the schematic (the items ROW/schematic) and leaves drc, lvs, pex and lef unjudged. The supply bench (benches/supply.sp) prints the current of every supply pin, the output level, the levels of ant and of the PMOS input gate, the reference current, the latch state and the gm of both input devices. On the schematic the block draws 1.86 mA (ss_hot) to 2.77 mA (ff_cold), and the 30 fixed-seed mismatch samples at tt give 0.40 mA to 0.50 mA from vdd_out (`signoff run signoff/preamp.toml`). `build/venv/bin/python3 -m sizing.operating` runs the same bench at tt and compares the reference, input-stage and output quiescent currents with their hand figures, and `make test` runs it.
+Until the layout exists, signoff/preamp.toml names no layout, so `signoff run signoff/preamp.toml` holds each bench to the schematic (the items ROW/schematic) and leaves drc, lvs, pex and lef unjudged. The supply bench (benches/supply.sp) prints the current of every supply pin, the output level, the levels of ant and of the PMOS input gate, the reference current, the latch state and the gm of both input devices. On the schematic the block draws 1.86 mA (ss_hot) to 2.77 mA (ff_cold), and the 30 fixed-seed mismatch samples at tt give 0.40 mA to 0.50 mA from vdd_out (`signoff run signoff/preamp.toml`). `build/venv/bin/python3 -m sizing.operating` runs the same bench at tt and compares the reference, input-stage and output quiescent currents with their hand figures, and `make test` runs it. `build/venv/bin/python3 -m sizing.diode_standin --corner ff_hot --check` runs the start-up bench on a copy of the netlist whose antenna diodes at ant and rep are a smooth fit of the kit's, for the corners where ngspice cannot take the kit's diode through its step at 125 °C.
 
 Every bench of the block includes benches/preamp_setup.inc, which chooses the trim code at 27 °C for the corner, as the per-die test does, and takes the operating point at the corner's temperature with that code. The ac bench (benches/ac.sp) prints the gain from the EMF to the load at 1 MHz, the band edges and the gain at the middle code. The zout bench (benches/zout.sp) prints Z_out at 10 kHz, 1 MHz and 30 MHz with the load de-embedded. The loop bench (benches/loop.sp) prints every 0 dB crossing of the return ratio at a Tian probe between gate and ant with its margin, and fails where the return ratio passes left of -1. On the schematic the gain at 1 MHz lies within -0.10 dB and +0.14 dB, the band covers 5.53 kHz to 49.0 MHz, and Z_out at 1 MHz lies between 450 Ω and 560 Ω at every corner (`signoff run signoff/preamp.toml`). `build/venv/bin/python3 -m sizing.smallsignal` compares the gain, Z_out and the crossover at tt with their hand figures. The fault feedback_cap_open (tests/faults/feedback_cap_open.patch) removes the fixed part of C_f, and signoff catches it on the gain row.
 
