@@ -204,7 +204,7 @@ def main(argv=None):
     print(f"diode_standin: corner {arguments.corner}, changes {changes or 'none'}, parameters {arguments.at or 'none'}")
     for key in ("kit_low_a", "kit_high_a", "fit_scale_a", "fit_slope_v") + REQUIRED:
         print(f"diode_standin: {key} = {figures[key]:.6g}")
-    for key in ("end_idd_ma", "end_ant_v", "end_out_v", "ant_drift_mv_per_ms", "attempt"):
+    for key in ("end_ant_v", "end_out_v", "ant_drift_mv_per_ms", "attempt"):
         if key in figures:
             print(f"diode_standin: {key} = {figures[key]:.6g}")
     if arguments.check:
