@@ -542,7 +542,7 @@ The sizing study chose the brute-force resistor (12.99 dB of summed misses again
 Fourth review
 -------------
 
-The sizing study's third part kept the brute-force resistor (10.05 dB of summed misses, with its output devices sized for 0.1 V of headroom, against 19.25 dB for the best mixed termination and 21.23 dB for pure current feedback). Its behavioural start-up settled at every corner with a matched replica, but not at ff_hot with the replica's leakage 20 % off. One reviewer who had only the requirements and the changed plan then looked at the step from the sizing study to the transistor-level schematic and its benches, with three short ngspice runs of the kit's hv devices and hand calculations for the rest. The plan was changed as given below, and no limit was eased. Of the benches in the last column only the supply bench is built so far, and each other row names the bench that will carry it.
+The sizing study's third part kept the brute-force resistor (10.05 dB of summed misses, with its output devices sized for 0.1 V of headroom, against 19.25 dB for the best mixed termination and 21.23 dB for pure current feedback). Its behavioural start-up settled at every corner with a matched replica, but not at ff_hot with the replica's leakage 20 % off. One reviewer who had only the requirements and the changed plan then looked at the step from the sizing study to the transistor-level schematic and its benches, with three short ngspice runs of the kit's hv devices and hand calculations for the rest. The plan was changed as given below, and no limit was eased. Of the benches in the last column the supply, ac, zout, loop and start-up benches are built, and each other row names the bench that will carry it.
 
 .. list-table::
    :header-rows: 1
@@ -611,8 +611,9 @@ The sizing study's third part kept the brute-force resistor (10.05 dB of summed 
        (benches/preamp_setup.inc), print its state and fail where it is
        closed, at the corner and at every code of the trim search; a closed
        latch on a stand-in fails (tests/sizing/test_smallsignal_benches.py).
-       The noise bench, and the start-up bench with the fault
-       startup_latch_held, are not built yet.
+       The start-up bench counts a closed latch as outside its window, and
+       the fault startup_latch_held (signoff/preamp.toml) must fail it at tt
+       on the diode stand-in. The noise bench is not built yet.
    * - 29
      - The supply table has no line for the fold mirror or the class-AB
        driver. Each fold branch must carry at least the Miller capacitor's

@@ -69,7 +69,7 @@ Every testbench of the block includes benches/preamp_setup.inc, which holds what
 
 Newton's method started at the cold corners, or with mismatch, can land in a state with the loops railed. The setup therefore sweeps the temperature in steps of 1 °C from 125 °C, where the typical operating point is a good start, down to the target (from 124 °C for the hot corners), and starts every later operating point from the last point of the sweep through the parameters of its nodeset. The latch starts open. The setup accepts an operating point only where every loop is at balance (gate and V_0 within 30 mV, rep and V_0 and X and its replica within 50 mV, the stage node within 0.2 V of vdd/2) and the latch is open, and it prints an error otherwise, also for any code of the search. It sets gmin to 10⁻¹⁴ S, because the default puts more current across the diodes at ant than their leakage at -40 °C.
 
-The supply bench (benches/supply.sp) reads that operating point. The table gives the operating point of the schematic at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/supply). At this working point the supply current row (at most 4 mA) holds at every corner on the schematic. The start-up bench below shows whether the block reaches it from power-up. The highest current is at ff_cold, not at ff_hot, because both branches of the reference fall with temperature at these sizes.
+The supply bench (benches/supply.sp) reads that operating point. The table gives the operating point of the schematic at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/supply). At this working point the supply current row (at most 4 mA) holds at every corner on the schematic. From power-up the start-up bench below reaches the point at tt and the cold corners, with the supply current 0.6 % to 1.4 % above it at the end, and the stand-in check at the hot corners ends 1 % to 3.7 % under it. The highest current is at ff_cold, not at ff_hot, because both branches of the reference fall with temperature at these sizes.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +233,7 @@ Gain, band and output impedance
 
 The ac bench (benches/ac.sp) drives the EMF and measures the gain to the load from 1 Hz to 10 GHz at 50 points per decade with the chosen code. It prints gain_1meg_db, and the -3 dB edges relative to it, each searched outwards from 1 MHz (f_low_khz and f_high_mhz), because a search from below would stop at a low-frequency peak. It prints the largest rise above the 1 MHz gain on each side of 1 MHz inside the band (peak_db and peak_khz, peak_high_db and peak_high_mhz), and gain_mid_db, the gain at the middle code at the corner's temperature, so that the untrimmed spread stays visible. The zout bench (benches/zout.sp) shorts the EMF, keeps the series capacitor and the load, drives an AC current into out and takes Z_out as V(out) over the current through a 0 V source in series with the out pin, so the load in parallel drops out of the figure (zout_10k_ohm, zout_1meg_ohm and zout_30meg_ohm).
 
-The table gives both benches at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/ac and zout). The gain, both band edges and Z_out at 1 MHz meet their rows at every corner on the schematic. The search picks code 1 at the ss corners and code 13 at the ff corners, where the middle code would leave -1.63 dB and +1.01 dB. Z_out follows R_b, 450 Ω at bcs and 560 Ω at wcs, and at 30 MHz it rises above the stretch row's 600 Ω at ss_hot and fs_hot, where the loop gain has fallen. The gain has no peak of more than 0.1 dB below 1 MHz, and above 1 MHz it peaks by up to 2.3 dB near 175 MHz at the cold corners, above the band.
+The table gives both benches at every corner, from ``signoff run signoff/preamp.toml`` (build/signoff/preamp/spec/ac and zout). At the working point that the setup takes, the gain, both band edges and Z_out at 1 MHz meet their rows at every corner on the schematic. No bench measures them after a power-up; the start-up bench shows the block reaching that point (Start-up below). The search picks code 1 at the ss corners and code 13 at the ff corners, where the middle code would leave -1.63 dB and +1.01 dB. Z_out follows R_b, 450 Ω at bcs and 560 Ω at wcs, and at 30 MHz it rises above the stretch row's 600 Ω at ss_hot and fs_hot, where the loop gain has fallen. With the 100 nF series capacitor that every bench uses, the gain has no peak of more than 0.1 dB below 1 MHz, and above 1 MHz it peaks by up to 2.3 dB near 175 MHz at the cold corners, above the band. With 330 nF, which the pin table allows, the gain peaks at a few kilohertz at the hot corners, in runs made outside the project's benches; the lower band edge stays under 10 kHz there, so no row is missed. No bench of the project runs at 330 nF.
 
 .. list-table::
    :header-rows: 1
@@ -538,4 +538,4 @@ At 125 °C the supply current ends 1 % to 3.7 % under its working point, with an
 Open points
 -----------
 
-The fifth review of doc/design_review.rst found faults in the start-up timing, the Miller capacitors' slew at 1 MHz, the reference's current at ss_hot and the replica's matching, which the schematic does not fix yet. The short devices of the slow loop's OTA give it a systematic offset of a few millivolts, so the input-stage current at tt fell from 1.61 mA to 1.50 mA. With the precharge OTA's devices as short, the start-up bench ends with ant within 1.1 mV of its working level at every corner where it runs. The slow loop crosses only 5 to 7 times under the servo at the hot corners, not ten times as the plan asks, although its margin there is at least 77°. Z_out at 30 MHz misses the stretch row at ss_hot and fs_hot. At the hot corners the start-up bench stops at the kit's antenna diode, and only the stand-in check gives their start-up. The start-up has not run with the replica 20 % off, at 330 nF or on mismatch samples. The noise and compression benches are not written yet, the layout does not exist, and signoff/pending lists every row that is not met on the extracted block.
+The fifth review of doc/design_review.rst found faults in the start-up timing, the Miller capacitors' slew at 1 MHz, the reference's current at ss_hot and the replica's matching, which the schematic does not fix yet. The short devices of the slow loop's OTA give it a systematic offset of a few millivolts, so the input-stage current at tt fell from 1.61 mA to 1.50 mA. With the precharge OTA's devices as short, the start-up bench ends with ant within 1.1 mV of its working level at every corner where it runs. The slow loop crosses only 5 to 7 times under the servo at the hot corners, not ten times as the plan asks, although its margin there is at least 77°. Z_out at 30 MHz misses the stretch row at ss_hot and fs_hot. At the hot corners the start-up bench stops at the kit's antenna diode, and only the stand-in check gives their start-up. The start-up has not run with the replica 20 % off, at 330 nF or on mismatch samples. The noise and compression benches are not written yet. In a .noise run made outside the project's benches, with the load noiseless and the code from the 27 °C trim, the schematic fails both noise rows at every corner, by far more than the sizing study's figures: at 1 MHz the noise of the reference and of the bias lines dominates (most of the total at tt), reaching the fold sources and cascodes through the unfiltered vbp, vcn and vbn lines, while the input pair's channel noise and R_b's 4kTR agree with the hand formula. From its working point the schematic also fails the compression row at tt and at ss_hot, lower than the study's -1.01 dBm and -2.07 dBm, in a run made outside the project's benches, which fits the Miller slew of fault 36 of the fifth review. The layout does not exist, and signoff/pending lists every row that is not met on the extracted block.

@@ -2,7 +2,7 @@
 
 This project is a library of layout primitives for the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos), drawn in Magic Tcl, and the blocks built from it. The first block is an LF-HF active antenna preamplifier for a space radio-astronomy receiver, an integrating transimpedance amplifier that drives 0 dBm into 500 Ω from a single 3.3 V rail. A capless LDO beside it follows later.
 
-The layout primitives and their six test instances are built and signed off, and the sizing study has its three parts: the input stage, the output termination and a behavioural model of the whole loop. The preamplifier's transistor-level schematic and its supply, ac, zout, loop and start-up testbenches are built, and the schematic meets the supply current, gain, band and output impedance rows at every corner. The start-up bench completes at tt and the cold corners; at the hot corners ngspice stops at the kit's antenna diode, and a stand-in check gives their start-up (doc/preamp.rst, Start-up). Its noise and compression benches, its layout and the LDO are not built yet. signoff/pending lists every part that is still open, and `make check` prints it at the end.
+The layout primitives and their six test instances are built and signed off, and the sizing study has its three parts: the input stage, the output termination and a behavioural model of the whole loop. The preamplifier's transistor-level schematic and its supply, ac, zout, loop and start-up testbenches are built. At the working point that the benches set up from the operating point, the schematic meets the supply current, gain, band and output impedance rows at every corner. From power-up the start-up bench reaches that point with the latch open at tt and the cold corners, 290 µs to 476 µs after a 10 µs ramp; at the hot corners ngspice stops at the kit's antenna diode, and a stand-in check gives 473 µs to 661 µs (doc/preamp.rst, Start-up). Its noise and compression benches, its layout and the LDO are not built yet. In runs made outside the project's benches the schematic fails both noise rows at every corner and the compression row at tt and ss_hot. signoff/pending lists every part that is still open, and `make check` prints it at the end.
 
 ## Layout primitives
 
@@ -107,7 +107,7 @@ The capacitor bench is compared at the typical corner, on the array's schematic,
 
 The sizing code in sizing/ is Python with numpy and scipy, which `make` installs into build/venv from requirements.txt. It computes the antenna capacitance into spec/antenna.spice, which every preamplifier testbench includes, fits the flicker coefficients of Step 1a, searches the input stage of lowest antenna-referred noise within the supply current row from .noise runs of the kit's devices, sizes the output stage for every termination, runs a behavioural model of the whole loop, sweeps a mixed termination and chooses the termination. doc/sizing.rst describes the method and the results, and `make sizing` reruns the whole study (several minutes). CI runs only the tests in tests/sizing, on the committed tables in sizing/tables.
 
-The study keeps the brute-force resistor (R_b = 500 Ω, its output devices sized for 0.1 V of headroom at ss_hot). Its misses sum to 10.05 dB over rows and temperatures, against 19.25 dB for the best point of the mixed sweep (R_b = 300 Ω with current feedback for 200 Ω) and 21.23 dB for pure current feedback. The figures below are the ones that the study reaches before the cascodes and the bias are counted, and every binding row that they miss stays in signoff/pending with its best figure.
+The study keeps the brute-force resistor (R_b = 500 Ω, its output devices sized for 0.1 V of headroom at ss_hot). Its misses sum to 10.05 dB over rows and temperatures, against 19.25 dB for the best point of the mixed sweep (R_b = 300 Ω with current feedback for 200 Ω) and 21.23 dB for pure current feedback. The figures below are the ones that the study reaches before the cascodes and the bias are counted, and every binding row that they miss stays in signoff/pending with its best figure. The schematic fails both noise rows at every corner, by far more than these figures, in a .noise run made outside the project's benches with the load noiseless and the code from the 27 °C trim. At 1 MHz the noise of the reference and of the bias lines dominates; the study leaves it out, and it reaches the fold sources and cascodes through the unfiltered vbp, vcn and vbn lines. The input pair's channel noise and R_b's 4kTR agree with the hand formula. From its working point the schematic also fails the compression row at tt and at ss_hot, lower than the study's figures, in a run made outside the project's benches, which fits the Miller slew of fault 36 of the fifth review (doc/design_review.rst).
 
 | Figure | -40 °C | 27 °C | 125 °C | Command and table |
 |---|---|---|---|---|
@@ -122,9 +122,9 @@ The square-wave bound 4c/π puts the compression point of any 500 Ω series resi
 
 The preamplifier's schematic is blocks/preamp/preamp.sch, drawn in xschem with the kit's symbols, with its symbol blocks/preamp/preamp.sym. `make` netlists it with the kit's xschemrc into build/preamp/preamp.spice, which signoff/preamp.toml names. doc/preamp.rst describes the circuit, its pins and its operating point at every corner.
 
-Until the layout exists, signoff/preamp.toml names no layout, so `signoff run signoff/preamp.toml` holds each bench to the schematic (the items ROW/schematic) and leaves drc, lvs, pex and lef unjudged. The supply bench (benches/supply.sp) prints the current of every supply pin, the output level, the levels of ant and of the PMOS input gate, the reference current, the latch state and the gm of both input devices. On the schematic the block draws 1.86 mA (ss_hot) to 2.77 mA (ff_cold), and the 30 fixed-seed mismatch samples at tt give 0.40 mA to 0.50 mA from vdd_out (`signoff run signoff/preamp.toml`). `build/venv/bin/python3 -m sizing.operating` runs the same bench at tt and compares the reference, input-stage and output quiescent currents with their hand figures, and `make test` runs it. `build/venv/bin/python3 -m sizing.diode_standin --corner ff_hot --check` runs the start-up bench on a copy of the netlist whose antenna diodes at ant and rep are a smooth fit of the kit's, for the corners where ngspice cannot take the kit's diode through its step at 125 °C.
+Until the layout exists, signoff/preamp.toml names no layout, so `signoff run signoff/preamp.toml` holds each bench to the schematic (the items ROW/schematic) and leaves drc, lvs, pex and lef unjudged. The supply bench (benches/supply.sp) prints the current of every supply pin, the output level, the levels of ant and of the PMOS input gate, the reference current, the latch state and the gm of both input devices. On the schematic, at the working point that the setup takes, the block draws 1.86 mA (ss_hot) to 2.77 mA (ff_cold), and the 30 fixed-seed mismatch samples at tt give 0.40 mA to 0.50 mA from vdd_out (`signoff run signoff/preamp.toml`). The start-up bench (benches/startup.sp) ramps every supply and trim pin from 0 V; at tt and the cold corners its supply current ends 0.6 % to 1.4 % above that working point (doc/preamp.rst, Start-up). `build/venv/bin/python3 -m sizing.operating` runs the same bench at tt and compares the reference, input-stage and output quiescent currents with their hand figures, and `make test` runs it. `build/venv/bin/python3 -m sizing.diode_standin --corner ff_hot --check` runs the start-up bench on a copy of the netlist whose antenna diodes at ant and rep are a smooth fit of the kit's, for the corners where ngspice cannot take the kit's diode through its step at 125 °C.
 
-Every bench of the block includes benches/preamp_setup.inc, which chooses the trim code at 27 °C for the corner, as the per-die test does, and takes the operating point at the corner's temperature with that code. The ac bench (benches/ac.sp) prints the gain from the EMF to the load at 1 MHz, the band edges and the gain at the middle code. The zout bench (benches/zout.sp) prints Z_out at 10 kHz, 1 MHz and 30 MHz with the load de-embedded. The loop bench (benches/loop.sp) prints every 0 dB crossing of the return ratio at a Tian probe between gate and ant with its margin, and fails where the return ratio passes left of -1. On the schematic the gain at 1 MHz lies within -0.10 dB and +0.14 dB, the band covers 5.53 kHz to 49.0 MHz, and Z_out at 1 MHz lies between 450 Ω and 560 Ω at every corner (`signoff run signoff/preamp.toml`). `build/venv/bin/python3 -m sizing.smallsignal` compares the gain, Z_out and the crossover at tt with their hand figures. The fault feedback_cap_open (tests/faults/feedback_cap_open.patch) removes the fixed part of C_f, and signoff catches it on the gain row.
+Every bench of the block includes benches/preamp_setup.inc, which chooses the trim code at 27 °C for the corner, as the per-die test does, and takes the operating point at the corner's temperature with that code. The ac bench (benches/ac.sp) prints the gain from the EMF to the load at 1 MHz, the band edges and the gain at the middle code. The zout bench (benches/zout.sp) prints Z_out at 10 kHz, 1 MHz and 30 MHz with the load de-embedded. The loop bench (benches/loop.sp) prints every 0 dB crossing of the return ratio at a Tian probe between gate and ant with its margin, and fails where the return ratio passes left of -1. On the schematic, at the working point that the setup takes, the gain at 1 MHz lies within -0.10 dB and +0.14 dB, the band covers 5.53 kHz to 49.0 MHz with the 100 nF series capacitor, and Z_out at 1 MHz lies between 450 Ω and 560 Ω at every corner (`signoff run signoff/preamp.toml`). `build/venv/bin/python3 -m sizing.smallsignal` compares the gain, Z_out and the crossover at tt with their hand figures. The fault feedback_cap_open (tests/faults/feedback_cap_open.patch) removes the fixed part of C_f, and signoff catches it on the gain row.
 
 ## Building and checking
 
